@@ -1,0 +1,64 @@
+# WALC
+
+WALC (Wave-clocked Adiabatic Logic Cells) is a library of dual-rail
+pass-transistor adiabatic cells for the IHP SG13G2 process. The circuits are
+the PAL-2N, PAL-2NB and PAL-2NF stages of "Pass-Transistor Adiabatic Logic
+Circuits with NMOS Pull-Down Configuration and Feedback Structure" (Xie and
+Ruan), sized for the kit's 1.2 V devices. Each stage is powered by one of four
+sinusoidal power clocks, and the cells sit in the same rows as sg13g2_stdcell.
+
+## 1. Build and test
+
+The library is built and checked with two commands.
+
+    make
+    make test
+
+`make` creates a Python environment in .venv, writes the Magic Tcl of every
+drawn cell and runs Magic in batch to make its layout, GDS and LEF under
+build/. `make test` runs the unit tests and then the whole sign-off run,
+`signoff run signoff/walc.toml`. A cell is signed off only when the last line
+of that run reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item
+stands in signoff/pending with its reason.
+
+After a change to a cell description, `make update` copies the built Tcl and
+LEF over the committed views, which sign-off compares with every build.
+
+## 2. Tools
+
+The following tools must be on the PATH, with the IHP SG13G2 kit under
+$PDK_ROOT.
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 | the `walc` package, which draws the cells |
+| Magic 8.3 | layout, GDS and LEF from the generated Tcl |
+| KLayout, Netgen, ngspice | run by sign-off for DRC, LVS and simulation |
+| `signoff` | the project's sign-off command (`signoff help`) |
+
+## 3. Cells
+
+The cells drawn so far are listed in the following table. Every cell is two
+kit rows high (7.56 um) on the site WalcSite of lef/walc_site.lef.
+
+| Cell | Function | Width | Devices |
+|---|---|---|---|
+| wa_pal2n_buf | PAL-2N buffer, Y = A, clamps gated by YB and Y | 2.88 um | 6 |
+| wa_pal2nb_buf | PAL-2NB buffer, Y = A, clamps gated by AB and A | 2.88 um | 6 |
+
+The other cells of release 1 and 2 are listed in signoff/walc.toml and stand
+in signoff/pending until they are drawn.
+
+## 4. Folders
+
+The source folders are given in the following table.
+
+| Folder | Contents |
+|---|---|
+| walc/ | the package: template, cell descriptions, Tcl and LEF writers |
+| cdl/ | hand-written schematics, one for each cell |
+| tcl/ | generated Magic Tcl, one for each cell |
+| lef/ | generated LEF abstracts and the site |
+| signoff/ | sign-off configuration, the specification's limits and the open items |
+| doc/ | design review record and studies |
+| tests/ | unit tests, with their inputs in tests/cases |
