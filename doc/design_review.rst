@@ -145,12 +145,13 @@ WALC architecture.
 -----------------------------
 
 The four cases raised against the fixed plan are listed in the following
-table. The outcomes of cases 1 and 2 are taken from the simulations of this
-issue.
+table. Cases 1 and 2 were run at schematic level in the schematic sizing
+study of the WALC buffer stages (Sections 6 and 7), with 0.5 um devices, at
+mos_tt 1.20 V 25 C and mos_ss 1.08 V at 125 C and -40 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 25 35
+   :widths: 5 32 33 30
 
    * - No.
      - Case
@@ -158,43 +159,95 @@ issue.
      - Covered by
    * - 1
      - The planned hold constraint sits at the rising edge of PCy, which
-       lets a rectangular CMOS input change while a first stage holds. N2 then pulls YB up against clamp N4, and YB settles near 0.18 V at
-       mos_ss, 1.08 V and 125 C, above the 0.12 V logic-0 limit, while
-       current flows from PCy to VSS.
-     - see run
-     - Rectangular inputs change only while PCy is low. This is stated as a
-       hold constraint to the falling edge of PCy on each rising input (both
-       edges of A of wa_c2a_in) in the Liberty and Verilog models, and a
-       bench of the violation shows the failing case.
+       lets a rectangular CMOS input change while a first stage holds. N2
+       then pulls YB up against clamp N4, with current from PCy to VSS, and
+       YB may settle above the 0.12 V logic-0 limit.
+     - Held. With the pair reversing at the PCy peak, YB stood at 0.24 V
+       (mos_tt) and 0.20 V to 0.21 V (mos_ss, 125 C) for the rest of the
+       hold window and rose to 0.70 V as PCy fell. At mos_ss, -40 C and
+       100 MHz the stage gave wrong bits. With the same pair moving at the
+       PCy minimum, YB stayed at 0.00 V.
+     - Not built yet. Rectangular inputs may change only while PCy is low.
+       The models carry a hold constraint to the falling edge of PCy on
+       every rising input (issue 3), wa_c2a_in takes it on both edges of A
+       and has a bench of the violation (release 2). Both stand on the
+       pending list.
    * - 2
      - The PAL-2NF1 form ends in wa_pal2nb_buf, which has no feedback. After
-       a 1 and then a 0 at mos_ss and -40 C its output keeps about 0.3 V to
-       0.5 V where the logic-0 window opens, and the 0.12 V row may then
-       fail at any width.
-     - see run
-     - The suggested fix ends PAL-2NF1 in a buffer that carries a feedback
-       stage on PCz, keeps the 0.12 V limit and prints the paper's PAL-2NB
-       ending beside it as a baseline. The PAL-2NF1 rows of the chain bench
-       cover it (pending, issue 7).
+       a 1 and then a 0 at mos_ss and -40 C its output keeps the residual of
+       the falling clock where the logic-0 window opens, so the 0.12 V row
+       fails at any width.
+     - Held. The fifth stage read 0.417 V at 10 MHz and 0.491 V at 100 MHz,
+       and 0.41 V or more in every width set from 0.3 um to 1.6 um. Its
+       hold-window level was 0.001 V or less, so only the window that opens
+       at the PCy minimum shows the fault. The PAL-2NF2 form read 0.055 V
+       and 0.094 V at the same points.
+     - Not built yet. The chain bench ends PAL-2NF1 in a stage with its own
+       feedback stage on PCz, keeps the 0.12 V limit, and prints the
+       paper's PAL-2NB ending beside it as a baseline without a limit row
+       (issue 7). The rows chain_nf1_logic0_typ and chain_nf1_logic0_slow
+       stand on the pending list.
    * - 3
      - The only slow Liberty corner is hot (slow_1p08V_125C), while the
        cells are slowest cold, with Vtn at 0.56 V at -40 C against 0.47 V at
        125 C.
-     - open, listed
-     - A third corner, walc_slow_1p08V_m40C, characterised and checked as
-       the other two and named in the datasheets as the setup corner. It is
-       not built yet and stands on the pending list for the models issue.
+     - Open, listed. Not simulated here, because no Liberty is built yet.
+     - A third library, walc_slow_1p08V_m40C, characterised and checked as
+       the other two and named in the datasheets as the setup corner
+       (issue 3). It stands on the pending list.
    * - 4
      - The planned CI work of about 280 core-minutes is parallel and takes
        140 minutes on 2 cores, against the limit of 60 minutes.
-     - held. The CI budget is about 100 core-minutes for both releases,
-       split by step, and is met by small Liberty grids and one shared build
-       and extraction. The measured CI times of this issue are see run.
-     - The time of each step that CI prints, set against 60 minutes on
-       2 cores.
+     - Held. The CI budget is 100 core-minutes for both releases, split by
+       step, and met by small Liberty grids and one shared build and
+       extraction (the CI time budget, Section 1). The first CI run on a
+       clean clone took 27 s on 8 cores.
+     - The time of each step that CI prints, set against the budget at every
+       issue (the CI time budget, Section 2).
 
 
-3. Open rows
+3. Findings of the sizing study
+-------------------------------
+
+The schematic sizing study of the WALC buffer stages found three facts that
+the plan did not foresee, the last on the extracted cells (Section 11 of the
+study). They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Finding
+     - Action
+   * - S1
+     - A PAL-2NF stage that drives 20 fF needs feedback NMOS as wide as its
+       input NMOS (0.8 um) and 1.6 um PMOS. With 0.3 um feedback NMOS its 0
+       output kept 0.35 V at mos_ss, -40 C and 100 MHz and the stage failed.
+       The plan's rule that the feedback NMOS can stay small holds only for
+       stages that drive another stage.
+     - Taken into the sizing of wa_pal2nf_buf_1 and wa_pal2nf_buf_2
+       (issue 4 and release 2).
+   * - S2
+     - wa_pal2n_buf and wa_pal2nb_buf stay above 0.12 V at every width,
+       because their third state and floating 0 are set by thresholds and not
+       by drive. The PAL-2N chain gave wrong bits from 25 MHz at mos_ss and
+       -40 C at every width from 0.2 um to 1.0 um.
+     - Both cells take 0.5 um for every device, the width at which a stage
+       that drives a stage keeps working up to 200 MHz at typ and hot. Their
+       forms are printed without limit rows (the WALC architecture, Section 8).
+   * - S3
+     - After extraction the cell's wiring capacitance, mostly about 0.6 fF
+       from each output to PCy, moves the logic-0 levels of a four-stage
+       chain of the drawn cells by 0.02 V to 0.07 V against the schematic.
+       The first stage reached 0.127 V at mos_ss, -40 C and 10 MHz, against
+       0.106 V as a schematic. Works was the same in all 18 runs.
+     - The benches run on the extracted netlists only (issue 7). The margin
+       of the PAL-2NF cells to 0.12 V is judged there, with this coupling
+       included.
+
+
+4. Open rows
 ------------
 
 Each row that no test or run covers yet stands on the project's pending list

@@ -108,10 +108,10 @@ def buffer(name, summary, clamp_gate, input_width, pmos_width):
 # ------------------------------------------------------------------------
 
 CELLS = {cell.name: cell for cell in (
-    buffer("wa_pal2n_buf", "PAL-2N buffer, clamps gated by the outputs",
-           clamp_gate="YB", input_width=600, pmos_width=800),
-    buffer("wa_pal2nb_buf", "PAL-2NB buffer, clamps gated by the inputs",
-           clamp_gate="AB", input_width=600, pmos_width=800),
+    buffer("wa_pal2n_buf", "PAL-2N buffer",
+           clamp_gate="YB", input_width=500, pmos_width=500),
+    buffer("wa_pal2nb_buf", "PAL-2NB buffer",
+           clamp_gate="AB", input_width=500, pmos_width=500),
 )}
 
 

@@ -2,7 +2,7 @@
 # layout.py  Shapes of a cell from its description
 # ------------------------------------------------------------------------
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 from walc import template as t
 
@@ -184,9 +184,8 @@ def draw_stack(drawing, stack, sizes):
 
 def strip_column(drawing, kind, x, bottom, top):
     """Metal1 over a contact column, stretched outward to the minimum area."""
-    area = 90000
     width = t.CONTACT
-    shortfall = -(-area // width) - (top - bottom)
+    shortfall = -(-t.METAL1_AREA // width) - (top - bottom)
     if shortfall > 0:
         if kind == "n":
             bottom -= shortfall
@@ -200,9 +199,10 @@ def strip_column(drawing, kind, x, bottom, top):
 # ------------------------------------------------------------------------
 
 PAD = 300
+STRAP_SHORT = 200
 
 
-def draw_jog(drawing, jog):
+def draw_jog(drawing, jog, sizes=None):
     x = t.column_x(jog.gate)
     pad = t.column_x(jog.pad)
     half = t.GATE_LENGTH // 2
@@ -213,13 +213,13 @@ def draw_jog(drawing, jog):
                     max(x, pad) + half, jog.y + jog.half)
 
 
-def draw_shared(drawing, shared):
+def draw_shared(drawing, shared, sizes=None):
     x = t.column_x(shared.gate)
     drawing.box("poly", x - t.GATE_LENGTH // 2, t.NMOS_TOP, x + t.GATE_LENGTH // 2,
                 t.PMOS_BOTTOM)
 
 
-def draw_pad(drawing, pad):
+def draw_pad(drawing, pad, sizes=None):
     x = t.column_x(pad.column)
     y = pad.y
     drawing.centred("poly", x, y, PAD, PAD)
@@ -229,23 +229,23 @@ def draw_pad(drawing, pad):
         drawing.centred("via1", x, y, t.VIA, t.VIA)
 
 
-def draw_strap(drawing, strap):
+def draw_strap(drawing, strap, sizes=None):
     x = t.column_x(strap.column)
-    drawing.box("m1", x - t.CONTACT // 2, t.VSS_RAILS[0], x + t.CONTACT // 2, t.NMOS_TOP - 200)
+    drawing.box("m1", x - t.CONTACT // 2, t.VSS_RAILS[0], x + t.CONTACT // 2, t.NMOS_TOP - STRAP_SHORT)
 
 
-def draw_via(drawing, via):
+def draw_via(drawing, via, sizes=None):
     x = t.column_x(via.column)
-    drawing.centred("m1", x, via.y, 210, t.VIA + 2 * t.VIA_END)
+    drawing.centred("m1", x, via.y, t.VIA + 2 * t.VIA_SIDE, t.VIA + 2 * t.VIA_END)
     drawing.centred("via1", x, via.y, t.VIA, t.VIA)
 
 
-def draw_metal1(drawing, wire):
+def draw_metal1(drawing, wire, sizes=None):
     x = t.column_x(wire.column)
     drawing.box("m1", x - t.CONTACT // 2, wire.y0, x + t.CONTACT // 2, wire.y1)
 
 
-def draw_metal2(drawing, wire):
+def draw_metal2(drawing, wire, sizes=None):
     reach = t.VIA // 2 + t.VIA_END
     half = t.METAL2_WIDTH // 2
     x = t.column_x(wire.column)
@@ -257,22 +257,22 @@ def draw_metal2(drawing, wire):
         drawing.box("m2", min(x, x2) - reach, wire.y0 - half, max(x, x2) + reach, wire.y0 + half)
 
 
-def draw_pin(drawing, pin):
+def draw_pin(drawing, pin, sizes=None):
     x = t.column_x(pin.column)
     half = t.CONTACT // 2
     drawing.label(pin.net, pin.layer, x - half, pin.y - half, x + half, pin.y + half)
 
 
 DRAWERS = {
-    Stack: lambda drawing, item, sizes: draw_stack(drawing, item, sizes),
-    Jog: lambda drawing, item, sizes: draw_jog(drawing, item),
-    SharedGate: lambda drawing, item, sizes: draw_shared(drawing, item),
-    Pad: lambda drawing, item, sizes: draw_pad(drawing, item),
-    Strap: lambda drawing, item, sizes: draw_strap(drawing, item),
-    Via: lambda drawing, item, sizes: draw_via(drawing, item),
-    Metal1: lambda drawing, item, sizes: draw_metal1(drawing, item),
-    Metal2: lambda drawing, item, sizes: draw_metal2(drawing, item),
-    Pin: lambda drawing, item, sizes: draw_pin(drawing, item),
+    Stack: draw_stack,
+    Jog: draw_jog,
+    SharedGate: draw_shared,
+    Pad: draw_pad,
+    Strap: draw_strap,
+    Via: draw_via,
+    Metal1: draw_metal1,
+    Metal2: draw_metal2,
+    Pin: draw_pin,
 }
 
 

@@ -1,0 +1,81 @@
+CI time budget
+==============
+
+Continuous integration must end within 60 minutes on a machine with 2 cores,
+which gives 120 core-minutes. The plan's first estimate held about 280
+core-minutes of parallel work, which would take some 140 minutes on 2 cores
+(the second plan review, case 4). The library therefore works to a budget of
+100 core-minutes for both releases, with the rest kept for installation,
+serial steps and uneven loading of the two cores.
+
+
+1. Budget by step
+-----------------
+
+The budget of both releases is split by step in the following table. A step
+that runs over its share is cut in its own grid or count, never by dropping a
+check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Step
+     - Core-minutes
+     - How it is held
+   * - Installation
+     - 3
+     - one Python environment, no compiled tools
+   * - Cells, GDS and LEF
+     - 2
+     - one Magic run of a few seconds for each of 13 cells
+   * - Extraction
+     - 1
+     - one ``signoff extract``, read by every later step
+   * - Characterisation
+     - 22
+     - small Liberty grids, two or three corners, one thread a run
+   * - Benches
+     - 22
+     - run once, under ``signoff run``, and read again by the datasheets
+   * - Routed blocks
+     - 8
+     - two small blocks, one for each release
+   * - Sign-off checks
+     - 30
+     - DRC, LVS, logic and arcs of 13 cells, faults included
+   * - Faults
+     - 10
+     - each fault remakes only its own cell and extraction
+   * - Unit tests
+     - 2
+     - no simulation longer than a few seconds
+   * - Total
+     - 100
+     -
+
+
+2. Measured runs
+----------------
+
+The measured times of the CI runs are kept in the following table, so that the
+budget can be checked against them at every issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - Cores
+     - Build
+     - Tests and sign-off
+     - Total
+   * - ``.ci/run`` on a clean clone, release 1 template with wa_pal2n_buf
+       and wa_pal2nb_buf
+     - 8
+     - 12 s
+     - 15 s
+     - 27 s
+
+In that run the whole ``signoff run`` took 11 s of wall time and 36 s of CPU
+time, which is well under a minute on 2 cores.

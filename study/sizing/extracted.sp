@@ -1,0 +1,45 @@
+Four-stage chain of the drawn buffer cells
+* ---------------------------------------------------------------------------
+* extracted.sp : four-stage chain of the drawn buffer cells
+* ---------------------------------------------------------------------------
+
+* cells.inc holds either the extracted or the schematic subcircuits of
+* wa_pal2n_buf and wa_pal2nb_buf, written next to the deck by extracted.py
+.lib cornerMOSlv.lib mos_tt
+.include cells.inc
+.temp 25
+.options reltol=1e-4
+
+* corner and clock
+.param vdd=1.2 freq=100e6
+.param period={1/freq} edge={period/100}
+
+* well bias and power clocks
+VVDD vdd 0 {vdd}
+B0 pc0 0 V = {vdd}/2*(1 - cos(2*pi*{freq}*time))
+B1 pc1 0 V = {vdd}/2*(1 - cos(2*pi*{freq}*time - pi/2))
+B2 pc2 0 V = {vdd}/2*(1 - cos(2*pi*{freq}*time - pi))
+B3 pc3 0 V = {vdd}/2*(1 - cos(2*pi*{freq}*time - 3*pi/2))
+
+* 0101 input, edges at the PC0 minimum
+VA  a  0 PULSE(0 {vdd} {period-edge/2} {edge} {edge} {period-edge} {2*period})
+VAB ab 0 PULSE({vdd} 0 {period-edge/2} {edge} {edge} {period-edge} {2*period})
+
+* chain, stage 4 is the load of stage 3
+X1 a  ab  y1 yb1 pc0 vdd 0 wa_pal2n_buf
+X2 y1 yb1 y2 yb2 pc1 vdd 0 wa_pal2n_buf
+X3 y2 yb2 y3 yb3 pc2 vdd 0 wa_pal2nb_buf
+X4 y3 yb3 y4 yb4 pc3 vdd 0 wa_pal2n_buf
+
+.tran {period/1000} {13*period} 0 {period/1000}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(pc0) v(pc1) v(pc2) v(y1) v(yb1) v(y2) v(yb2) v(y3) v(yb3)
+quit
+.endc
+
+.end

@@ -60,5 +60,17 @@ The source folders are given in the following table.
 | tcl/ | generated Magic Tcl, one for each cell |
 | lef/ | generated LEF abstracts and the site |
 | signoff/ | sign-off configuration, the specification's limits and the open items |
-| doc/ | design review record and studies |
+| doc/ | template, design review record and CI time budget |
 | tests/ | unit tests, with their inputs in tests/cases |
+| study/ | design studies with their decks and scripts |
+
+## 5. Documents
+
+The project keeps the following documents beside the code.
+
+| Document | Folder | Contents |
+|---|---|---|
+| Cell template | doc/ | site, rails, wells, taps and pins of the double-height cells |
+| Design review record | doc/ | every finding against the plan, its fix and what covers it |
+| CI time budget | doc/ | core-minutes by step, and the measured CI runs |
+| Schematic sizing study of the WALC buffer stages | study/sizing/ | widths of the buffer stages and the runs behind them |
