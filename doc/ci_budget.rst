@@ -59,23 +59,29 @@ check.
 ----------------
 
 The measured times of the CI runs are kept in the following table, so that the
-budget can be checked against them at every issue.
+budget can be checked against them at every issue. The 2-core run was pinned
+to two cores of the same machine with taskset.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 40 12 16 16 16
 
    * - Run
      - Cores
      - Build
      - Tests and sign-off
      - Total
-   * - ``.ci/run`` on a clean clone, release 1 template with wa_pal2n_buf
-       and wa_pal2nb_buf
+   * - ``.ci/run`` on a clean clone, wa_pal2n_buf and wa_pal2nb_buf at
+       0.5 um
      - 8
-     - 12 s
-     - 15 s
-     - 27 s
+     - 11 s
+     - 11 s
+     - 22 s
+   * - the same, pinned to 2 cores
+     - 2
+     - 10 s
+     - 23 s
+     - 33 s
 
-In that run the whole ``signoff run`` took 11 s of wall time and 36 s of CPU
-time, which is well under a minute on 2 cores.
+In the 2-core run the whole ``signoff run`` took 20 s, at most two thirds of a
+core-minute of the 30 that the budget gives the sign-off checks.

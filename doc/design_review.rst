@@ -200,8 +200,8 @@ mos_tt 1.20 V 25 C and mos_ss 1.08 V at 125 C and -40 C.
        140 minutes on 2 cores, against the limit of 60 minutes.
      - Held. The CI budget is 100 core-minutes for both releases, split by
        step, and met by small Liberty grids and one shared build and
-       extraction (the CI time budget, Section 1). The first CI run on a
-       clean clone took 27 s on 8 cores.
+       extraction (the CI time budget, Section 1). CI on a clean clone of
+       this issue took 22 s on 8 cores and 33 s pinned to 2 cores.
      - The time of each step that CI prints, set against the budget at every
        issue (the CI time budget, Section 2).
 
