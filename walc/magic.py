@@ -2,7 +2,6 @@
 # magic.py  Magic Tcl writer and batch runner
 # ------------------------------------------------------------------------
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -107,8 +106,7 @@ def run_script(cell_name, tcl_path, build):
         f"lef write ../lef/magic/{cell_name}.lef",
         "quit -noprompt", ""])
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc())]
-    result = subprocess.run(command, input=script, text=True, capture_output=True,
-                            cwd=mag, env={**os.environ, "HOME": os.environ.get("HOME", "/")})
+    result = subprocess.run(command, input=script, text=True, capture_output=True, cwd=mag)
     log = build / "log" / f"magic_{cell_name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
