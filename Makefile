@@ -6,7 +6,6 @@ PYTHON ?= python3
 VENV   := .venv
 WALC   := $(VENV)/bin/walc
 CONFIG := signoff/walc.toml
-DRAWN  := wa_pal2n_buf wa_pal2nb_buf
 
 .PHONY: all cells extract update unit signoff test clean
 
@@ -22,7 +21,7 @@ cells: $(VENV)/installed
 	$(WALC) cells
 
 extract: cells
-	signoff extract $(CONFIG) $(DRAWN)
+	signoff extract $(CONFIG) $$($(WALC) list --names)
 
 update: cells
 	$(WALC) update

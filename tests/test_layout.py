@@ -158,3 +158,8 @@ def test_lef_without_the_macro_fails(tmp_path):
         lef.macro_text(cells.cell("wa_pal2nb_buf"), path)
     with pytest.raises(lef.LefError, match="not found"):
         lef.macro_text(cell, tmp_path / "absent.lef")
+
+
+def test_list_names_every_cell(capsys):
+    assert cli.main(["list", "--names"]) == 0
+    assert capsys.readouterr().out.split() == list(cells.CELLS)

@@ -65,7 +65,7 @@ def command_update(arguments):
 
 def command_list(arguments):
     for cell in cells.CELLS.values():
-        print(f"{cell.name:16} {cell.sites} sites  {cell.summary}")
+        print(cell.name if arguments.names else f"{cell.name:16} {cell.sites} sites  {cell.summary}")
 
 
 def parser():
@@ -87,6 +87,7 @@ def parser():
     sub.set_defaults(run=command_update)
 
     sub = commands.add_parser("list", help="list the cells")
+    sub.add_argument("--names", action="store_true", help="names only, one a line")
     sub.set_defaults(run=command_list)
     return top
 
