@@ -33,45 +33,49 @@ box values 1.290um 5.000um 2.100um 5.500um
 paint pdiff
 
 # poly
-box values 0.270um 1.600um 0.570um 1.900um
-paint poly
-box values 0.355um 1.600um 0.740um 1.900um
-paint poly
 box values 0.610um 0.760um 0.740um 1.620um
 paint poly
-box values 0.610um 1.440um 0.740um 1.900um
+box values 0.610um 1.440um 0.740um 1.950um
 paint poly
-box values 0.780um 4.630um 1.080um 4.930um
+box values 0.610um 1.820um 1.250um 1.950um
 paint poly
-box values 0.865um 4.630um 1.760um 4.930um
+box values 0.780um 4.620um 1.080um 4.920um
+paint poly
+box values 0.780um 5.835um 1.080um 6.135um
+paint poly
+box values 0.865um 4.695um 1.760um 4.845um
+paint poly
+box values 0.865um 5.920um 1.760um 6.050um
 paint poly
 box values 1.120um 0.760um 1.250um 1.620um
 paint poly
-box values 1.120um 1.440um 1.250um 2.060um
+box values 1.120um 1.440um 1.250um 1.640um
+paint poly
+box values 1.120um 1.510um 2.015um 1.640um
 paint poly
 box values 1.120um 1.880um 1.250um 2.740um
 paint poly
-box values 1.120um 2.560um 1.250um 2.930um
+box values 1.120um 2.560um 1.250um 2.865um
 paint poly
-box values 1.120um 2.630um 2.015um 2.930um
+box values 1.120um 2.715um 2.015um 2.865um
 paint poly
-box values 1.630um 4.630um 1.760um 5.000um
+box values 1.630um 4.695um 1.760um 5.000um
 paint poly
 box values 1.630um 4.820um 1.760um 5.680um
 paint poly
-box values 1.630um 5.500um 1.760um 6.120um
+box values 1.630um 5.610um 2.270um 5.740um
+paint poly
+box values 1.630um 5.920um 1.760um 6.120um
 paint poly
 box values 1.630um 5.940um 1.760um 6.800um
 paint poly
-box values 1.800um 2.630um 2.100um 2.930um
+box values 1.800um 1.425um 2.100um 1.725um
 paint poly
-box values 2.140um 5.660um 2.270um 6.120um
+box values 1.800um 2.640um 2.100um 2.940um
 paint poly
-box values 2.140um 5.660um 2.525um 5.960um
+box values 2.140um 5.610um 2.270um 6.120um
 paint poly
 box values 2.140um 5.940um 2.270um 6.800um
-paint poly
-box values 2.310um 5.660um 2.610um 5.960um
 paint poly
 
 # psc
@@ -139,13 +143,13 @@ box values 1.870um 5.170um 2.030um 5.330um
 paint pdc
 
 # pc
-box values 0.340um 1.670um 0.500um 1.830um
+box values 0.850um 4.690um 1.010um 4.850um
 paint pc
-box values 0.850um 4.700um 1.010um 4.860um
+box values 0.850um 5.905um 1.010um 6.065um
 paint pc
-box values 1.870um 2.700um 2.030um 2.860um
+box values 1.870um 1.495um 2.030um 1.655um
 paint pc
-box values 2.380um 5.730um 2.540um 5.890um
+box values 1.870um 2.710um 2.030um 2.870um
 paint pc
 
 # m1
@@ -155,92 +159,90 @@ box values 0.000um 3.560um 2.880um 4.000um
 paint m1
 box values 0.000um 7.340um 2.880um 7.780um
 paint m1
-box values 0.270um 1.600um 0.570um 1.900um
+box values 0.340um 0.000um 0.500um 1.240um
 paint m1
-box values 0.315um 1.045um 0.525um 1.335um
+box values 0.340um 1.060um 0.500um 1.320um
 paint m1
-box values 0.340um 0.757um 0.500um 1.320um
+box values 0.780um 4.620um 1.080um 4.920um
 paint m1
-box values 0.780um 4.630um 1.080um 4.930um
+box values 0.780um 5.835um 1.080um 6.135um
 paint m1
 box values 0.825um 2.165um 1.035um 2.455um
 paint m1
-box values 0.850um 0.757um 1.010um 1.320um
+box values 0.850um 1.060um 1.010um 1.320um
 paint m1
 box values 0.850um 1.190um 1.010um 2.310um
 paint m1
-box values 0.850um 2.180um 1.010um 2.743um
+box values 0.850um 2.180um 1.010um 2.440um
+paint m1
+box values 1.335um 1.045um 1.545um 1.335um
 paint m1
 box values 1.335um 2.165um 1.545um 2.455um
 paint m1
 box values 1.335um 5.105um 1.545um 5.395um
 paint m1
-box values 1.360um 0.000um 1.520um 1.240um
+box values 1.335um 6.225um 1.545um 6.515um
 paint m1
-box values 1.360um 0.757um 1.520um 1.320um
+box values 1.360um 0.860um 1.520um 1.320um
 paint m1
-box values 1.360um 2.180um 1.520um 2.743um
+box values 1.360um 2.180um 1.520um 2.640um
 paint m1
-box values 1.360um 4.817um 1.520um 5.380um
+box values 1.360um 4.920um 1.520um 5.380um
 paint m1
-box values 1.360um 6.240um 1.520um 6.803um
+box values 1.360um 6.240um 1.520um 6.700um
 paint m1
-box values 1.360um 6.320um 1.520um 7.560um
+box values 1.800um 1.425um 2.100um 1.725um
 paint m1
-box values 1.800um 2.630um 2.100um 2.930um
+box values 1.800um 2.640um 2.100um 2.940um
 paint m1
 box values 1.845um 5.105um 2.055um 5.395um
 paint m1
-box values 1.870um 4.817um 2.030um 5.380um
+box values 1.870um 5.120um 2.030um 5.380um
 paint m1
 box values 1.870um 5.250um 2.030um 6.370um
 paint m1
-box values 1.870um 6.240um 2.030um 6.803um
+box values 1.870um 6.240um 2.030um 6.500um
 paint m1
-box values 2.310um 5.660um 2.610um 5.960um
+box values 2.380um 6.240um 2.540um 6.500um
 paint m1
-box values 2.355um 6.225um 2.565um 6.515um
-paint m1
-box values 2.380um 6.240um 2.540um 6.803um
+box values 2.380um 6.320um 2.540um 7.560um
 paint m1
 
 # via1
-box values 0.320um 1.090um 0.520um 1.290um
-paint via1
 box values 0.830um 2.210um 1.030um 2.410um
 paint via1
-box values 0.830um 4.680um 1.030um 4.880um
+box values 0.830um 4.670um 1.030um 4.870um
+paint via1
+box values 1.340um 1.090um 1.540um 1.290um
 paint via1
 box values 1.340um 2.210um 1.540um 2.410um
 paint via1
 box values 1.340um 5.150um 1.540um 5.350um
 paint via1
-box values 1.850um 2.680um 2.050um 2.880um
+box values 1.340um 6.270um 1.540um 6.470um
+paint via1
+box values 1.850um 2.690um 2.050um 2.890um
 paint via1
 box values 1.850um 5.150um 2.050um 5.350um
 paint via1
-box values 2.360um 6.270um 2.560um 6.470um
-paint via1
 
 # m2
-box values 0.275um 1.090um 1.585um 1.290um
+box values 0.830um 2.165um 1.030um 4.915um
 paint m2
-box values 0.830um 2.165um 1.030um 4.925um
+box values 1.340um 1.045um 1.540um 5.395um
 paint m2
-box values 1.295um 6.270um 2.605um 6.470um
+box values 1.340um 2.165um 1.540um 6.515um
 paint m2
-box values 1.340um 1.045um 1.540um 6.515um
-paint m2
-box values 1.850um 2.635um 2.050um 5.395um
+box values 1.850um 2.645um 2.050um 5.395um
 paint m2
 
 # ports
-box values 0.340um 1.670um 0.500um 1.830um
+box values 1.870um 1.495um 2.030um 1.655um
 label A FreeSans 0.1um 0 0 0 c metal1
 port make 1
 port use signal
 port class input
-box values 2.380um 5.730um 2.540um 5.890um
+box values 0.850um 5.905um 1.010um 6.065um
 label AB FreeSans 0.1um 0 0 0 c metal1
 port make 2
 port use signal

@@ -7,79 +7,79 @@ drc off
 load wa_pal2nb_buf
 
 # nwell
-box values -0.240um 1.750um 3.120um 5.810um
+box values -0.240um 1.750um 3.600um 5.810um
 paint nwell
 
 # psd
-box values 0.000um -0.150um 2.880um 0.150um
+box values 0.000um -0.150um 3.360um 0.150um
 paint psd
-box values 0.000um 7.410um 2.880um 7.710um
+box values 0.000um 7.410um 3.360um 7.710um
 paint psd
 
 # nsd
-box values 0.000um 3.630um 2.880um 3.930um
+box values 0.000um 3.630um 3.360um 3.930um
 paint nsd
 
 # ndiff
-box values 0.270um 0.940um 1.590um 1.440um
+box values 0.510um 0.940um 1.830um 1.440um
 paint ndiff
-box values 1.290um 6.120um 2.610um 6.620um
+box values 1.530um 6.120um 2.850um 6.620um
 paint ndiff
 
 # pdiff
-box values 0.780um 2.060um 1.590um 2.560um
+box values 1.020um 2.060um 1.830um 2.560um
 paint pdiff
-box values 1.290um 5.000um 2.100um 5.500um
+box values 1.530um 5.000um 2.340um 5.500um
 paint pdiff
 
 # poly
-box values 0.270um 1.600um 0.570um 1.900um
+box values 0.510um 1.600um 0.810um 1.900um
 paint poly
-box values 0.270um 5.660um 0.570um 5.960um
+box values 0.510um 5.835um 0.810um 6.135um
 paint poly
-box values 0.355um 1.600um 0.740um 1.900um
+box values 0.595um 1.600um 0.980um 1.900um
 paint poly
-box values 0.355um 5.880um 1.760um 6.030um
+box values 0.595um 5.920um 2.000um 6.050um
 paint poly
-box values 0.610um 0.760um 0.740um 1.620um
+box values 0.850um 0.760um 0.980um 1.620um
 paint poly
-box values 0.610um 1.440um 0.740um 1.900um
+box values 0.850um 1.440um 0.980um 1.900um
 paint poly
-box values 0.780um 4.630um 1.080um 4.930um
+box values 1.020um 4.620um 1.320um 4.920um
 paint poly
-box values 0.865um 4.630um 1.760um 4.930um
+box values 1.105um 4.695um 2.000um 4.845um
 paint poly
-box values 1.120um 0.760um 1.250um 1.620um
+box values 1.360um 0.760um 1.490um 1.620um
 paint poly
-box values 1.120um 1.440um 1.250um 1.680um
+box values 1.360um 1.440um 1.490um 1.640um
 paint poly
-box values 1.120um 1.530um 2.525um 1.680um
+box values 1.360um 1.510um 2.765um 1.640um
 paint poly
-box values 1.120um 1.880um 1.250um 2.740um
+box values 1.360um 1.880um 1.490um 2.740um
 paint poly
-box values 1.120um 2.560um 1.250um 2.930um
+box values 1.360um 2.560um 1.490um 2.865um
 paint poly
-box values 1.120um 2.630um 2.015um 2.930um
+box values 1.360um 2.715um 2.255um 2.865um
 paint poly
-box values 1.630um 4.630um 1.760um 5.000um
+box values 1.870um 4.695um 2.000um 5.000um
 paint poly
-box values 1.630um 4.820um 1.760um 5.680um
+box values 1.870um 4.820um 2.000um 5.680um
 paint poly
-box values 1.630um 5.880um 1.760um 6.120um
+box values 1.870um 5.920um 2.000um 6.120um
 paint poly
-box values 1.630um 5.940um 1.760um 6.800um
+box values 1.870um 5.940um 2.000um 6.800um
 paint poly
-box values 1.800um 2.630um 2.100um 2.930um
+box values 2.040um 2.640um 2.340um 2.940um
 paint poly
-box values 2.140um 5.660um 2.270um 6.120um
+box values 2.380um 5.660um 2.510um 6.120um
 paint poly
-box values 2.140um 5.660um 2.525um 5.960um
+box values 2.380um 5.660um 2.765um 5.960um
 paint poly
-box values 2.140um 5.940um 2.270um 6.800um
+box values 2.380um 5.940um 2.510um 6.800um
 paint poly
-box values 2.310um 1.600um 2.610um 1.900um
+box values 2.550um 1.425um 2.850um 1.725um
 paint poly
-box values 2.310um 5.660um 2.610um 5.960um
+box values 2.550um 5.660um 2.850um 5.960um
 paint poly
 
 # psc
@@ -107,6 +107,10 @@ box values 2.560um -0.080um 2.720um 0.080um
 paint psc
 box values 2.560um 7.480um 2.720um 7.640um
 paint psc
+box values 3.040um -0.080um 3.200um 0.080um
+paint psc
+box values 3.040um 7.480um 3.200um 7.640um
+paint psc
 
 # nsc
 box values 0.160um 3.700um 0.320um 3.860um
@@ -121,169 +125,169 @@ box values 2.080um 3.700um 2.240um 3.860um
 paint nsc
 box values 2.560um 3.700um 2.720um 3.860um
 paint nsc
+box values 3.040um 3.700um 3.200um 3.860um
+paint nsc
 
 # ndc
-box values 0.340um 1.110um 0.500um 1.270um
+box values 0.580um 1.110um 0.740um 1.270um
 paint ndc
-box values 0.850um 1.110um 1.010um 1.270um
+box values 1.090um 1.110um 1.250um 1.270um
 paint ndc
-box values 1.360um 1.110um 1.520um 1.270um
+box values 1.600um 1.110um 1.760um 1.270um
 paint ndc
-box values 1.360um 6.290um 1.520um 6.450um
+box values 1.600um 6.290um 1.760um 6.450um
 paint ndc
-box values 1.870um 6.290um 2.030um 6.450um
+box values 2.110um 6.290um 2.270um 6.450um
 paint ndc
-box values 2.380um 6.290um 2.540um 6.450um
+box values 2.620um 6.290um 2.780um 6.450um
 paint ndc
 
 # pdc
-box values 0.850um 2.230um 1.010um 2.390um
+box values 1.090um 2.230um 1.250um 2.390um
 paint pdc
-box values 1.360um 2.230um 1.520um 2.390um
+box values 1.600um 2.230um 1.760um 2.390um
 paint pdc
-box values 1.360um 5.170um 1.520um 5.330um
+box values 1.600um 5.170um 1.760um 5.330um
 paint pdc
-box values 1.870um 5.170um 2.030um 5.330um
+box values 2.110um 5.170um 2.270um 5.330um
 paint pdc
 
 # pc
-box values 0.340um 1.670um 0.500um 1.830um
+box values 0.580um 1.670um 0.740um 1.830um
 paint pc
-box values 0.340um 5.730um 0.500um 5.890um
+box values 0.580um 5.905um 0.740um 6.065um
 paint pc
-box values 0.850um 4.700um 1.010um 4.860um
+box values 1.090um 4.690um 1.250um 4.850um
 paint pc
-box values 1.870um 2.700um 2.030um 2.860um
+box values 2.110um 2.710um 2.270um 2.870um
 paint pc
-box values 2.380um 1.670um 2.540um 1.830um
+box values 2.620um 1.495um 2.780um 1.655um
 paint pc
-box values 2.380um 5.730um 2.540um 5.890um
+box values 2.620um 5.730um 2.780um 5.890um
 paint pc
 
 # m1
-box values 0.000um -0.220um 2.880um 0.220um
+box values 0.000um -0.220um 3.360um 0.220um
 paint m1
-box values 0.000um 3.560um 2.880um 4.000um
+box values 0.000um 3.560um 3.360um 4.000um
 paint m1
-box values 0.000um 7.340um 2.880um 7.780um
+box values 0.000um 7.340um 3.360um 7.780um
 paint m1
-box values 0.270um 1.600um 0.570um 1.900um
+box values 0.510um 1.600um 0.810um 1.900um
 paint m1
-box values 0.270um 5.660um 0.570um 5.960um
+box values 0.510um 5.835um 0.810um 6.135um
 paint m1
-box values 0.315um 1.045um 0.525um 1.335um
+box values 0.580um 0.000um 0.740um 1.240um
 paint m1
-box values 0.340um 0.757um 0.500um 1.320um
+box values 0.580um 1.060um 0.740um 1.320um
 paint m1
-box values 0.780um 4.630um 1.080um 4.930um
+box values 1.020um 4.620um 1.320um 4.920um
 paint m1
-box values 0.825um 2.165um 1.035um 2.455um
+box values 1.065um 2.165um 1.275um 2.455um
 paint m1
-box values 0.850um 0.757um 1.010um 1.320um
+box values 1.090um 1.060um 1.250um 1.320um
 paint m1
-box values 0.850um 1.190um 1.010um 2.310um
+box values 1.090um 1.190um 1.250um 2.310um
 paint m1
-box values 0.850um 2.180um 1.010um 2.743um
+box values 1.090um 2.180um 1.250um 2.440um
 paint m1
-box values 1.335um 2.165um 1.545um 2.455um
+box values 1.575um 1.045um 1.785um 1.335um
 paint m1
-box values 1.335um 5.105um 1.545um 5.395um
+box values 1.575um 2.165um 1.785um 2.455um
 paint m1
-box values 1.360um 0.000um 1.520um 1.240um
+box values 1.575um 5.105um 1.785um 5.395um
 paint m1
-box values 1.360um 0.757um 1.520um 1.320um
+box values 1.575um 6.225um 1.785um 6.515um
 paint m1
-box values 1.360um 2.180um 1.520um 2.743um
+box values 1.600um 0.860um 1.760um 1.320um
 paint m1
-box values 1.360um 4.817um 1.520um 5.380um
+box values 1.600um 2.180um 1.760um 2.640um
 paint m1
-box values 1.360um 6.240um 1.520um 6.803um
+box values 1.600um 4.920um 1.760um 5.380um
 paint m1
-box values 1.360um 6.320um 1.520um 7.560um
+box values 1.600um 6.240um 1.760um 6.700um
 paint m1
-box values 1.800um 2.630um 2.100um 2.930um
+box values 2.040um 2.640um 2.340um 2.940um
 paint m1
-box values 1.845um 5.105um 2.055um 5.395um
+box values 2.085um 5.105um 2.295um 5.395um
 paint m1
-box values 1.870um 4.817um 2.030um 5.380um
+box values 2.110um 5.120um 2.270um 5.380um
 paint m1
-box values 1.870um 5.250um 2.030um 6.370um
+box values 2.110um 5.250um 2.270um 6.370um
 paint m1
-box values 1.870um 6.240um 2.030um 6.803um
+box values 2.110um 6.240um 2.270um 6.500um
 paint m1
-box values 2.310um 1.600um 2.610um 1.900um
+box values 2.550um 1.425um 2.850um 1.725um
 paint m1
-box values 2.310um 5.660um 2.610um 5.960um
+box values 2.550um 5.660um 2.850um 5.960um
 paint m1
-box values 2.355um 6.225um 2.565um 6.515um
+box values 2.620um 6.240um 2.780um 6.500um
 paint m1
-box values 2.380um 6.240um 2.540um 6.803um
+box values 2.620um 6.320um 2.780um 7.560um
 paint m1
 
 # via1
-box values 0.320um 1.090um 0.520um 1.290um
+box values 0.560um 1.650um 0.760um 1.850um
 paint via1
-box values 0.320um 1.650um 0.520um 1.850um
+box values 0.560um 5.885um 0.760um 6.085um
 paint via1
-box values 0.320um 5.710um 0.520um 5.910um
+box values 1.070um 2.210um 1.270um 2.410um
 paint via1
-box values 0.830um 2.210um 1.030um 2.410um
+box values 1.070um 4.670um 1.270um 4.870um
 paint via1
-box values 0.830um 4.680um 1.030um 4.880um
+box values 1.580um 1.090um 1.780um 1.290um
 paint via1
-box values 1.340um 2.210um 1.540um 2.410um
+box values 1.580um 2.210um 1.780um 2.410um
 paint via1
-box values 1.340um 5.150um 1.540um 5.350um
+box values 1.580um 5.150um 1.780um 5.350um
 paint via1
-box values 1.850um 2.680um 2.050um 2.880um
+box values 1.580um 6.270um 1.780um 6.470um
 paint via1
-box values 1.850um 5.150um 2.050um 5.350um
+box values 2.090um 2.690um 2.290um 2.890um
 paint via1
-box values 2.360um 1.650um 2.560um 1.850um
+box values 2.090um 5.150um 2.290um 5.350um
 paint via1
-box values 2.360um 5.710um 2.560um 5.910um
+box values 2.600um 1.475um 2.800um 1.675um
 paint via1
-box values 2.360um 6.270um 2.560um 6.470um
+box values 2.600um 5.710um 2.800um 5.910um
 paint via1
 
 # m2
-box values 0.275um 1.090um 1.585um 1.290um
+box values 0.560um 1.605um 0.760um 6.130um
 paint m2
-box values 0.320um 1.605um 0.520um 5.955um
+box values 1.070um 2.165um 1.270um 4.915um
 paint m2
-box values 0.830um 2.165um 1.030um 4.925um
+box values 1.580um 1.045um 1.780um 5.395um
 paint m2
-box values 1.295um 6.270um 2.605um 6.470um
+box values 1.580um 2.165um 1.780um 6.515um
 paint m2
-box values 1.340um 1.045um 1.540um 6.515um
+box values 2.090um 2.645um 2.290um 5.395um
 paint m2
-box values 1.850um 2.635um 2.050um 5.395um
-paint m2
-box values 2.360um 1.605um 2.560um 5.955um
+box values 2.600um 1.430um 2.800um 5.955um
 paint m2
 
 # ports
-box values 0.340um 1.670um 0.500um 1.830um
+box values 2.620um 1.495um 2.780um 1.655um
 label A FreeSans 0.1um 0 0 0 c metal1
 port make 1
 port use signal
 port class input
-box values 2.380um 5.730um 2.540um 5.890um
+box values 0.580um 5.905um 0.740um 6.065um
 label AB FreeSans 0.1um 0 0 0 c metal1
 port make 2
 port use signal
 port class input
-box values 0.850um 1.670um 1.010um 1.830um
+box values 1.090um 1.670um 1.250um 1.830um
 label Y FreeSans 0.1um 0 0 0 c metal1
 port make 3
 port use signal
 port class output
-box values 1.870um 5.730um 2.030um 5.890um
+box values 2.110um 5.730um 2.270um 5.890um
 label YB FreeSans 0.1um 0 0 0 c metal1
 port make 4
 port use signal
 port class output
-box values 1.360um 3.700um 1.520um 3.860um
+box values 1.600um 3.700um 1.760um 3.860um
 label PCy FreeSans 0.1um 0 0 0 c metal2
 port make 5
 port use signal
@@ -305,6 +309,6 @@ port use ground
 port class inout
 
 # boundary
-box values 0um 0um 2.880um 7.560um
+box values 0um 0um 3.360um 7.560um
 property FIXED_BBOX [box values]
 save wa_pal2nb_buf

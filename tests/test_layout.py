@@ -6,11 +6,12 @@ import os
 import subprocess
 import sys
 from dataclasses import replace
+from functools import partial
 from pathlib import Path
 
 import pytest
 
-from walc import cells, cli, layout, lef, magic
+from walc import cells, cli, kit, layout, lef, magic
 from walc import template as t
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,28 +36,173 @@ def test_tcl_is_deterministic(name):
 def test_cell_sits_in_its_outline(name):
     cell = cells.cell(name)
     drawing = layout.draw_cell(cell)
-    inside = [r for r in drawing.rects if r.layer not in ("nwell", "m1", "psd", "nsd")]
+    inside = [r for r in drawing.rects if r.layer != "nwell"]
     assert min(r.x0 for r in inside) >= 0
     assert max(r.x1 for r in inside) <= cell.width
     assert cell.width % t.SITE_WIDTH == 0
 
 
-def test_pcy_is_on_a_metal2_track():
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_metal2_is_vertical_and_clear_of_the_sides(name):
+    cell = cells.cell(name)
+    for rect in layout.draw_cell(cell).layer("m2"):
+        assert rect.y1 - rect.y0 > rect.x1 - rect.x0
+        assert rect.x0 >= t.METAL2_SIDE and rect.x1 <= cell.width - t.METAL2_SIDE
+
+
+def test_pcy_is_on_the_centre_line():
     for cell in cells.CELLS.values():
-        labels = [l for l in layout.draw_cell(cell).labels if l.net == "PCy"]
+        drawing = layout.draw_cell(cell)
+        labels = [l for l in drawing.labels if l.net == "PCy"]
         assert labels and all(l.layer == "m2" for l in labels)
-        for label in labels:
-            centre = (label.rect.x0 + label.rect.x1) // 2
-            assert centre % t.SITE_WIDTH == 0
+        strips = [r for r in drawing.layer("m2") if layout.centre_x(r) == cell.width // 2]
+        assert strips and min(r.y0 for r in strips) < t.NMOS_TOP
+        assert max(r.y1 for r in strips) > t.mirror_y(t.NMOS_TOP)
+
+
+# ------------------------------------------------------------------------
+# grid and halves
+# ------------------------------------------------------------------------
+
+def grid_half(width, sizes):
+    """A row of contacts over every column, each with a via and a crossing."""
+    reach = t.columns(width)
+    nets = ["VSS"]
+    for index in range(2 * reach):
+        nets += [("N1", "A"), "VSS"]
+    items = [layout.Stack("n", -reach, tuple(nets))]
+    for column in range(-reach, reach + 1):
+        items.append(layout.Via(column, t.NMOS_TOP - sizes["N1"].finger // 2))
+        if abs(t.column_x(column, width) - width // 2) + 100 <= width // 2 - t.METAL2_SIDE:
+            items.append(layout.Crossing(column, t.NMOS_TOP - sizes["N1"].finger // 2))
+    return items
+
+
+@pytest.mark.parametrize("sites", range(4, 17))
+def test_halves_meet_at_every_width(sites):
+    width = sites * t.SITE_WIDTH
+    reach = t.columns(width)
+    fingers = 2 * reach
+    cell = cells.Cell(name="grid", summary="grid", sites=sites, pins=(), half=partial(grid_half, width),
+                      sizes={"N1": layout.Device(500 * fingers, fingers),
+                             "N2": layout.Device(500 * fingers, fingers)},
+                      turn_devices={"N1": "N2"})
+    drawing = layout.draw_cell(cell)
+    lower = {layout.centre_x(r) for r in drawing.layer("ndc") if r.y1 < t.VDD_RAIL}
+    upper = {layout.centre_x(r) for r in drawing.layer("ndc") if r.y0 > t.VDD_RAIL}
+    assert lower == upper and len(lower) == 2 * reach + 1
+    assert min(lower) - 150 >= t.SIDE_MARGIN and max(lower) + 150 <= width - t.SIDE_MARGIN
+    assert any(r.y0 < t.VDD_RAIL < r.y1 for r in drawing.layer("m2"))
+
+
+def half_without(item_type, column):
+    """The PAL-2N half with one kind of item taken out at one column."""
+    def half(sizes):
+        return [item for item in cells.buffer_half("pal2n", sizes)
+                if not (isinstance(item, item_type) and item.column == column)]
+    return half
+
+
+def test_halves_that_miss_fail():
+    cell = replace(cells.cell("wa_pal2n_buf"), half=half_without(layout.Pad, 1))
+    with pytest.raises(layout.LayoutError, match="miss each other, the crossing of Y"):
+        layout.draw_cell(cell)
+
+
+def test_crossing_without_its_via_fails():
+    cell = replace(cells.cell("wa_pal2n_buf"), half=half_without(layout.Via, -1))
+    with pytest.raises(layout.LayoutError, match="crossing of Y starts on no via"):
+        layout.draw_cell(cell)
+
+
+def test_metal2_near_a_side_fails():
+    wide = cells.cell("wa_pal2nb_buf")
+    with pytest.raises(layout.LayoutError, match="Metal2 at x"):
+        layout.draw_cell(replace(wide, sites=6))
+
+
+# ------------------------------------------------------------------------
+# sizes of each half
+# ------------------------------------------------------------------------
+
+def sized(sites=6, **devices):
+    return cells.buffer("wa_sized_buf", "sized PAL-2N buffer", "pal2n", sites=sites,
+                        input_width=500, pmos_width=500, sizes=devices)
+
+
+def test_each_half_reads_its_own_sizes():
+    drawing = layout.draw_cell(sized(N2=layout.Device(800), N4=layout.Device(800)))
+    heights = sorted({r.y1 - r.y0 for r in drawing.layer("ndiff")})
+    assert heights == [500, 800]
+
+
+@pytest.mark.parametrize("devices", [{"N2": 800}, {"N4": 800}])
+def test_unequal_fingers_in_a_stack_fail(devices):
+    cell = sized(**{name: layout.Device(width) for name, width in devices.items()})
+    with pytest.raises(layout.LayoutError, match="differ in width"):
+        layout.draw_cell(cell)
+
+
+def test_unread_size_fails():
+    with pytest.raises(layout.LayoutError, match="N5 are read by no device"):
+        layout.draw_cell(sized(N5=layout.Device(500)))
+
+
+def test_missing_size_fails():
+    cell = cells.cell("wa_pal2n_buf")
+    sizes = {name: size for name, size in cell.sizes.items() if name != "P2"}
+    with pytest.raises(layout.LayoutError, match="P1 has no size"):
+        layout.draw_cell(replace(cell, sizes=sizes))
+
+
+def test_finger_count_must_match():
+    cell = sized(8, P1=layout.Device(1000, 2))
+    with pytest.raises(layout.LayoutError, match="P1 is drawn with 1 fingers"):
+        layout.draw_cell(replace(cell, sizes={**cell.sizes, "P2": layout.Device(1000, 2)},
+                                 half=half_one_finger))
+
+
+def half_one_finger(sizes):
+    """The PAL-2N half drawn as if its PMOS had one finger."""
+    one = layout.Sizes({**sizes.devices, "P1": layout.Device(500)})
+    items = cells.buffer_half("pal2n", one)
+    sizes.read |= one.read
+    return items
+
+
+def test_split_width_fails():
+    with pytest.raises(layout.LayoutError, match="equal fingers"):
+        layout.draw_cell(sized(8, P1=layout.Device(1005, 2), P2=layout.Device(1005, 2)))
+
+
+def test_pmos_near_a_side_fails():
+    with pytest.raises(layout.LayoutError, match="PMOS diffusion at x"):
+        layout.draw_cell(sized(7, P1=layout.Device(1000, 2), P2=layout.Device(1000, 2)))
+
+
+def test_two_fingers_share_one_diffusion():
+    cell = sized(8, P1=layout.Device(1000, 2), P2=layout.Device(1000, 2))
+    drawing = layout.draw_cell(cell)
+    lower = [r for r in drawing.layer("pdiff") if r.y1 < t.VDD_RAIL]
+    assert len(lower) == 1 and lower[0].y1 - lower[0].y0 == 500
+    gates = [r for r in drawing.layer("poly")
+             if r.y0 <= lower[0].y0 and r.y1 >= lower[0].y1
+             and lower[0].x0 < r.x0 and r.x1 < lower[0].x1]
+    assert len(gates) == 2
 
 
 def test_nmos_just_past_zone_fails():
-    cell = cells.cell("wa_pal2n_buf")
-    sizes = {**cell.sizes, "N1": t.NMOS_MAX + 10, "N3": t.NMOS_MAX + 10}
     with pytest.raises(layout.LayoutError, match="over the zone"):
-        layout.draw_half(cell.lower, sizes)
-    sizes = {**cell.sizes, "N1": t.NMOS_MAX, "N3": t.NMOS_MAX}
-    layout.draw_half(cell.lower, sizes)
+        layout.draw_cell(sized(**{name: layout.Device(t.NMOS_MAX + 10)
+                                  for name in ("N1", "N2", "N3", "N4")}))
+    layout.draw_cell(sized(**{name: layout.Device(t.NMOS_MAX)
+                              for name in ("N1", "N2", "N3", "N4")}))
+
+
+def test_pmos_finger_under_its_pad_room():
+    with pytest.raises(layout.LayoutError, match="no room for the gate pad"):
+        layout.draw_cell(sized(P1=layout.Device(950), P2=layout.Device(950)))
+    layout.draw_cell(sized(P1=layout.Device(940), P2=layout.Device(940)))
 
 
 def test_pmos_just_past_zone_fails():
@@ -74,13 +220,23 @@ def test_narrow_diffusion_fails():
 @pytest.mark.parametrize("widths", [(600, 700), (700, 600)])
 def test_unequal_widths_in_a_stack_fail(widths):
     stack = layout.Stack("n", 0, ("PCy", ("N1", "A"), "Y", ("N3", "YB"), "VSS"))
+    sizes = layout.Sizes({"N1": layout.Device(widths[0]), "N3": layout.Device(widths[1])})
     with pytest.raises(layout.LayoutError, match="differ in width"):
-        layout.stack_width(stack, {"N1": widths[0], "N3": widths[1]})
+        layout.stack_width(stack, sizes)
+
+
+def test_minimum_metal1_area_holds():
+    for cell in cells.CELLS.values():
+        rects = layout.draw_cell(cell).rects
+        for index, rect in enumerate(rects):
+            if rect.layer == "m1":
+                assert layout.metal1_area(rects, index) >= t.METAL1_AREA
 
 
 def test_label_off_the_pins_fails():
     cell = cells.cell("wa_pal2n_buf")
-    stray = replace(cell, lower=cell.lower + (layout.Pin("Q", "m1", 0, t.CHANNEL),))
+    stray = replace(cell, half=lambda sizes: cells.buffer_half("pal2n", sizes)
+                    + [layout.Pin("Q", "m1", 1, t.CHANNEL)])
     with pytest.raises(magic.MagicError, match="label Q is not a pin"):
         magic.tcl_text(stray)
 
@@ -88,6 +244,35 @@ def test_label_off_the_pins_fails():
 def test_unknown_cell_fails():
     with pytest.raises(cells.CellError, match="no cell named"):
         cells.cell("wa_nothing")
+
+
+def test_unknown_form_fails():
+    with pytest.raises(cells.CellError, match="neither pal2n nor pal2nb"):
+        cells.buffer("wa_odd_buf", "odd", "pal2x", 6, 500, 500)
+
+
+def built_views(build, names):
+    for folder, suffix in (("tcl", "tcl"), ("lef", "lef")):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+        for name in names:
+            (build / folder / f"{name}.{suffix}").write_text(f"{name}\n")
+    (build / "lef" / "walc_site.lef").write_text("site\n")
+
+
+def test_update_copies_the_library_cells_only(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    built_views(tmp_path / "build", list(cells.CELLS) + ["wa_stray_buf"])
+    assert cli.main(["--build", "build", "update"]) == 0
+    assert sorted(p.stem for p in (tmp_path / "tcl").iterdir()) == sorted(cells.CELLS)
+    assert (tmp_path / "lef" / "walc_site.lef").is_file()
+
+
+def test_update_with_a_view_missing_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    built_views(tmp_path / "build", list(cells.CELLS)[1:])
+    assert cli.main(["--build", "build", "update"]) == 1
+    assert f"{list(cells.CELLS)[0]}.tcl" in capsys.readouterr().err
+    assert not (tmp_path / "tcl").exists()
 
 
 def test_unknown_kit_fails_on_the_command_line(capsys):
@@ -163,3 +348,52 @@ def test_lef_without_the_macro_fails(tmp_path):
 def test_list_names_every_cell(capsys):
     assert cli.main(["list", "--names"]) == 0
     assert capsys.readouterr().out.split() == list(cells.CELLS)
+# ------------------------------------------------------------------------
+# built and extracted by Magic
+# ------------------------------------------------------------------------
+
+EXTRACT = """load {name}
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o {name}.spice
+quit -noprompt
+"""
+
+
+def extracted_devices(cell, build):
+    """Devices of a cell built by Magic and extracted by it, as (model, gate, width)."""
+    tcl = magic.write_tcl(cell, build / "tcl")
+    assert magic.run_script(cell.name, tcl, build) == 0
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc())]
+    subprocess.run(command, input=EXTRACT.format(name=cell.name), text=True,
+                   capture_output=True, cwd=build / "mag", check=True)
+    netlist = (build / "mag" / f"{cell.name}.spice").read_text()
+    devices = []
+    for line in netlist.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            width = next(f for f in fields if f.startswith("w="))
+            devices.append((fields[5], fields[2], round(float(width[2:-1]) * 1000)))
+    assert devices, f"no devices in the extraction of {cell.name}"
+    return devices
+
+
+def total_width(devices, model, gate):
+    return sum(width for kind, net, width in devices if kind == model and net == gate)
+
+
+def test_two_fingers_extract_to_the_described_width(tmp_path):
+    cell = sized(8, P1=layout.Device(1000, 2), P2=layout.Device(1000, 2))
+    devices = extracted_devices(cell, tmp_path)
+    for gate in ("YB", "Y"):
+        fingers = [d for d in devices if d[0] == "sg13_lv_pmos" and d[1] == gate]
+        assert len(fingers) == 2
+        assert total_width(devices, "sg13_lv_pmos", gate) == 1000
+
+
+def test_halves_of_unequal_size_extract_apart(tmp_path):
+    cell = sized(N2=layout.Device(800), N4=layout.Device(800))
+    devices = extracted_devices(cell, tmp_path)
+    assert total_width(devices, "sg13_lv_nmos", "A") == 500
+    assert total_width(devices, "sg13_lv_nmos", "AB") == 800

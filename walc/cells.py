@@ -3,9 +3,12 @@
 # ------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
+from functools import partial
+from typing import Callable
 
 from walc import template as t
-from walc.layout import Jog, Metal1, Metal2, Pad, Pin, SharedGate, Stack, Strap, Via
+from walc.layout import (PAD, Bar, Crossing, Device, Jog, LayoutError, Metal1, Pad, Pin,
+                         SharedGate, Stack, Strap, Via, contact_rows)
 
 
 class CellError(Exception):
@@ -14,14 +17,20 @@ class CellError(Exception):
 
 @dataclass(frozen=True)
 class Cell:
+    """A double-height cell whose upper half is its lower half turned.
+
+    half(sizes) gives the items of the lower half. The upper half is drawn
+    from the same function with the sizes of the turned devices, and its
+    nets are renamed by turn_names.
+    """
     name: str
     summary: str
     sites: int
     pins: tuple
     sizes: dict
-    lower: tuple
-    upper: tuple = None
+    half: Callable
     turn_names: dict = field(default_factory=dict)
+    turn_devices: dict = field(default_factory=dict)
 
     @property
     def width(self):
@@ -35,72 +44,117 @@ BUFFER_PINS = (("A", INPUT), ("AB", INPUT), ("Y", OUTPUT), ("YB", OUTPUT),
                ("PCy", INPUT), ("VDD", POWER), ("VSS", GROUND))
 
 PAIR_TURN = {"A": "AB", "AB": "A", "Y": "YB", "YB": "Y"}
+BUFFER_TURN = {"N1": "N2", "N3": "N4", "P1": "P2"}
 
 
 # ------------------------------------------------------------------------
 # buffer stage
 # ------------------------------------------------------------------------
 
-# Gap from a PMOS top edge to the centre of a poly pad above it, set by
-# the poly contact to diffusion spacing (Cnt.e).
-PAD_ABOVE_PMOS = 220
-LOW_JOG = t.NMOS_TOP + 165
+# Poly pad centre above the PMOS top edge, set by the poly contact to
+# diffusion space (Cnt.e) and the Metal1 space to the contact strips.
+PAD_ABOVE_PMOS = 230
+
+METAL1_SPACE = 180
+
+# input gate jog, 70 nm above the NMOS (Gat.d)
+INPUT_JOG  = t.NMOS_TOP + 135
+JOG_HALF   = 65
+
+# clamp to PMOS gate jog, 180 nm above the input jog (Gat.b)
+CLAMP_JOG  = INPUT_JOG + JOG_HALF + 180 + JOG_HALF
 
 
-def buffer_half(sizes, clamp_gate):
-    """Y side of a buffer stage; the YB side is this turned about the centre."""
-    nmos_middle = t.NMOS_TOP - sizes["N1"] // 2
-    pmos_top = t.PMOS_BOTTOM + sizes["P1"]
-    pmos_middle = t.PMOS_BOTTOM + sizes["P1"] // 2
+def buffer_half(form, sizes):
+    """Y side of a buffer stage, columns counted from the cell centre.
+
+    The input NMOS and the PMOS take their source from PCy at column 0,
+    under the Metal2 strip, so PCy needs no horizontal wire. Y leaves on
+    Metal2 at column -1 for the other half's PMOS gate, whose pad sits at
+    column +1 of that half.
+    """
+    nmos = sizes["N1"]
+    pmos = sizes["P1"]
+    nmos_middle = t.NMOS_TOP - nmos.finger // 2
+    pmos_top = t.PMOS_BOTTOM + pmos.finger
+    pmos_middle = t.PMOS_BOTTOM + pmos.finger // 2
     above = pmos_top + PAD_ABOVE_PMOS
-    crossed = clamp_gate == "AB"
+    if above + PAD // 2 + METAL1_SPACE > t.VDD_RAIL - t.RAIL_WIDTH // 2:
+        raise LayoutError(f"a PMOS finger of {pmos.finger} nm leaves no room for the gate "
+                          f"pad under the VDD rail, draw it in more fingers")
+    clamp_gate = "YB" if form == "pal2n" else "AB"
+    input_pad = 1 if form == "pal2n" else 2
 
     items = [
         # devices
-        Stack("n", 0, ("PCy", ("N1", "A"), "Y", ("N3", clamp_gate), "VSS")),
-        Stack("p", 1, ("Y", ("P1", "YB"), "PCy")),
+        Stack("n", -2, ("VSS", ("N3", clamp_gate), "Y", ("N1", "A"), "PCy")),
 
         # input gate
-        Jog(0.5, 0, t.NMOS_TOP, t.CHANNEL),
-        Pad(0, t.CHANNEL, via=crossed),
+        Jog(-0.5, input_pad, t.NMOS_TOP, INPUT_JOG, half=JOG_HALF),
+        Pad(input_pad, INPUT_JOG, via=form == "pal2nb"),
 
-        # output through the channel
-        Metal1(1, nmos_middle, pmos_middle),
-        Via(1, pmos_middle),
-        Metal2(1, pmos_middle, t.mirror_y(above)),
+        # output through the channel and over to the other half
+        Metal1(-1, nmos_middle, pmos_middle),
+        Via(-1, pmos_middle),
+        Crossing(-1, pmos_middle, "Y"),
 
-        # cross-coupled gate from the other half
-        Jog(1.5, 3, pmos_top, above),
-        Pad(3, above, via=True),
+        # cross-coupled gate, landing of the other half's output
+        Pad(1, above, via=True),
 
         # power clock and ground
         Via(0, nmos_middle),
-        Metal2(0, nmos_middle, column2=2),
-        Metal2(2, nmos_middle, t.mirror_y(nmos_middle)),
-        Via(2, pmos_middle),
-        Strap(2),
+        Via(0, pmos_middle),
+        Crossing(0, nmos_middle, "PCy"),
+        Strap(-2),
 
         # ports
-        Pin("A", "m1", 0, t.CHANNEL),
-        Pin("Y", "m1", 1, t.CHANNEL),
-        Pin("PCy", "m2", 2, t.VDD_RAIL),
+        Pin("A", "m1", input_pad, INPUT_JOG),
+        Pin("Y", "m1", -1, t.CHANNEL),
+        Pin("PCy", "m2", 0, t.VDD_RAIL),
     ]
-    if crossed:
-        # A narrow jog low in the channel keeps 0.18 um of poly space to
-        # the PMOS gate's end cap right above it.
-        items += [Jog(1.5, 4, t.NMOS_TOP, LOW_JOG, half=75),
-                  Pad(4, t.CHANNEL, via=True),
-                  Metal2(4, t.CHANNEL, t.mirror_y(t.CHANNEL))]
+
+    if pmos.fingers == 1:
+        items += [Stack("p", -1, ("Y", ("P1", "YB"), "PCy")),
+                  Jog(-0.5, 1, pmos_top, above, half=75)]
+    elif pmos.fingers == 2:
+        # The outer PMOS source joins column 0 over the Y strip and its via.
+        rows = contact_rows(t.PMOS_BOTTOM, pmos_top)
+        y_top = max(rows[-1] + t.CONTACT + t.M1_END, pmos_middle + t.VIA // 2 + t.VIA_END)
+        arm = y_top + METAL1_SPACE + t.CONTACT // 2
+        items += [Stack("p", -2, ("PCy", ("P1", "YB"), "Y", ("P1", "YB"), "PCy")),
+                  Jog(-1.5, 1, pmos_top, above, half=75),
+                  Metal1(-2, pmos_middle, arm), Metal1(0, pmos_middle, arm),
+                  Bar(-2, 0, arm)]
     else:
-        items.append(SharedGate(1.5))
-    return tuple(items)
+        raise LayoutError(f"a buffer PMOS is drawn in one or two fingers, "
+                          f"not {pmos.fingers}")
+
+    if form == "pal2n":
+        if pmos.fingers == 1:
+            items.append(Jog(-1.5, -0.5, t.NMOS_TOP, CLAMP_JOG, half=JOG_HALF))
+        else:
+            items.append(SharedGate(-1.5))
+    else:
+        if pmos.fingers != 1:
+            raise LayoutError("a PAL-2NB buffer is drawn with a one-finger PMOS only")
+        # The clamp takes AB from the other half's input pad.
+        items += [Jog(-1.5, -2, t.NMOS_TOP, t.CHANNEL),
+                  Pad(-2, t.CHANNEL, via=True),
+                  Crossing(input_pad, INPUT_JOG, "A")]
+    return items
 
 
-def buffer(name, summary, clamp_gate, input_width, pmos_width):
-    sizes = {"N1": input_width, "N2": input_width, "N3": input_width, "N4": input_width,
-             "P1": pmos_width, "P2": pmos_width}
-    return Cell(name=name, summary=summary, sites=6, pins=BUFFER_PINS, sizes=sizes,
-                lower=buffer_half(sizes, clamp_gate), turn_names=PAIR_TURN)
+def buffer(name, summary, form, sites, input_width, pmos_width, pmos_fingers=1,
+           sizes=None):
+    if form not in ("pal2n", "pal2nb"):
+        raise CellError(f"{name}: buffer form '{form}' is neither pal2n nor pal2nb")
+    nmos = Device(input_width)
+    pmos = Device(pmos_width, pmos_fingers)
+    table = {"N1": nmos, "N2": nmos, "N3": nmos, "N4": nmos, "P1": pmos, "P2": pmos}
+    table.update(sizes or {})
+    return Cell(name=name, summary=summary, sites=sites, pins=BUFFER_PINS, sizes=table,
+                half=partial(buffer_half, form),
+                turn_names=PAIR_TURN, turn_devices=BUFFER_TURN)
 
 
 # ------------------------------------------------------------------------
@@ -108,10 +162,12 @@ def buffer(name, summary, clamp_gate, input_width, pmos_width):
 # ------------------------------------------------------------------------
 
 CELLS = {cell.name: cell for cell in (
-    buffer("wa_pal2n_buf", "PAL-2N buffer",
-           clamp_gate="YB", input_width=500, pmos_width=500),
-    buffer("wa_pal2nb_buf", "PAL-2NB buffer",
-           clamp_gate="AB", input_width=500, pmos_width=500),
+    buffer("wa_pal2n_buf", "PAL-2N buffer", "pal2n", sites=6,
+           input_width=500, pmos_width=500),
+    # Two more Metal2 crossings (A and AB) take one more site, so that the
+    # cell keeps Metal2 clear of its sides.
+    buffer("wa_pal2nb_buf", "PAL-2NB buffer", "pal2nb", sites=7,
+           input_width=500, pmos_width=500),
 )}
 
 

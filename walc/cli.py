@@ -9,11 +9,20 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from walc import cells, kit, lef, magic
+from walc import cells, kit, layout, lef, magic
 
 
 class UsageError(Exception):
     pass
+
+
+class BuildError(Exception):
+    pass
+
+
+# errors that stop one cell and not the others
+CELL_ERRORS = (cells.CellError, layout.LayoutError, magic.MagicError, lef.LefError,
+               kit.KitError)
 
 
 def chosen(names):
@@ -24,9 +33,9 @@ def chosen(names):
 
 def build_cell(cell, build):
     tcl = magic.write_tcl(cell, build / "tcl")
-    drc = magic.run_script(cell.name, tcl, build)
+    count = magic.run_script(cell.name, tcl, build)
     lef.write_lef(cell, build / "lef" / "magic" / f"{cell.name}.lef", build / "lef")
-    return f"{cell.name}: {drc}"
+    return f"{cell.name}: magic drc count: {count}"
 
 
 def command_cells(arguments):
@@ -35,10 +44,18 @@ def command_cells(arguments):
     lef.write_site(build / "lef")
     selected = chosen(arguments.cells)
     workers = max(1, min(len(selected), arguments.jobs))
+    failed = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(build_cell, cell, build) for cell in selected]
-        for future in futures:
-            print(future.result(), flush=True)
+        futures = {cell.name: pool.submit(build_cell, cell, build) for cell in selected}
+        for name, future in futures.items():
+            try:
+                print(future.result(), flush=True)
+            except CELL_ERRORS as error:
+                message = str(error) if str(error).startswith(name) else f"{name}: {error}"
+                print(f"walc: {message}", file=sys.stderr, flush=True)
+                failed.append(name)
+    if failed:
+        raise BuildError(f"{len(failed)} of {len(selected)} cells failed: {' '.join(failed)}")
 
 
 def command_tcl(arguments):
@@ -46,21 +63,26 @@ def command_tcl(arguments):
         print(magic.write_tcl(cell, Path(arguments.build) / "tcl"))
 
 
-# committed views and where the build leaves them
-VIEWS = (("tcl", "tcl", "*.tcl"), ("lef", "lef", "*.lef"))
+# committed views of each cell, and the site
+VIEWS = (("tcl", "{cell}.tcl"), ("lef", "{cell}.lef"))
+SITE  = Path("lef") / "walc_site.lef"
 
 
 def command_update(arguments):
-    """Copy built views over the committed ones."""
+    """Copy the built views of the library's cells over the committed ones."""
     build = Path(arguments.build)
-    for built, committed, pattern in VIEWS:
-        sources = sorted((build / built).glob(pattern))
-        if not sources:
-            raise UsageError(f"nothing built in {build / built}, run 'walc cells' first")
-        Path(committed).mkdir(exist_ok=True)
-        for source in sources:
-            shutil.copyfile(source, Path(committed) / source.name)
-            print(Path(committed) / source.name)
+    copies = [(build / SITE, SITE)]
+    for cell in cells.CELLS:
+        for folder, pattern in VIEWS:
+            name = pattern.format(cell=cell)
+            copies.append((build / folder / name, Path(folder) / name))
+    missing = [str(source) for source, _ in copies if not source.is_file()]
+    if missing:
+        raise UsageError(f"not built: {', '.join(missing)}; run 'walc cells' first")
+    for source, committed in copies:
+        committed.parent.mkdir(exist_ok=True)
+        shutil.copyfile(source, committed)
+        print(committed)
 
 
 def command_list(arguments):
@@ -97,8 +119,7 @@ def main(argv=None):
     try:
         kit.kit_root(arguments.kit)
         arguments.run(arguments)
-    except (kit.KitError, cells.CellError, magic.MagicError, lef.LefError,
-            UsageError) as error:
+    except CELL_ERRORS + (UsageError, BuildError) as error:
         print(f"walc: {error}", file=sys.stderr)
         return 1
     return 0

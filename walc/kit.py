@@ -26,7 +26,10 @@ def kit_root(name=KIT):
 
 
 def magicrc(name=KIT):
-    return kit_root(name) / "libs.tech" / "magic" / f"{name}.magicrc"
+    path = kit_root(name) / "libs.tech" / "magic" / f"{name}.magicrc"
+    if not path.is_file():
+        raise KitError(f"Magic startup file {path.name} not found in {path.parent}")
+    return path
 
 
 def stdcell_lef(name=KIT):

@@ -3,9 +3,12 @@
 # ------------------------------------------------------------------------
 
 import re
+from dataclasses import dataclass, field
+from itertools import combinations, product
 from pathlib import Path
 
 from walc import template as t
+from walc.layout import draw_cell
 
 
 class LefError(Exception):
@@ -30,20 +33,196 @@ def site_text():
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------
+# Via1 cuts
+# ------------------------------------------------------------------------
+
+# Via1 cut of the kit (rule V1.a) and its border in Magic's cifoutput
+VIA1_CUT    = 190
+VIA1_BORDER = 5
+
+METALS = ("Metal1", "Metal2")
+
+
+def via1_cut(box):
+    """The GDS cut of one drawn via1 box, in nanometres."""
+    x0, y0, x1, y1 = box
+    size = VIA1_CUT + 2 * VIA1_BORDER
+    if (x1 - x0, y1 - y0) != (size, size):
+        raise LefError(f"via1 at {microns(x0)} {microns(y0)} is {x1 - x0} by {y1 - y0} nm; "
+                       f"only a {size} nm square makes one centred cut")
+    return (x0 + VIA1_BORDER, y0 + VIA1_BORDER, x1 - VIA1_BORDER, y1 - VIA1_BORDER)
+
+
+def via1_cuts(cell):
+    drawn = sorted({(r.x0, r.y0, r.x1, r.y1) for r in draw_cell(cell).rects if r.layer == "via1"})
+
+    # Refuse via1 boxes that touch: Magic merges them and cuts the merged
+    # area as a whole, not one cut for each box.
+    for a, b in combinations(drawn, 2):
+        if a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]:
+            raise LefError(f"{cell.name}: via1 at {microns(a[0])} {microns(a[1])} "
+                           f"touches via1 at {microns(b[0])} {microns(b[1])}")
+
+    try:
+        return [via1_cut(box) for box in drawn]
+    except LefError as error:
+        raise LefError(f"{cell.name}: {error}") from None
+
+
+def microns(value):
+    return f"{value / 1000:.3f}"
+
+
+def nanometres(word, line):
+    try:
+        return round(float(word) * 1000)
+    except ValueError:
+        raise LefError(f"unparsed LEF line: {line.strip()}") from None
+
+
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def covers(rects, box):
+    """Whether the union of rects covers box."""
+    clipped = [(max(r[0], box[0]), max(r[1], box[1]), min(r[2], box[2]), min(r[3], box[3]))
+               for r in rects if overlaps(r, box)]
+    xs = sorted({box[0], box[2], *(r[0] for r in clipped), *(r[2] for r in clipped)})
+    ys = sorted({box[1], box[3], *(r[1] for r in clipped), *(r[3] for r in clipped)})
+    for (left, right), (bottom, top) in product(zip(xs, xs[1:]), zip(ys, ys[1:])):
+        if not any(r[0] <= left and right <= r[2] and r[1] <= bottom and top <= r[3]
+                   for r in clipped):
+            return False
+    return True
+
+
+# ------------------------------------------------------------------------
+# Magic's LEF
+# ------------------------------------------------------------------------
+
+@dataclass(eq=False)
+class Section:
+    """One PORT of a pin, or the OBS, with its rects in nanometres by layer."""
+    owner: str
+    end: int = 0
+    metal2: int | None = None
+    rects: dict = field(default_factory=dict)
+
+    def holds(self, cut):
+        return all(covers(self.rects.get(layer, []), cut) for layer in METALS)
+
+    def meets(self, cut):
+        return any(overlaps(r, cut) for layer in METALS for r in self.rects.get(layer, []))
+
+
+def macro_body(magic_lef, name):
+    path = Path(magic_lef)
+    if not path.is_file():
+        raise LefError(f"{path.name} not found")
+    match = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}\n",
+                      path.read_text(), re.S | re.M)
+    if not match:
+        raise LefError(f"{path.name} has no macro {name}")
+    return match.group(1).splitlines()
+
+
+def sections(body):
+    """PORTs and OBS of a macro body, in the order Magic wrote them."""
+    found = []
+    pin = None
+    section = None
+    layer = None
+    for index, line in enumerate(body):
+        words = line.split()
+        if line.startswith("  PIN ") and len(words) == 2:
+            pin = words[1]
+        elif pin and words == ["END", pin]:
+            pin = None
+        elif words == ["PORT"] and pin and not section:
+            section = Section(pin)
+        elif words == ["OBS"] and not pin and not section:
+            section = Section("OBS")
+        elif section and words == ["END"]:
+            section.end = index
+            found.append(section)
+            section = None
+            layer = None
+        elif section and len(words) == 3 and words[0] == "LAYER" and words[2] == ";":
+            layer = words[1]
+            if layer == "Metal2" and section.metal2 is None:
+                section.metal2 = index
+        elif section and layer and len(words) == 6 and words[0] == "RECT" and words[5] == ";":
+            rect = tuple(nanometres(word, line) for word in words[1:5])
+            section.rects.setdefault(layer, []).append(rect)
+        elif section:
+            raise LefError(f"unparsed line in {section.owner}: {line.strip()}")
+    if pin or section:
+        raise LefError(f"{pin or section.owner} has no END")
+    return found
+
+
+def via1_group(cuts):
+    return ["      LAYER Via1 ;"] + [f"        RECT {' '.join(microns(v) for v in cut)} ;"
+                                     for cut in sorted(cuts)]
+
+
+def add_via1(body, cuts, name):
+    """Macro body with each Via1 cut in the PORT that holds it, or else in OBS.
+
+    Magic before 8.3.684 writes no cut layers in lef write, so the cuts are
+    added here; without them the router cannot keep its own vias clear.
+    """
+    found = sections(body)
+    if any("Via1" in s.rects for s in found):
+        raise LefError(f"{name}: Magic's LEF has Via1 already, which would be written twice")
+    pins = [s for s in found if s.owner != "OBS"]
+    obstruction = next((s for s in found if s.owner == "OBS"), None)
+    held = {}
+    loose = []
+    for cut in cuts:
+        where = f"{name}: Via1 cut at {microns(cut[0])} {microns(cut[1])}"
+        holders = [s for s in pins if s.holds(cut)]
+        if len(holders) > 1:
+            raise LefError(f"{where} lies in the metal of {' and '.join(s.owner for s in holders)}")
+        if holders:
+            held.setdefault(holders[0], []).append(cut)
+            continue
+        met = sorted({s.owner for s in pins if s.meets(cut)})
+        if met:
+            raise LefError(f"{where} meets the metal of {', '.join(met)} "
+                           f"but lies in no pin's Metal1 and Metal2")
+        if obstruction:
+            held.setdefault(obstruction, []).append(cut)
+        else:
+            loose.append(cut)
+
+    # Via1 before Metal2
+    inserts = {}
+    for section, section_cuts in held.items():
+        at = section.end if section.metal2 is None else section.metal2
+        inserts[at] = via1_group(section_cuts)
+    lines = []
+    for index, line in enumerate(body):
+        lines += inserts.get(index, [])
+        lines.append(line)
+    if loose:
+        lines += ["  OBS"] + via1_group(loose) + ["  END"]
+    return lines
+
+
+# ------------------------------------------------------------------------
+# row cell
+# ------------------------------------------------------------------------
+
 # The router sees pins on metal only, as in the kit's LEF.
 MASTERSLICE = ("GatPoly",)
 
 
 def macro_text(cell, magic_lef):
     """Magic's abstract of a cell, made a row cell on WalcSite."""
-    if not Path(magic_lef).is_file():
-        raise LefError(f"{Path(magic_lef).name} not found")
-    text = Path(magic_lef).read_text()
-    match = re.search(rf"^MACRO {re.escape(cell.name)}\n(.*?)^END {re.escape(cell.name)}\n",
-                      text, re.S | re.M)
-    if not match:
-        raise LefError(f"{Path(magic_lef).name} has no macro {cell.name}")
-    body = match.group(1).splitlines()
+    body = macro_body(magic_lef, cell.name)
 
     size = [line for line in body if line.strip().startswith("SIZE ")]
     expected = f"SIZE {cell.width / 1000:.3f} BY {t.CELL_HEIGHT / 1000:.3f} ;"
@@ -53,6 +232,8 @@ def macro_text(cell, magic_lef):
     pins = [line.split()[1] for line in body if line.startswith("  PIN ")]
     if sorted(pins) != sorted(name for name, _ in cell.pins):
         raise LefError(f"{cell.name}: LEF pins {pins} differ from the cell's")
+
+    body = add_via1(body, via1_cuts(cell), cell.name)
 
     head = ["  CLASS CORE ;",
             "  ORIGIN 0 0 ;",

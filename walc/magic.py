@@ -88,15 +88,39 @@ def write_tcl(cell, folder):
 # batch run
 # ------------------------------------------------------------------------
 
+def magic_views(cell_name, build):
+    build = Path(build)
+    return (build / "mag" / f"{cell_name}.mag",
+            build / "gds" / f"{cell_name}.gds",
+            build / "lef" / "magic" / f"{cell_name}.lef")
+
+
+def drc_count(cell_name, text, log):
+    lines = [line for line in text.splitlines() if line.startswith("magic drc count:")]
+    if not lines:
+        raise MagicError(f"{cell_name}: magic printed no drc count, see {log}")
+    if len(lines) > 1:
+        raise MagicError(f"{cell_name}: magic printed {len(lines)} drc counts, see {log}")
+    value = lines[0].removeprefix("magic drc count:").strip()
+    if not value.isdigit():
+        raise MagicError(f"{cell_name}: unreadable drc count '{value}', see {log}")
+    return int(value)
+
+
 def run_script(cell_name, tcl_path, build):
     """Draw one cell from its Tcl and write .mag, GDS and Magic's LEF."""
     build = Path(build)
     mag = build / "mag"
-    for folder in (mag, build / "gds", build / "lef" / "magic", build / "log"):
-        folder.mkdir(parents=True, exist_ok=True)
-    stale = mag / f"{cell_name}.mag"
-    if stale.exists():
-        stale.unlink()
+    log = build / "log" / f"magic_{cell_name}.log"
+    views = magic_views(cell_name, build)
+    log.parent.mkdir(parents=True, exist_ok=True)
+
+    # Magic exits 0 when a write fails, so clear every view of the cell,
+    # the row-cell LEF included, before it runs.
+    for path in views + (build / "lef" / f"{cell_name}.lef",):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.unlink(missing_ok=True)
+
     script = "\n".join([
         f"source {Path(tcl_path).resolve()}",
         "drc on", "drc style drc(full)", "drc check", "drc catchup",
@@ -106,14 +130,19 @@ def run_script(cell_name, tcl_path, build):
         f"lef write ../lef/magic/{cell_name}.lef",
         "quit -noprompt", ""])
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc())]
-    result = subprocess.run(command, input=script, text=True, capture_output=True, cwd=mag)
-    log = build / "log" / f"magic_{cell_name}.log"
+    try:
+        result = subprocess.run(command, input=script, text=True, capture_output=True, cwd=mag)
+    except OSError as error:
+        raise MagicError(f"{cell_name}: cannot run magic: {error.strerror}") from error
     log.write_text(result.stdout + result.stderr)
+
+    # outputs and DRC
     if result.returncode != 0:
-        raise MagicError(f"magic exited {result.returncode} on {cell_name}, see {log}")
-    for output in (mag / f"{cell_name}.mag", build / "gds" / f"{cell_name}.gds",
-                   build / "lef" / "magic" / f"{cell_name}.lef"):
-        if not output.is_file():
-            raise MagicError(f"magic wrote no {output.name} for {cell_name}, see {log}")
-    count = [line for line in result.stdout.splitlines() if line.startswith("magic drc count")]
-    return count[0] if count else "magic drc count: unknown"
+        raise MagicError(f"{cell_name}: magic exited {result.returncode}, see {log}")
+    for path in views:
+        if not path.is_file():
+            raise MagicError(f"{cell_name}: magic wrote no {path.name}, see {log}")
+    count = drc_count(cell_name, result.stdout, log)
+    if count != 0:
+        raise MagicError(f"{cell_name}: magic found {count} drc errors, see {log}")
+    return count

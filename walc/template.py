@@ -42,7 +42,19 @@ METAL2_WIDTH = 200
 
 # columns: source and drain contacts with one gate between neighbours
 COLUMN_PITCH = CONTACT + 2 * GATE_TO_CONTACT + GATE_LENGTH
-COLUMN_ORIGIN = 420
+
+# Drawn shapes keep this far from the cell sides, which leaves the 0.21 um
+# diffusion space to a kit cell whose diffusion reaches its own side.
+SIDE_MARGIN  = 240
+
+# PMOS diffusion keeps this far from the cell sides. Magic draws pSD 0.18 um
+# around it, a kit cell's pSD reaches up to 0.07 um past its own side, and
+# pSD.b asks 0.31 um between the two.
+PDIFF_SIDE   = 180 + 310 + 70
+
+# Metal2 keeps this far from the cell sides, so that a vertical Metal2 wire
+# on the router's 0.42 um tracks always finds a track between two cells.
+METAL2_SIDE  = 520
 
 # device zones of the lower half; the upper half is the lower one turned
 NMOS_TOP     = 1440
@@ -52,9 +64,22 @@ PMOS_MAX     = 1240
 CHANNEL      = (NMOS_TOP + PMOS_BOTTOM) // 2
 
 
-def column_x(column):
-    """Centre of a contact column; half-integer columns are gates."""
-    return COLUMN_ORIGIN + round(column * COLUMN_PITCH)
+def column_x(column, width):
+    """Centre of a column counted from the cell's centre line.
+
+    Whole columns hold contacts and half columns hold gates. The centre line
+    is the axis of the 180-degree turn, so column c of one half lands on
+    column -c of the other at every cell width.
+    """
+    return width // 2 + round(column * COLUMN_PITCH)
+
+
+def columns(width):
+    """Outermost whole column whose contacts and diffusion fit the cell."""
+    room = width // 2 - SIDE_MARGIN - CONTACT // 2 - DIFF_SURROUND
+    if room < 0:
+        raise ValueError(f"a cell of {width} nm holds no column")
+    return room // COLUMN_PITCH
 
 
 def mirror_y(y):
