@@ -2,11 +2,11 @@ CI time budget
 ==============
 
 Continuous integration must end within 60 minutes on a machine with 2 cores,
-which gives 120 core-minutes. The plan's first estimate held about 280
-core-minutes of parallel work, which would take some 140 minutes on 2 cores
-(the second plan review, case 4). The library therefore works to a budget of
-100 core-minutes for both releases, with the rest kept for installation,
-serial steps and uneven loading of the two cores.
+which gives 120 core-minutes. The plan's first estimate held about 280 core-
+minutes of parallel work, which would take some 140 minutes on 2 cores (the
+design review of the WALC plan, finding 7). The library therefore works to a
+budget of 100 core-minutes for both releases, with the rest kept for
+installation, serial steps and uneven loading of the two cores.
 
 
 1. Budget by step
@@ -28,7 +28,7 @@ check.
      - one Python environment, no compiled tools
    * - Cells, GDS and LEF
      - 2
-     - one Magic run of a few seconds for each of 13 cells
+     - one Magic run of a few seconds for each of 12 cells
    * - Extraction
      - 1
      - one ``signoff extract``, read by every later step
@@ -43,7 +43,7 @@ check.
      - two small blocks, one for each release
    * - Sign-off checks
      - 30
-     - DRC, LVS, logic and arcs of 13 cells, faults included
+     - DRC, LVS, logic and arcs of 12 cells, faults included
    * - Faults
      - 10
      - each fault remakes only its own cell and extraction

@@ -11,8 +11,15 @@ input NMOS, P1 and P2 for the cross-coupled PMOS, N3 and N4 for the clamps)
 follow "Pass-Transistor Adiabatic Logic Circuits with NMOS Pull-Down
 Configuration and Feedback Structure" (Xie and Ruan), Section 2. A row whose
 test or run does not exist yet reads "pending" with the issue that builds it.
-The figures in the cases are schematic-level runs without layout parasitics
-and are replaced by extracted runs when the covering test is built.
+
+The figures of Section 1 come from the design review of the WALC plan, whose
+reviewers ran short schematic-level decks that are not part of this project.
+No deck of this project has repeated them unless a row names the deck. The
+figures of Sections 2 and 3 come from the schematic sizing study of the WALC
+buffer stages, whose decks were added in commit 9b0cb4f, and are cited by the
+section of the study that tabulates them. All of them are schematic-level
+except those of Section 11 of the study, and the covering tests replace them
+with extracted runs.
 
 
 1. Findings of the plan review
@@ -32,76 +39,95 @@ WALC architecture.
      - Fix
      - Coverage
    * - 1
-     - The signoff logic check drives Z high while PCy is high after A = 0 and AB = 1 were
-       taken on the rising edge. The feedback NMOS then fights clamp N3 and
-       Y sits at 0.195 V (mos_tt), a state that a pipeline does not produce.
+     - The signoff logic check drives Z high while PCy is high after A = 0
+       and AB = 1 were taken on the rising edge. The feedback NMOS then
+       fights clamp N3, and in a run of the design review of the WALC plan
+       (finding 1) Y sat at 0.195 V (mos_tt). A pipeline does not produce
+       this state.
      - high
      - The ``legal`` states of the cell hold Z and ZB low, and the feedback
        is judged by the chain benches. The feedback stage of the mux on PCz
        gets ``legal`` or a four-phase ``vectors`` list (the WALC
        architecture, Section 7).
      - pending, issue 4 (logic of wa_pal2nf_buf_1 and wa_pal2nf_mux2) and
-       issue 7 (PAL-2NF rows of the chain bench)
+       issue 12 (PAL-2NF rows of the chain bench)
    * - 2
      - The clamp of a PAL-2N stage discharges its 0 output well before the
-       hold window opens. A level read over the hold window alone gave a few
-       millivolts while the outputs stood at 0.28 V to 0.48 V at the PCy
+       hold window opens. In the design review of the WALC plan (finding 2)
+       a level read over the hold window alone gave a few millivolts while
+       the outputs of the PAL-2N chain stood at 0.28 V to 0.48 V at the PCy
        minimum. The third state therefore passed the 0.12 V row.
      - high
      - The logic-0 level is read from the PCy minimum that starts the cycle
        to the end of the hold window. The hold-window level and the idle
        residual are printed beside it (the WALC architecture, Section 8).
-     - pending, issue 7 (unit test of the level reader with a 0.3 V third
-       state, and the chain bench with PAL-2N above and PAL-2NF below the
-       limit)
+     - pending, issue 12 (the chain bench with PAL-2N above and PAL-2NF
+       below the limit, and a unit test of its level reader with a 0.3 V
+       third state)
    * - 3
      - The clock is at 0.854 vdd at the edges of the hold window. A lossless
        held 1 then fell below 90% of vdd and Works read 0 at all
        frequencies. An output that follows the clock also read 175 mV at the
-       edges of the idle window.
+       edges of the idle window. Both figures follow from the half-cosine
+       clock (the design review of the WALC plan, finding 3).
      - medium
      - A held 1 is judged against the instantaneous PCy, and the idle
        residual is read at the PCy minimum (the WALC architecture, Sections
        5 and 8).
-     - pending, issue 7 (unit tests with an ideal stage waveform and with a
-       1 that droops by 0.15 vdd)
+     - pending, issue 12 (unit tests with an ideal stage waveform and with
+       a 1 that droops by 0.15 vdd, with the chain bench)
    * - 4
      - Energy moves between clocks through the gates of the next stage, and
        the net energy of one clock source is not the dissipation of its
-       stage and may be negative. The uncounted well bias drew 41% of the
-       total at 1 MHz, mos_ss and 125 C.
+       stage and may be negative. In a run of the design review of the WALC
+       plan (finding 4) the uncounted well bias drew 41% of the total at
+       1 MHz, mos_ss and 125 C. No deck of this project has measured energy
+       or run a 1 MHz clock yet.
      - high
      - Dissipation is summed over all sources of the bench (clocks, VDD and
        input drivers) and divided by the stages. The 2% agreement applies to
        drawn and returned energy per source and to the total, and net energy
        is printed for information (the WALC architecture, Section 8).
-     - pending, issue 7 (energy integrator test against the series RC, and
-       the agreement rows of the chain bench)
+     - pending, issue 12 (energy integrator test against the series RC,
+       and the agreement rows of the chain bench)
    * - 5
-     - The mos_ss threshold rises from 0.466 V at 125 C to 0.564 V at -40 C.
-       A PAL-2N chain that worked hot gave wrong bits from 25 MHz when cold,
-       and doubling the width did not help at 100 MHz.
+     - The mos_ss threshold rises from 0.466 V at 125 C to 0.564 V at -40 C
+       (the design review of the WALC plan, finding 5). In the sizing study
+       the inner stages of chain_pal2n.sp, added in commit 9b0cb4f, worked
+       at mos_ss and 125 C up to 100 MHz but gave wrong bits at -40 C from
+       25 MHz, at every width from 0.2 um to 1.0 um (Section 4 of the
+       study).
      - high
      - Sizing runs and benches cover mos_ss at -40 C and 125 C, and the
        datasheets give the measured frequency range at each (the WALC
        architecture, Sections 4 and 8).
-     - pending, issue 7 (chain and mux bench rows at both temperatures)
+     - pending, issues 12 and 13 (chain and mux bench rows at both
+       temperatures)
    * - 6
-     - At the planned anchor of W = 1.0 um the loaded fifth stage of the
-       PAL-2N chain gave right bits but a logic-0 level of 0.25 V. With
-       narrow clamps the residual holds the opposite clamp partly on and
-       opens a path from PCy through N1 and N3 during evaluation.
+     - The planned anchor of W = 1.0 um already breaks the 0.12 V row (the
+       design review of the WALC plan, finding 6). In the sizing study, with
+       width set w10 (1.0 um for every device) in chain_pal2n.sp, added in
+       commit 9b0cb4f, the loaded fifth stage read 0.43 V to 0.54 V at
+       mos_tt from 10 MHz to 200 MHz, with Works 0 at 200 MHz. At mos_ss and
+       125 C it read 0.38 V to 0.45 V from 10 MHz to 50 MHz, with Works 0
+       from 100 MHz, and at -40 C Works was 0 at every clock (Section 4 of
+       the study). The review traced its own level to 0.3 um clamps, whose
+       residual holds the opposite clamp partly on and opens a path from PCy
+       through N1 and N3 during evaluation. The study's clamps were as wide
+       as the input NMOS, and the level stayed high because the third state
+       sets it (finding S2).
      - medium
      - Clamps in stages without feedback are as wide as the input NMOS,
        widths are set against the logic-0 level, and the PAL-2N baseline
        forms are printed without limit rows (the WALC architecture, Sections
        4 and 8).
-     - pending, issue 7 (logic-0 rows of the chain bench on the PAL-2NF
+     - pending, issue 12 (logic-0 rows of the chain bench on the PAL-2NF
        forms at both slow temperatures)
    * - 7
      - About 280 core-minutes of the planned CI work were parallel and fitted
        the 60-minute limit only on 8 cores. Faults rebuilt the library in
-       each copy and the benches ran up to three times.
+       each copy and the benches ran up to three times (the design review
+       of the WALC plan, finding 7).
      - high
      - Faults remake only their cell and extraction and name one item, the
        benches run once under signoff, the datasheets read signoff's
@@ -109,12 +135,12 @@ WALC architecture.
        set from measured 2-core times (the WALC architecture, Sections 9 and
        12).
      - Partly covered in issue 2, where CI prints the time of each step and
-       the measured times are recorded (Section 2, case 4). The rest is
-       pending, issues 3 and 7.
+       the measured times are recorded (the CI time budget, Section 2). The
+       rest is pending, issues 3, 12 and 13.
    * - 8
      - F = IN1 S + IN2 SB is symmetric in IN1 and S, and a swap inside the F
        branch changes nothing. A swap of the pins alone changes YB in only
-       two of eight vectors.
+       two of eight vectors (the design review of the WALC plan, finding 8).
      - medium
      - The patch exchanges S with IN1 and SB with IN1B at each device,
        which gives F = IN1 S + IN2 IN1B. The vector IN1 = 1, S = 0, IN2 = 1
@@ -124,7 +150,8 @@ WALC architecture.
        wa_pal2nf_mux2)
    * - 9
      - A half-cosine edge takes 0.205/f between 20% and 80%, not 0.25/f. The
-       planned slew index missed 400 MHz and all clocks of 10 MHz and below.
+       planned slew index missed 400 MHz and all clocks of 10 MHz and below
+       (the design review of the WALC plan, finding 9).
      - low
      - The slew index of PCy spans 0.51 ns to 205 ns, for clocks from
        400 MHz down to 1 MHz (the WALC architecture, Section 7).
@@ -133,7 +160,8 @@ WALC architecture.
    * - 10
      - wa_pal2n_mux2 has 12 devices, not 10, and a schematic drawn to 10
        would lose the clamps. The added baseline also made eleven logic
-       cells against the ten of the specification.
+       cells against the ten of the specification (the design review of the
+       WALC plan, finding 10).
      - low
      - The cell table gives 12 devices. The count of ten covers the cells
        that the specification names, and wa_pal2n_mux2 is reported beside
@@ -145,9 +173,10 @@ WALC architecture.
 -----------------------------
 
 The four cases raised against the fixed plan are listed in the following
-table. Cases 1 and 2 were run at schematic level in the schematic sizing
-study of the WALC buffer stages (Sections 6 and 7), with 0.5 um devices, at
-mos_tt 1.20 V 25 C and mos_ss 1.08 V at 125 C and -40 C.
+table. Case 1 was run with input_hold.sp and case 2 with chain_pal2nf1.sp
+and chain_pal2nf2.sp, the decks of the schematic sizing study of the WALC
+buffer stages added in commit 9b0cb4f, at the three corners of that study
+(Sections 2, 6 and 7 of the study).
 
 .. list-table::
    :header-rows: 1
@@ -162,11 +191,11 @@ mos_tt 1.20 V 25 C and mos_ss 1.08 V at 125 C and -40 C.
        lets a rectangular CMOS input change while a first stage holds. N2
        then pulls YB up against clamp N4, with current from PCy to VSS, and
        YB may settle above the 0.12 V logic-0 limit.
-     - Held. With the pair reversing at the PCy peak, YB stood at 0.24 V
-       (mos_tt) and 0.20 V to 0.21 V (mos_ss, 125 C) for the rest of the
-       hold window and rose to 0.70 V as PCy fell. At mos_ss, -40 C and
-       100 MHz the stage gave wrong bits. With the same pair moving at the
-       PCy minimum, YB stayed at 0.00 V.
+     - Held. With the pair reversing at the PCy peak, the stage gave wrong
+       bits at mos_ss, -40 C and 100 MHz. At every other corner and clock YB
+       stayed above 0.12 V for the rest of the hold window and rose further
+       as PCy fell. With the same pair moving at the PCy minimum, YB stayed
+       low (Section 6 of the study).
      - Not built yet. Rectangular inputs may change only while PCy is low.
        The models carry a hold constraint to the falling edge of PCy on
        every rising input (issue 3), wa_c2a_in takes it on both edges of A
@@ -177,41 +206,41 @@ mos_tt 1.20 V 25 C and mos_ss 1.08 V at 125 C and -40 C.
        a 1 and then a 0 at mos_ss and -40 C its output keeps the residual of
        the falling clock where the logic-0 window opens, so the 0.12 V row
        fails at any width.
-     - Held. The fifth stage read 0.417 V at 10 MHz and 0.491 V at 100 MHz,
-       and 0.41 V or more in every width set from 0.3 um to 1.6 um. Its
-       hold-window level was 0.001 V or less, so only the window that opens
-       at the PCy minimum shows the fault. The PAL-2NF2 form read 0.055 V
-       and 0.094 V at the same points.
+     - Held. At mos_ss and -40 C the fifth stage stayed above 0.12 V at
+       every clock in every width set of the study's table. With width set
+       w05_o16 its hold-window level stayed near 0 V, so only the window
+       that opens at the PCy minimum shows the fault, and the PAL-2NF2 form
+       stayed below 0.12 V at 10 MHz and 100 MHz (Section 7 of the study).
      - Not built yet. The chain bench ends PAL-2NF1 in a stage with its own
        feedback stage on PCz, keeps the 0.12 V limit, and prints the
        paper's PAL-2NB ending beside it as a baseline without a limit row
-       (issue 7). The rows chain_nf1_logic0_typ and chain_nf1_logic0_slow
+       (issue 12). The rows chain_nf1_logic0_typ and chain_nf1_logic0_slow
        stand on the pending list.
    * - 3
      - The only slow Liberty corner is hot (slow_1p08V_125C), while the
-       cells are slowest cold, with Vtn at 0.56 V at -40 C against 0.47 V at
-       125 C.
+       cells are slowest cold, where the threshold is highest (Section 1,
+       finding 5).
      - Open, listed. Not simulated here, because no Liberty is built yet.
      - A third library, walc_slow_1p08V_m40C, characterised and checked as
        the other two and named in the datasheets as the setup corner
        (issue 3). It stands on the pending list.
    * - 4
-     - The planned CI work of about 280 core-minutes is parallel and takes
-       140 minutes on 2 cores, against the limit of 60 minutes.
-     - Held. The CI budget is 100 core-minutes for both releases, split by
-       step, and met by small Liberty grids and one shared build and
-       extraction (the CI time budget, Section 1). CI on a clean clone of
-       this issue took 22 s on 8 cores and 33 s pinned to 2 cores.
+     - The planned CI work of Section 1, finding 7, is parallel and takes
+       about 140 minutes on 2 cores, against the limit of 60 minutes.
+     - Held. A budget for both releases is split by step and met by small
+       Liberty grids and one shared build and extraction (the CI time
+       budget, Section 1).
      - The time of each step that CI prints, set against the budget at every
-       issue (the CI time budget, Section 2).
+       issue. The measured CI runs are kept in the CI time budget,
+       Section 2.
 
 
 3. Findings of the sizing study
 -------------------------------
 
 The schematic sizing study of the WALC buffer stages found three facts that
-the plan did not foresee, the last on the extracted cells (Section 11 of the
-study). They are listed in the following table.
+the plan did not foresee, the last on the extracted cells. They are listed in
+the following table with the sections of the study that hold their figures.
 
 .. list-table::
    :header-rows: 1
@@ -222,32 +251,102 @@ study). They are listed in the following table.
      - Action
    * - S1
      - A PAL-2NF stage that drives 20 fF needs feedback NMOS as wide as its
-       input NMOS (0.8 um) and 1.6 um PMOS. With 0.3 um feedback NMOS its 0
-       output kept 0.35 V at mos_ss, -40 C and 100 MHz and the stage failed.
-       The plan's rule that the feedback NMOS can stay small holds only for
-       stages that drive another stage.
+       input NMOS and wider PMOS than a stage that drives a stage (Section 8
+       of the study). With 0.3 um feedback NMOS (width set w05_of03) the
+       loaded stage of chain_pal2nf2.sp failed at mos_ss, -40 C and 100 MHz
+       (Section 5 of the study). The plan's rule that the feedback NMOS can
+       stay small holds only for stages that drive another stage.
      - Taken into the sizing of wa_pal2nf_buf_1 and wa_pal2nf_buf_2
        (issue 4 and release 2).
    * - S2
-     - wa_pal2n_buf and wa_pal2nb_buf stay above 0.12 V at every width,
-       because their third state and floating 0 are set by thresholds and not
-       by drive. The PAL-2N chain gave wrong bits from 25 MHz at mos_ss and
-       -40 C at every width from 0.2 um to 1.0 um.
+     - wa_pal2n_buf and wa_pal2nb_buf exceed 0.12 V at some corner and
+       clock in every width set that the study tabulates, because their
+       third state and floating 0 are set by thresholds and not by drive
+       (Sections 4, 7 and 8 of the study). The cold failure of the PAL-2N
+       chain does not depend on width either (Section 1, finding 5).
      - Both cells take 0.5 um for every device, the width at which a stage
-       that drives a stage keeps working up to 200 MHz at typ and hot. Their
-       forms are printed without limit rows (the WALC architecture, Section 8).
+       that drives a stage works at every clock of the study at typ and hot
+       (Section 8 of the study). Their forms are printed without limit rows
+       (the WALC architecture, Section 8).
    * - S3
-     - After extraction the cell's wiring capacitance, mostly about 0.6 fF
-       from each output to PCy, moves the logic-0 levels of a four-stage
-       chain of the drawn cells by 0.02 V to 0.07 V against the schematic.
-       The first stage reached 0.127 V at mos_ss, -40 C and 10 MHz, against
-       0.106 V as a schematic. Works was the same in all 18 runs.
-     - The benches run on the extracted netlists only (issue 7). The margin
-       of the PAL-2NF cells to 0.12 V is judged there, with this coupling
-       included.
+     - After extraction the wiring capacitance of the drawn cells, from
+       each output to PCy and in wa_pal2nb_buf from each output to the
+       input that gates its clamp, raises the logic-0 levels of a
+       four-stage chain above the schematic by more than 0.02 V in the
+       first and third stages. The first stage crosses 0.12 V at mos_ss,
+       -40 C and 10 MHz, and the third at mos_tt, 25 C and 100 MHz, in the
+       extracted view only. Works is the same in both views at every point
+       (Section 11 of the study).
+     - The benches run on the extracted netlists only (issues 12 and 13).
+       The margin of the PAL-2NF cells to 0.12 V is judged there, with this
+       coupling included.
 
 
-4. Open rows
+4. Findings against the first two cells
+---------------------------------------
+
+A review of the generator, tests and documents that drew wa_pal2n_buf and
+wa_pal2nb_buf, with a trial placement and routing of the two cells in
+OpenROAD, found the six faults in the following table. Each is fixed, and
+the last column names the unit tests that check the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - R1
+     - The column grid started 0.42 um from the left side, so the turned
+       half met the grid only in a cell of six sites. The Y and YB crossings
+       of a wider cell would miss.
+     - Columns are counted from the centre line, the axis of the turn. A
+       Metal2 crossing must end on a via of the other half, or the
+       generator stops (the cell template, Section 2).
+     - test_halves_meet_at_every_width (4 to 16 sites),
+       test_halves_that_miss_fail
+   * - R2
+     - A device had no finger count, and the widths that a 20 fF stage needs
+       (1.6 um PMOS) could not be drawn.
+     - Each device has a width and a finger count, and its fingers share one
+       diffusion. A count that the drawing does not match, and a width that
+       does not split into equal fingers, are errors.
+     - test_two_fingers_share_one_diffusion,
+       test_two_fingers_extract_to_the_described_width
+   * - R3
+     - The upper half was drawn from the sizes of N1, N3 and P1, so N2, N4
+       and P2 were never read.
+     - Each half is drawn with the sizes of its own devices, and a size
+       that no device reads is an error.
+     - test_halves_of_unequal_size_extract_apart, test_unread_size_fails
+   * - R4
+     - Magic exits 0 when gds write fails, and the build took a GDS or LEF
+       left from an earlier build. A missing or non-zero Magic DRC count
+       failed nothing, and a missing .magicrc was not reported.
+     - The views of a cell are removed before Magic runs and must exist
+       after it. The DRC count must be printed and be 0, and the .magicrc
+       must exist.
+     - tests of walc cells against a stand-in Magic (test_build.py)
+   * - R5
+     - The horizontal Metal2 arms of PCy closed both sides of each cell to
+       vertical Metal2, and the LEF left out the in-cell Via1 cuts.
+     - PCy is one straight strip on the centre line with no arm, every
+       Metal2 strip keeps 0.52 um from the sides (wa_pal2nb_buf grew to
+       seven sites for it), and the LEF carries every Via1 cut (the cell
+       template, Section 4).
+     - test_metal2_is_vertical_and_clear_of_the_sides,
+       test_lef_holds_the_gds_via1_cuts
+   * - R6
+     - Figures in the documents named no run or disagreed with the sizing
+       study.
+     - Each figure names its source (Sections 1 to 3), and the CI times
+       stand only in the CI time budget.
+     - read, no test
+
+
+5. Open rows
 ------------
 
 Each row that no test or run covers yet stands on the project's pending list

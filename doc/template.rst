@@ -36,27 +36,60 @@ width are read again from the kit's LEF by a unit test.
        rail, across the whole width of every cell, with contacts on a
        0.48 um pitch
    * - NMOS
-     - below and above the NWell band, body on VSS
+     - below and above the NWell band, body on VSS, up to 0.96 um a finger
    * - PMOS
-     - inside the NWell band, body on VDD
+     - inside the NWell band, body on VDD, up to 1.24 um a finger, and up to
+       0.94 um in a buffer stage, whose cross-coupled gate pad sits between
+       the PMOS and the VDD rail
+   * - Side margin
+     - 0.24 um from every diffusion, poly and signal Metal1 shape to the
+       cell sides, which keeps 0.21 um of diffusion space (Act.b) to a kit
+       cell whose diffusion reaches its own side
+   * - PMOS side margin
+     - 0.56 um from the PMOS diffusion to the cell sides. Magic draws pSD
+       0.18 um around it, a kit cell's pSD reaches up to 0.07 um past its
+       own side, and pSD.b asks 0.31 um between the two. A buffer with a
+       two-finger PMOS is therefore eight sites wide.
+   * - Metal2 side margin
+     - 0.52 um (Section 4)
    * - Boundary
      - prBoundary (189/4) at the cell outline
 
-The two halves of a cell are drawn once and turned by 180 degrees about the
-cell centre, with Y, A and their complements exchanged. The cell is therefore
-symmetric in rails and wells about its middle and may be placed flipped about
-x as well as about y.
+
+2. Columns and the two halves
+-----------------------------
+
+Devices are drawn in stacks of contact columns 0.51 um apart, the pitch of a
+contact, a gate and the two 0.11 um contact to gate spaces. Columns are
+counted from the cell's centre line, whole columns for contacts and half
+columns for gates. A device of several fingers is drawn as neighbouring
+gates in one diffusion that share the contacts between them, as the kit's
+Magic device generator does with nf.
+
+The lower half of a cell is described once. The upper half is the same
+description drawn with the sizes of its own devices (N2, N4 and P2 in place
+of N1, N3 and P1) and turned by 180 degrees about the cell centre, with Y, A
+and their complements exchanged. Column c of one half lands on column -c of
+the other at every cell width, so the halves meet on one grid whether the
+cell has an even or an odd number of sites. A Metal2 crossing leaves one half
+at a via and ends on the nearest via of the other half in the same column.
+A crossing that finds no via there, a size that no device reads and a finger
+count that the drawing does not match are errors of the generator.
+
+The cell is symmetric about its middle in rails and wells and may therefore
+be placed flipped about x as well as about y.
 
 
-2. Pins
+3. Pins
 -------
 
-The pins of the buffer stages are given in the following table. Coordinates
-are the centres of the pin shapes, in um from the cell origin.
+The pins of the buffer stages are given in the following table. Places are
+the centres of the pin shapes, in um from the cell origin, for
+wa_pal2n_buf (six sites) and, after the slash, wa_pal2nb_buf (seven sites).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 20 56
+   :widths: 10 14 24 52
 
    * - Pin
      - Layer
@@ -64,27 +97,27 @@ are the centres of the pin shapes, in um from the cell origin.
      - Notes
    * - A
      - Metal1
-     - (0.42, 1.75)
-     - 0.30 um square pad. In wa_pal2nb_buf also a Metal2 strap to the upper
-       half.
+     - (1.95, 1.575) / (2.70, 1.575)
+     - 0.30 um square pad on the gate of N1. In wa_pal2nb_buf also a Metal2
+       crossing to the gate of the clamp N4.
    * - AB
      - Metal1
-     - (2.46, 5.81)
+     - (0.93, 5.985) / (0.66, 5.985)
      - the turned image of A
    * - Y
      - Metal1, Metal2
-     - x = 0.93
-     - Metal1 from the NMOS through the lower channel, Metal2 up to the
-       gates of P2 and N4
+     - x = 0.93 / 1.17
+     - Metal1 from the NMOS through the lower channel to the PMOS, then a
+       Metal2 crossing to the gate of P2, and in wa_pal2n_buf of N4
    * - YB
      - Metal1, Metal2
-     - x = 1.95
+     - x = 1.95 / 2.19
      - the turned image of Y
    * - PCy
      - Metal2
-     - x = 1.44
-     - vertical, on the kit's Metal2 track pitch of 0.48 um, from
-       y = 1.05 um to 6.52 um, never on a rail
+     - x = 1.44 / 1.68
+     - one straight vertical strip on the centre line, from the lower NMOS
+       to the upper NMOS
    * - VDD
      - Metal1
      - y = 3.78
@@ -94,11 +127,49 @@ are the centres of the pin shapes, in um from the cell origin.
      - y = 0 and 7.56
      - two rails, joined by the rows and the block above
 
+The clamps of wa_pal2n_buf are gated by the outputs (N3 by YB, N4 by Y), so
+N3 shares its gate with P1. The clamps of wa_pal2nb_buf are gated by the
+inputs (N3 by AB, N4 by A), which is why that cell carries the two extra
+crossings.
 
-3. Rows in a block
+
+4. Metal2
+---------
+
+A cell uses Metal2 only for straight vertical strips, each on a whole column
+and at least 0.52 um from either side. Two WALC cells side by side therefore
+leave a gap of at least 1.04 um, in which a vertical Metal2 wire of the
+router, 0.20 um wide with 0.21 um of space to each side, always finds one of
+the router's 0.42 um tracks. The power clock needs no horizontal Metal2,
+because the input NMOS and the PMOS of each half take their source from the
+column under the PCy strip.
+
+The Metal2 strips of each cell are given in the following table, with the
+reason for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Cell
+     - Strips (x in um)
+     - Reason
+   * - wa_pal2n_buf
+     - 0.93, 1.44, 1.95
+     - Y and YB to the other half's cross-coupled gate and clamp, and PCy to
+       the four sources of N1, N2, P1 and P2
+   * - wa_pal2nb_buf
+     - 0.66, 1.17, 1.68, 2.19, 2.70
+     - as wa_pal2n_buf, and A and AB to the other half's clamp gate
+
+The in-cell Via1 cuts are written into the LEF, in the port of the pin whose
+metal holds them, so that the router keeps its own vias clear of them.
+
+
+5. Rows in a block
 ------------------
 
-A block declares WalcSite from the site LEF beside the cells' LEF and makes
-its rows with ``initialize_floorplan -site CoreSite -additional_sites
-WalcSite``, so that kit cells and WALC cells share one floorplan. A WALC cell
-starts on a row whose bottom rail is VSS.
+A WALC cell starts on a row whose bottom rail is VSS. A block declares
+WalcSite from the site LEF beside the cells' LEF and makes its kit rows and
+WALC rows in one floorplan. No routed block of this project has been built
+yet, and the floorplan commands are set by the routed block of release 1.

@@ -43,8 +43,11 @@ kit rows high (7.56 um) on the site WalcSite of lef/walc_site.lef.
 
 | Cell | Function | Width | Devices |
 |---|---|---|---|
-| wa_pal2n_buf | PAL-2N buffer, Y = A, clamps gated by YB and Y | 2.88 um | 6 |
-| wa_pal2nb_buf | PAL-2NB buffer, Y = A, clamps gated by AB and A | 2.88 um | 6 |
+| wa_pal2n_buf | PAL-2N buffer, Y = A, clamps gated by YB and Y | 2.88 um (6 sites) | 6 |
+| wa_pal2nb_buf | PAL-2NB buffer, Y = A, clamps gated by AB and A | 3.36 um (7 sites) | 6 |
+
+The layout rules of the cells, their pins and their use of Metal2 are given
+in the cell template (doc/).
 
 The other cells of release 1 and 2 are listed in signoff/walc.toml and stand
 in signoff/pending until they are drawn.
@@ -55,7 +58,7 @@ The source folders are given in the following table.
 
 | Folder | Contents |
 |---|---|
-| walc/ | the package: template, cell descriptions, Tcl and LEF writers |
+| walc/ | the package: template, cell descriptions, layout generator, Tcl and LEF writers |
 | cdl/ | hand-written schematics, one for each cell |
 | tcl/ | generated Magic Tcl, one for each cell |
 | lef/ | generated LEF abstracts and the site |
