@@ -2,10 +2,10 @@ CI time budget
 ==============
 
 Continuous integration must end within 60 minutes on a machine with 2 cores,
-which gives 120 core-minutes. The plan's first estimate held about 280 core-
-minutes of parallel work, which would take some 140 minutes on 2 cores (the
-design review of the WALC plan, finding 7). The library therefore works to a
-budget of 100 core-minutes for both releases, with the rest kept for
+which gives 120 core-minutes. The plan's first estimate held about 280
+core-minutes of parallel work, which would take some 140 minutes on 2 cores
+(the design review of the WALC plan, finding 7). The library therefore works
+to a budget of 100 core-minutes for both releases, with the rest kept for
 installation, serial steps and uneven loading of the two cores.
 
 
@@ -59,8 +59,9 @@ check.
 ----------------
 
 The measured times of the CI runs are kept in the following table, so that the
-budget can be checked against them at every issue. The 2-core run was pinned
-to two cores of the same machine with taskset.
+budget can be checked against them at every issue. Each run is ``.ci/run`` on
+a clean clone of the commit named, with an empty HOME. The 2-core run was
+pinned to two cores of the same machine with taskset.
 
 .. list-table::
    :header-rows: 1
@@ -71,17 +72,18 @@ to two cores of the same machine with taskset.
      - Build
      - Tests and sign-off
      - Total
-   * - ``.ci/run`` on a clean clone, wa_pal2n_buf and wa_pal2nb_buf at
-       0.5 um
+   * - commit 3f3d3de, wa_pal2n_buf and wa_pal2nb_buf drawn by the column
+       generator, 78 unit tests
      - 8
-     - 11 s
-     - 11 s
-     - 22 s
+     - 8 s
+     - 12 s
+     - 20 s
    * - the same, pinned to 2 cores
      - 2
-     - 10 s
-     - 23 s
-     - 33 s
+     - 9 s
+     - 15 s
+     - 24 s
 
-In the 2-core run the whole ``signoff run`` took 20 s, at most two thirds of a
-core-minute of the 30 that the budget gives the sign-off checks.
+In the 2-core run the unit tests took 3 s and the whole ``signoff run`` about
+12 s, a fifth of a core-minute of the 30 that the budget gives the sign-off
+checks.
