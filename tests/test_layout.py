@@ -151,7 +151,7 @@ def test_unread_size_fails():
 def test_missing_size_fails():
     cell = cells.cell("wa_pal2n_buf")
     sizes = {name: size for name, size in cell.sizes.items() if name != "P2"}
-    with pytest.raises(layout.LayoutError, match="P1 has no size"):
+    with pytest.raises(layout.LayoutError, match="P2 has no size"):
         layout.draw_cell(replace(cell, sizes=sizes))
 
 

@@ -23,10 +23,6 @@ class Rect:
         return Rect(self.layer, width - self.x1, t.CELL_HEIGHT - self.y1,
                     width - self.x0, t.CELL_HEIGHT - self.y0)
 
-    @property
-    def area(self):
-        return (self.x1 - self.x0) * (self.y1 - self.y0)
-
     def touches(self, other):
         return (self.x0 <= other.x1 and other.x0 <= self.x1 and
                 self.y0 <= other.y1 and other.y0 <= self.y1)
@@ -82,15 +78,20 @@ class Device:
 
 
 class Sizes:
-    """Device sizes of one half, which remembers every name it is asked for."""
+    """Device sizes of one half, which remembers every name it is asked for.
 
-    def __init__(self, devices):
+    The upper half is described with the lower half's device names, so
+    names maps them to the devices it draws, for messages.
+    """
+
+    def __init__(self, devices, names=None):
         self.devices = dict(devices)
+        self.names = names or {}
         self.read = set()
 
     def __getitem__(self, name):
         if name not in self.devices:
-            raise LayoutError(f"device {name} has no size")
+            raise LayoutError(f"device {self.names.get(name, name)} has no size")
         self.read.add(name)
         return self.devices[name]
 
@@ -488,7 +489,7 @@ def draw_cell(cell):
     lower_sizes = Sizes(cell.sizes)
     upper_names = cell.turn_devices
     upper_sizes = Sizes({lower: cell.sizes[upper] for lower, upper in upper_names.items()
-                         if upper in cell.sizes})
+                         if upper in cell.sizes}, names=upper_names)
     lower = draw_half(cell.half(lower_sizes), lower_sizes, width)
     upper = draw_half(cell.half(upper_sizes), upper_sizes, width)
 

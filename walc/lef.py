@@ -4,11 +4,11 @@
 
 import re
 from dataclasses import dataclass, field
-from itertools import combinations, product
+from itertools import combinations
 from pathlib import Path
 
 from walc import template as t
-from walc.layout import draw_cell
+from walc.layout import Rect, draw_cell, union_area
 
 
 class LefError(Exception):
@@ -87,15 +87,9 @@ def overlaps(a, b):
 
 def covers(rects, box):
     """Whether the union of rects covers box."""
-    clipped = [(max(r[0], box[0]), max(r[1], box[1]), min(r[2], box[2]), min(r[3], box[3]))
-               for r in rects if overlaps(r, box)]
-    xs = sorted({box[0], box[2], *(r[0] for r in clipped), *(r[2] for r in clipped)})
-    ys = sorted({box[1], box[3], *(r[1] for r in clipped), *(r[3] for r in clipped)})
-    for (left, right), (bottom, top) in product(zip(xs, xs[1:]), zip(ys, ys[1:])):
-        if not any(r[0] <= left and right <= r[2] and r[1] <= bottom and top <= r[3]
-                   for r in clipped):
-            return False
-    return True
+    clipped = [Rect("", max(r[0], box[0]), max(r[1], box[1]), min(r[2], box[2]),
+                    min(r[3], box[3])) for r in rects if overlaps(r, box)]
+    return bool(clipped) and union_area(clipped) == (box[2] - box[0]) * (box[3] - box[1])
 
 
 # ------------------------------------------------------------------------
