@@ -55,14 +55,10 @@ BUFFER_TURN = {"N1": "N2", "N3": "N4", "P1": "P2"}
 # diffusion space (Cnt.e) and the Metal1 space to the contact strips.
 PAD_ABOVE_PMOS = 230
 
-METAL1_SPACE = 180
-
-# input gate jog, 70 nm above the NMOS (Gat.d)
-INPUT_JOG  = t.NMOS_TOP + 135
+# gate jogs in the channel, the input one just clear of the NMOS (Gat.d)
 JOG_HALF   = 65
-
-# clamp to PMOS gate jog, 180 nm above the input jog (Gat.b)
-CLAMP_JOG  = INPUT_JOG + JOG_HALF + 180 + JOG_HALF
+INPUT_JOG  = t.NMOS_TOP + t.POLY_TO_DIFF + JOG_HALF
+CLAMP_JOG  = INPUT_JOG + 2 * JOG_HALF + t.POLY_SPACE
 
 
 def buffer_half(form, sizes):
@@ -79,7 +75,7 @@ def buffer_half(form, sizes):
     pmos_top = t.PMOS_BOTTOM + pmos.finger
     pmos_middle = t.PMOS_BOTTOM + pmos.finger // 2
     above = pmos_top + PAD_ABOVE_PMOS
-    if above + PAD // 2 + METAL1_SPACE > t.VDD_RAIL - t.RAIL_WIDTH // 2:
+    if above + PAD // 2 + t.METAL1_SPACE > t.VDD_RAIL - t.RAIL_WIDTH // 2:
         raise LayoutError(f"a PMOS finger of {pmos.finger} nm leaves no room for the gate "
                           f"pad under the VDD rail, draw it in more fingers")
     clamp_gate = "YB" if form == "pal2n" else "AB"
@@ -120,7 +116,7 @@ def buffer_half(form, sizes):
         # The outer PMOS source joins column 0 over the Y strip and its via.
         rows = contact_rows(t.PMOS_BOTTOM, pmos_top)
         y_top = max(rows[-1] + t.CONTACT + t.M1_END, pmos_middle + t.VIA // 2 + t.VIA_END)
-        arm = y_top + METAL1_SPACE + t.CONTACT // 2
+        arm = y_top + t.METAL1_SPACE + t.CONTACT // 2
         items += [Stack("p", -2, ("PCy", ("P1", "YB"), "Y", ("P1", "YB"), "PCy")),
                   Jog(-1.5, 1, pmos_top, above, half=75),
                   Metal1(-2, pmos_middle, arm), Metal1(0, pmos_middle, arm),
