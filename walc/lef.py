@@ -55,17 +55,17 @@ def via1_cut(box):
 
 
 def via1_cuts(cell):
-    drawn = sorted({(r.x0, r.y0, r.x1, r.y1) for r in draw_cell(cell).rects if r.layer == "via1"})
+    drawn = sorted(set(draw_cell(cell).layer("via1")), key=lambda r: (r.x0, r.y0))
 
     # Refuse via1 boxes that touch: Magic merges them and cuts the merged
     # area as a whole, not one cut for each box.
     for a, b in combinations(drawn, 2):
-        if a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]:
-            raise LefError(f"{cell.name}: via1 at {microns(a[0])} {microns(a[1])} "
-                           f"touches via1 at {microns(b[0])} {microns(b[1])}")
+        if a.touches(b):
+            raise LefError(f"{cell.name}: via1 at {microns(a.x0)} {microns(a.y0)} "
+                           f"touches via1 at {microns(b.x0)} {microns(b.y0)}")
 
     try:
-        return [via1_cut(box) for box in drawn]
+        return [via1_cut((r.x0, r.y0, r.x1, r.y1)) for r in drawn]
     except LefError as error:
         raise LefError(f"{cell.name}: {error}") from None
 
