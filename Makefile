@@ -7,9 +7,9 @@ VENV   := .venv
 WALC   := $(VENV)/bin/walc
 CONFIG := signoff/walc.toml
 
-.PHONY: all cells extract update unit signoff test clean
+.PHONY: all cells extract lib verilog update unit signoff test clean
 
-all: cells
+all: verilog
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,14 +23,20 @@ cells: $(VENV)/installed
 extract: cells
 	signoff extract $(CONFIG) $$($(WALC) list --names)
 
-update: cells
+lib: extract
+	$(WALC) characterise
+
+verilog: lib
+	$(WALC) verilog
+
+update: verilog
 	$(WALC) update
 
 # checks
 unit: $(VENV)/installed
 	$(VENV)/bin/pytest -q
 
-signoff: cells
+signoff: verilog
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from walc import cells, cli, kit, layout, lef, magic
+from walc import cells, cli, kit, layout, lef, magic, spice
 from walc import template as t
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -252,11 +252,14 @@ def test_unknown_form_fails():
 
 
 def built_views(build, names):
-    for folder, suffix in (("tcl", "tcl"), ("lef", "lef")):
+    for folder, suffix in (("tcl", "tcl"), ("lef", "lef"), ("verilog", "v")):
         (build / folder).mkdir(parents=True, exist_ok=True)
         for name in names:
             (build / folder / f"{name}.{suffix}").write_text(f"{name}\n")
     (build / "lef" / "walc_site.lef").write_text("site\n")
+    (build / "lib").mkdir(exist_ok=True)
+    for corner in spice.CORNERS:
+        (build / "lib" / f"walc_{corner}.lib").write_text(f"{corner}\n")
 
 
 def test_update_copies_the_library_cells_only(tmp_path, monkeypatch):
@@ -265,6 +268,9 @@ def test_update_copies_the_library_cells_only(tmp_path, monkeypatch):
     assert cli.main(["--build", "build", "update"]) == 0
     assert sorted(p.stem for p in (tmp_path / "tcl").iterdir()) == sorted(cells.CELLS)
     assert (tmp_path / "lef" / "walc_site.lef").is_file()
+    modelled = sorted(name for name, cell in cells.CELLS.items() if cell.model)
+    assert sorted(p.stem for p in (tmp_path / "verilog").iterdir()) == modelled
+    assert len(list((tmp_path / "lib").iterdir())) == len(spice.CORNERS)
 
 
 def test_update_with_a_view_missing_fails(tmp_path, monkeypatch, capsys):

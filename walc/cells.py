@@ -16,6 +16,25 @@ class CellError(Exception):
 
 
 @dataclass(frozen=True)
+class Model:
+    """Pins of a stage modelled as a storage element clocked by its power clock.
+
+    outputs pairs each output with the input it follows. hold_edge is the
+    clock edge until which the pair must not swap: a stage whose clamps are
+    gated by its outputs ignores a late swap, one whose clamps are gated by
+    its inputs follows a swap until the clock falls.
+    """
+    clock: str
+    pairs: tuple
+    outputs: tuple
+    hold_edge: str = "rise"
+
+    @property
+    def inputs(self):
+        return tuple(pin for pair in self.pairs for pin in pair)
+
+
+@dataclass(frozen=True)
 class Cell:
     """A double-height cell whose upper half is its lower half turned.
 
@@ -31,10 +50,16 @@ class Cell:
     half: Callable
     turn_names: dict = field(default_factory=dict)
     turn_devices: dict = field(default_factory=dict)
+    model: Model = None
 
     @property
     def width(self):
         return self.sites * t.SITE_WIDTH
+
+    @property
+    def area(self):
+        """Area in um2."""
+        return self.width * t.CELL_HEIGHT / 1e6
 
 
 # pin directions
@@ -44,6 +69,10 @@ BUFFER_PINS = (("A", INPUT), ("AB", INPUT), ("Y", OUTPUT), ("YB", OUTPUT),
                ("PCy", INPUT), ("VDD", POWER), ("VSS", GROUND))
 
 PAIR_TURN = {"A": "AB", "AB": "A", "Y": "YB", "YB": "Y"}
+
+BUFFER_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=(("Y", "A"), ("YB", "AB")))
+BUFFER_B_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=(("Y", "A"), ("YB", "AB")),
+                       hold_edge="fall")
 BUFFER_TURN = {"N1": "N2", "N3": "N4", "P1": "P2"}
 
 
@@ -150,7 +179,8 @@ def buffer(name, summary, form, sites, input_width, pmos_width, pmos_fingers=1,
     table.update(sizes or {})
     return Cell(name=name, summary=summary, sites=sites, pins=BUFFER_PINS, sizes=table,
                 half=partial(buffer_half, form),
-                turn_names=PAIR_TURN, turn_devices=BUFFER_TURN)
+                turn_names=PAIR_TURN, turn_devices=BUFFER_TURN,
+                model=BUFFER_MODEL if form == "pal2n" else BUFFER_B_MODEL)
 
 
 # ------------------------------------------------------------------------

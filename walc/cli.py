@@ -9,7 +9,8 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from walc import cells, kit, layout, lef, magic
+from walc import cells, characterise, kit, layout, lef, liberty, magic, spice, verilog
+from walc.raw import RawError
 
 
 class UsageError(Exception):
@@ -23,6 +24,9 @@ class BuildError(Exception):
 # errors that stop one cell and not the others
 CELL_ERRORS = (cells.CellError, layout.LayoutError, magic.MagicError, lef.LefError,
                kit.KitError)
+
+# errors of characterisation and models
+MODEL_ERRORS = (characterise.CharacteriseError, spice.SpiceError, liberty.LibertyError, RawError)
 
 
 def chosen(names):
@@ -63,8 +67,44 @@ def command_tcl(arguments):
         print(magic.write_tcl(cell, Path(arguments.build) / "tcl"))
 
 
+def modelled(names):
+    selected = chosen(names)
+    unmodelled = [cell.name for cell in selected if cell.model is None]
+    if unmodelled:
+        raise UsageError(f"no model for {', '.join(unmodelled)}")
+    return [cell for cell in cells.CELLS.values() if cell.model] if not names else selected
+
+
+def command_characterise(arguments):
+    build = Path(arguments.build)
+    selected = modelled(arguments.cells)
+    corners = arguments.corner or list(spice.CORNERS)
+    targets = [(cell.name, cell.model) for cell in selected]
+    characterise.characterise(targets, corners, arguments.netlists, build, arguments.jobs,
+                              kinds=arguments.kind or characterise.KINDS,
+                              report=lambda line: print(line, flush=True))
+
+    # a library holds every modelled cell
+    library = [cell for cell in cells.CELLS.values() if cell.model]
+    for corner in corners:
+        entries = [(cell.name, cell.area, cell.model, characterise.collect(build, cell.name, corner))
+                   for cell in library]
+        print(liberty.write_library(corner, entries, build / "lib"))
+
+
+def command_verilog(arguments):
+    build = Path(arguments.build)
+    path = build / "lib" / f"walc_{VERILOG_CORNER}.lib"
+    for written in verilog.write_models(modelled(arguments.cells), path, build / "verilog"):
+        print(written)
+
+
+# corner whose tables the Verilog specify blocks take
+VERILOG_CORNER = "typ_1p20V_25C"
+
 # committed views of each cell, and the site
 VIEWS = (("tcl", "{cell}.tcl"), ("lef", "{cell}.lef"))
+MODEL_VIEWS = (("verilog", "{cell}.v"),)
 SITE  = Path("lef") / "walc_site.lef"
 
 
@@ -72,10 +112,13 @@ def command_update(arguments):
     """Copy the built views of the library's cells over the committed ones."""
     build = Path(arguments.build)
     copies = [(build / SITE, SITE)]
-    for cell in cells.CELLS:
-        for folder, pattern in VIEWS:
-            name = pattern.format(cell=cell)
+    for cell in cells.CELLS.values():
+        for folder, pattern in VIEWS + (MODEL_VIEWS if cell.model else ()):
+            name = pattern.format(cell=cell.name)
             copies.append((build / folder / name, Path(folder) / name))
+    for corner in spice.CORNERS:
+        name = Path("lib") / f"walc_{corner}.lib"
+        copies.append((build / name, name))
     missing = [str(source) for source, _ in copies if not source.is_file()]
     if missing:
         raise UsageError(f"not built: {', '.join(missing)}; run 'walc cells' first")
@@ -105,6 +148,20 @@ def parser():
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(run=command_tcl)
 
+    sub = commands.add_parser("characterise", help="ngspice characterisation and Liberty")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--corner", action="append", choices=list(spice.CORNERS),
+                     help="one corner; repeat for more (default: all)")
+    sub.add_argument("--netlists", default="build/extracted", help="extracted netlists")
+    sub.add_argument("--kind", action="append", choices=list(characterise.KINDS),
+                     help="one kind of run; repeat for more (default: all)")
+    sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    sub.set_defaults(run=command_characterise)
+
+    sub = commands.add_parser("verilog", help="Verilog models from the typical Liberty")
+    sub.add_argument("cells", nargs="*")
+    sub.set_defaults(run=command_verilog)
+
     sub = commands.add_parser("update", help="copy built views to the committed folders")
     sub.set_defaults(run=command_update)
 
@@ -119,7 +176,7 @@ def main(argv=None):
     try:
         kit.kit_root(arguments.kit)
         arguments.run(arguments)
-    except CELL_ERRORS + (UsageError, BuildError) as error:
+    except CELL_ERRORS + MODEL_ERRORS + (UsageError, BuildError) as error:
         print(f"walc: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------
+# test_characterise.py  Characterised figures against separate ngspice runs
+# ------------------------------------------------------------------------
+
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from walc import characterise, edge, liberty, spice
+from walc.cells import CELLS
+
+ROOT      = Path(__file__).parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+TYPICAL   = "typ_1p20V_25C"
+
+
+def netlist(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path.name} is not extracted; run 'make' first")
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the PATH")
+    return path
+
+
+def table_value(cell, pin, timing_type, table, row, column, corner=TYPICAL):
+    library = liberty.read_library(ROOT / "lib" / f"walc_{corner}.lib")
+    found = library.one("cell", cell).one("pin", pin)
+    arcs = [arc for arc in found.find("timing") if arc.attributes["timing_type"] == timing_type]
+    return arcs[0].one(table).values()[row][column]
+
+
+# ------------------------------------------------------------------------
+# clock to output, by .meas
+# ------------------------------------------------------------------------
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def test_clock_to_output_agrees_with_meas(tmp_path):
+    """PCy to Y at 0.51 ns and 10 fF after a pulse of the other state, YB unloaded."""
+    cell = "wa_pal2n_buf"
+    path = netlist(cell)
+    vdd, slew, load = 1.2, 0.51e-9, 10e-15
+    length = edge.duration(slew)
+    high = 14e-9
+
+    # earlier pulse with AB high, A rises between the pulses
+    first = 1e-9
+    second = first + 2 * length + 2 * high
+    clock = ([(0.0, 0.0)] + edge.pwl(first, slew, 0, vdd) + edge.pwl(first + length + high, slew, vdd, 0)
+             + edge.pwl(second, slew, 0, vdd) + edge.pwl(second + length + high, slew, vdd, 0)
+             + [(second + 2 * length + high + 5e-9, 0.0)])
+    swap = first + 2 * length + 1.5 * high
+    a = [(0.0, 0.0)] + edge.pwl(swap - 0.6e-9, 0.51e-9, 0, vdd) + [(1.0, vdd)]
+    ab = [(t, vdd - v) for t, v in a]
+
+    deck = "\n".join([
+        spice.header("clock to output by meas", TYPICAL, path),
+        f"xdut a ab y yb pcy vdd vss {cell}",
+        f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
+        f"va a 0 {pwl(a)}", f"vab ab 0 {pwl(ab)}", f"vpcy pcy 0 {pwl(clock)}",
+        f"cy y 0 {load}", "cyb yb 0 0",
+        ".control",
+        f"tran 1e-12 {clock[-1][0]:.6e} 0 5e-12",
+        "meas tran rise trig v(pcy) val=0.6 rise=2 targ v(y) val=0.6 rise=1",
+        "meas tran fall trig v(pcy) val=0.6 fall=2 targ v(y) val=0.6 fall=1",
+        "quit", ".endc", ".end", ""])
+    log = spice.run(deck, tmp_path)
+    measured = {name: float(value) * 1e9 for name, value in
+                re.findall(r"^(rise|fall)\s*=\s*(\S+)", log, re.M)}
+    assert set(measured) == {"rise", "fall"}, log[-2000:]
+
+    rise = table_value(cell, "Y", "rising_edge", "cell_rise", 0, 3)
+    fall = table_value(cell, "Y", "combinational_fall", "cell_fall", 0, 3)
+
+    # the two edges differ, so a swapped edge would not pass
+    assert abs(rise - fall) > 0.2 * rise
+    assert measured["rise"] == pytest.approx(rise, rel=0.02)
+    assert measured["fall"] == pytest.approx(fall, rel=0.02)
+
+
+# ------------------------------------------------------------------------
+# setup and hold points that sign-off does not judge
+# ------------------------------------------------------------------------
+
+# a table value must work, and one tenth of the clock slew earlier must not
+SHORT = 0.1
+
+STAND_INS = [
+    # signoff's window reaches back into its earlier clock pulse at this slew
+    ("wa_pal2n_buf", "setup", "setup_rising", "fall", 0.51, 20.5),
+    # signoff takes no hold against the falling edge of a rising-edge flip-flop
+    ("wa_pal2nb_buf", "hold", "hold_falling", "rise", 0.51, 3.2),
+    ("wa_pal2nb_buf", "hold", "hold_falling", "fall", 8.2, 20.5),
+]
+
+
+@pytest.mark.parametrize("cell, kind, timing_type, sense, pair_slew, clock_slew", STAND_INS)
+def test_constraint_point(tmp_path, monkeypatch, cell, kind, timing_type, sense, pair_slew,
+                          clock_slew):
+    """Works at the table value by sign-off's half-swing rule, fails just short of it."""
+    path = netlist(cell)
+    model = CELLS[cell].model
+    value = table_value(cell, "A", timing_type, f"{sense}_constraint",
+                        characterise.PAIR_SLEWS.index(pair_slew),
+                        characterise.CONSTRAINT_CLOCK_SLEWS.index(clock_slew))
+    monkeypatch.setattr(characterise, "DISTURBED", 0.5)
+    job = characterise.Job(cell, model, TYPICAL, path, tuple(spice.subckt_ports(path, cell)),
+                           kind, tmp_path)
+    for history in characterise.HISTORIES:
+        outcomes = []
+        for shift in (0.0, -SHORT * clock_slew):
+            run, judged = characterise.constraint_run(job, kind, sense, "A", pair_slew, clock_slew,
+                                                      (value + shift) * 1e-9, history)
+            wave = characterise.simulate(job, [run])[0]
+            outcomes.append(characterise.works(job, kind, sense, "A", wave, judged))
+        assert outcomes == [True, False], history

@@ -1,0 +1,198 @@
+# ------------------------------------------------------------------------
+# test_models.py  Edge, raw reader, worst values and Liberty
+# ------------------------------------------------------------------------
+
+import math
+import struct
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from walc import characterise, edge, liberty, spice, verilog
+from walc.cells import CELLS
+from walc.characterise import CharacteriseError, crossing, extend, worst
+from walc.liberty import LibertyError
+from walc.raw import RawError, read_raw
+
+ROOT  = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+# ------------------------------------------------------------------------
+# half-cosine edge
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [1e6, 25e6, 400e6])
+def test_clock_slew_is_0205_over_f(frequency):
+    assert edge.clock_slew(frequency) == pytest.approx(0.205 / frequency, rel=0.01)
+
+
+def test_true_cosine_slew_agrees():
+    # 20% and 80% of (1 - cos(pi x)) / 2
+    share = (math.acos(-0.6) - math.acos(0.6)) / math.pi
+    assert edge.slew_share() == pytest.approx(share, rel=0.01)
+
+
+def test_signoff_waveform_is_the_edge():
+    config = tomllib.loads((ROOT / "signoff" / "walc.toml").read_text())
+    written = [tuple(point) for point in config["models"]["waveform"]]
+    assert written == [(pytest.approx(x), pytest.approx(y)) for x, y in edge.points()]
+
+
+def test_pwl_edge_has_its_slew():
+    points = edge.pwl(1e-9, 8.2e-9, 0.0, 1.2)
+    times = np.array([t for t, _ in points])
+    values = np.array([v for _, v in points])
+    low = crossing(times, values, 0.24, True)
+    high = crossing(times, values, 0.96, True)
+    assert high - low == pytest.approx(8.2e-9, rel=1e-6)
+
+
+# ------------------------------------------------------------------------
+# raw files
+# ------------------------------------------------------------------------
+
+def binary_raw(path, points, drop=0):
+    header = ("Title: * binary case\nPlotname: Transient Analysis\nFlags: real\n"
+              f"No. Variables: 2\nNo. Points: {points}\nVariables:\n"
+              "\t0\ttime\ttime\n\t1\tv(y)\tvoltage\nBinary:\n")
+    values = b"".join(struct.pack("<dd", k * 1e-9, 0.6 * k) for k in range(points))
+    path.write_bytes(header.encode() + values[:len(values) - drop])
+    return path
+
+
+def test_ascii_raw_is_read():
+    waves = read_raw(CASES / "ramp.raw")
+    assert list(waves) == ["time", "v(y)"]
+    assert waves["v(y)"].tolist() == [0.0, 0.6, 1.2]
+
+
+def test_binary_raw_is_read(tmp_path):
+    waves = read_raw(binary_raw(tmp_path / "run.raw", 4))
+    assert waves["time"][-1] == pytest.approx(3e-9)
+    assert waves["v(y)"][2] == pytest.approx(1.2)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(RawError, match="not found"):
+        read_raw(tmp_path / "none.raw")
+
+
+def test_truncated_binary_raw_fails(tmp_path):
+    with pytest.raises(RawError, match="truncated"):
+        read_raw(binary_raw(tmp_path / "run.raw", 4, drop=8))
+
+
+def test_truncated_ascii_raw_fails(tmp_path):
+    text = (CASES / "ramp.raw").read_text()
+    path = tmp_path / "cut.raw"
+    path.write_text(text[:text.rindex(" 2\t")])
+    with pytest.raises(RawError, match="truncated"):
+        read_raw(path)
+
+
+def test_raw_without_header_end_fails(tmp_path):
+    path = tmp_path / "head.raw"
+    path.write_text("Title: * nothing\nNo. Variables: 2\n")
+    with pytest.raises(RawError):
+        read_raw(path)
+
+
+def test_garbled_ascii_values_fail(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_text((CASES / "ramp.raw").read_text().replace("6.000000000000000e-01", "six"))
+    with pytest.raises(RawError, match="garbled"):
+        read_raw(path)
+
+
+# ------------------------------------------------------------------------
+# worst values, crossings and extended tables
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [(0.12, 0.19), (0.19, 0.12)])
+def test_worst_takes_the_larger_in_both_orders(values):
+    assert worst(values) == 0.19
+
+
+@pytest.mark.parametrize("values", [(0.12, 0.19), (0.19, 0.12)])
+def test_worst_margin_takes_the_smaller_in_both_orders(values):
+    assert worst(values, larger=False) == 0.12
+
+
+@pytest.mark.parametrize("values", [(), (0.1, None), (0.1, float("nan"))])
+def test_worst_of_missing_values_fails(values):
+    with pytest.raises(CharacteriseError):
+        worst(values)
+
+
+def test_crossing_interpolates_both_senses():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    assert crossing(time, values, 0.25, True) == pytest.approx(0.25)
+    assert crossing(time, values, 0.25, False) == pytest.approx(2.75)
+    with pytest.raises(CharacteriseError, match="no rise"):
+        crossing(time, values, 1.5, True)
+
+
+def test_failed_loads_are_extended_from_lighter_ones():
+    job = characterise.Job("cell", None, "typ_1p20V_25C", None, (), "delay", None)
+    loads = (1.0, 2.0, 3.0, 4.0)
+    assert extend([1.0, 2.0, 3.0, None], loads, job, "Y", 0.51) == [1.0, 2.0, 3.0, 4.0]
+    with pytest.raises(CharacteriseError, match="too few"):
+        extend([1.0, None, None, None], loads, job, "Y", 0.51)
+
+
+# ------------------------------------------------------------------------
+# Liberty and Verilog
+# ------------------------------------------------------------------------
+
+LIBRARIES = sorted((ROOT / "lib").glob("walc_*.lib"))
+
+
+def test_every_corner_has_a_library():
+    assert [path.stem for path in LIBRARIES] == sorted(f"walc_{c}" for c in spice.CORNERS)
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_library_tables_have_their_index_size(path):
+    library = liberty.read_library(path)
+    for cell in (c for c in CELLS.values() if c.model):
+        found = library.one("cell", cell.name)
+        assert float(found.attributes["area"]) == pytest.approx(cell.area)
+        for output, _ in cell.model.outputs:
+            for arc in found.one("pin", output).find("timing"):
+                for table in arc.groups:
+                    rows = table.values()
+                    assert len(rows) == len(characterise.CLOCK_SLEWS)
+                    assert all(len(row) == len(characterise.LOADS) for row in rows)
+
+
+def test_garbled_library_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(LIBRARIES[0].read_text().replace("cell (wa_pal2n_buf) {", "cell (wa_pal2n_buf) ", 1))
+    with pytest.raises(LibertyError):
+        liberty.read_library(path)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(LibertyError, match="not found"):
+        liberty.read_library(tmp_path / "none.lib")
+
+
+def test_every_specify_value_is_a_table_value():
+    library = liberty.read_library(ROOT / "lib" / "walc_typ_1p20V_25C.lib")
+    for cell in (c for c in CELLS.values() if c.model):
+        found = library.one("cell", cell.name)
+        values = set()
+        for pin in found.find("pin"):
+            for arc in pin.find("timing"):
+                for table in arc.groups:
+                    values |= {f"{v:.4f}" for row in table.values() for v in row}
+        text = verilog.module_text(cell, cell.model, found, "walc_typ_1p20V_25C.lib")
+        specify = text[text.index("specify"):text.index("endspecify")]
+        numbers = [word.strip("();,") for word in specify.split()]
+        numbers = [n for n in numbers if n.replace(".", "").replace("-", "").isdigit()]
+        assert numbers, cell.name
+        assert set(numbers) <= values, cell.name

@@ -1,0 +1,610 @@
+# ------------------------------------------------------------------------
+# characterise.py  ngspice characterisation of adiabatic stages
+# ------------------------------------------------------------------------
+
+import json
+import time as clock
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from walc import edge, spice
+from walc.cells import Model
+from walc.raw import RawError, read_raw
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------
+# grids and counts
+# ------------------------------------------------------------------------
+
+# power clock slews in ns, 400 MHz down to 1 MHz
+CLOCK_SLEWS = (0.51, 1.28, 3.2, 8.2, 20.5, 51.2, 205.0)
+
+# output loads in pF, a stage input up to 20 fF
+LOADS = (0.001, 0.002, 0.005, 0.01, 0.02)
+
+# constraint tables: input pair slew by power clock slew, in ns
+PAIR_SLEWS = (0.51, 8.2, 205.0)
+CONSTRAINT_CLOCK_SLEWS = (0.51, 3.2, 20.5, 205.0)
+
+# bisection rounds of each setup and hold search
+SEARCH_ROUNDS = 12
+
+# an output that should stand may move by less than this share of vdd in a
+# setup or hold search, a margin under the half that sign-off allows
+DISTURBED = 0.45
+
+# share of vdd above which the clock counts as high
+CLOCK_TOP = 0.95
+
+# clock edge and high and low time of the leakage runs, ns
+LEAKAGE_SLEW = 8.2
+LEAKAGE_HOLD = 200.0
+
+# edge of the input pins while the pin capacitance is measured, ns
+PIN_SLEW = 0.51
+
+# least high and low time of the clock in a delay run, and the edge of a pair swap, ns
+EVENT = 14.0
+PAIR_SWAP = 0.51
+
+# clock edge of the earlier pulse of a setup or hold run, ns
+EARLIER_SLEW = 0.07
+
+# state of the earlier pulse: the same as the measured one, or the other
+HISTORIES = ("same", "other")
+
+# load on the other output of a pair while one is measured, pF
+SIDE_LOADS = (0.0, 0.001)
+
+# settling before the first edge and after the last, ns
+LEAD = 1.0
+TAIL = 2.0
+
+# steps per edge, at least
+STEPS_PER_EDGE = 50
+
+CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
+
+
+# ------------------------------------------------------------------------
+# measurements
+# ------------------------------------------------------------------------
+
+
+def crossing(time, values, level, rising, after=0.0):
+    """First time after 'after' that values pass level in the given sense, interpolated."""
+    above = values >= level
+    start = np.searchsorted(time, after)
+    for index in range(max(start, 1), len(time)):
+        if rising and above[index] and not above[index - 1]:
+            break
+        if not rising and above[index - 1] and not above[index]:
+            break
+    else:
+        sense = "rise" if rising else "fall"
+        raise CharacteriseError(f"no {sense} through {level:.3f} V after {after * 1e9:.3f} ns")
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    return float(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+
+
+def charge(time, current, start, stop):
+    """Charge delivered by a source between two times (ngspice counts current into the source)."""
+    inside = (time >= start) & (time <= stop)
+    return float(-np.trapezoid(current[inside], time[inside]))
+
+
+def worst(values, larger=True):
+    """The worst of a set of figures: the largest delay or constraint, or the least margin."""
+    values = list(values)
+    if not values:
+        raise CharacteriseError("no value to choose from")
+    if any(value is None or not np.isfinite(value) for value in values):
+        raise CharacteriseError("a value is missing")
+    return max(values) if larger else min(values)
+
+
+# ------------------------------------------------------------------------
+# runs
+# ------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    """One transient run: pin waveforms, output load and length, all in seconds."""
+    sources: dict
+    loads: dict
+    stop: float
+    step: float
+
+
+def constant(value):
+    return [(0.0, value), (1.0, value)]
+
+
+def clock_pulse(start, slew, plateau, vdd, fall=True):
+    """Power clock rising at start, high for plateau, then falling unless told not to; seconds."""
+    rise = edge.pwl(start, slew, 0.0, vdd)
+    if not fall:
+        return rise + [(rise[-1][0] + plateau + 1.0, vdd)]
+    top = rise[-1][0] + plateau
+    return rise + edge.pwl(top, slew, vdd, 0.0) + [(top + edge.duration(slew) + 1.0, 0.0)]
+
+
+def clock_pulses(pulses, vdd):
+    """Several pulses in turn, each (start, slew, plateau) in seconds."""
+    points = [(0.0, 0.0)]
+    for start, slew, plateau in pulses:
+        points += clock_pulse(start, slew, plateau, vdd)[:-1]
+    return points + [(points[-1][0] + 1.0, 0.0)]
+
+
+def pair_edge(centre, slew, high_first, vdd):
+    """Two complementary pins swapping with their 50% point at centre."""
+    return pair_swaps([(centre, slew)], None, high_first, vdd)
+
+
+def pair_swaps(swaps, slew, high_first, vdd):
+    """Two complementary pins swapping at each (centre, slew) in turn, or at centres of one slew."""
+    level = vdd if high_first else 0.0
+    first = [(0.0, level)]
+    for swap in swaps:
+        centre, own = swap if isinstance(swap, tuple) else (swap, slew)
+        target = vdd - level
+        first += edge.pwl(centre - edge.duration(own) / 2, own, level, target)
+        level = target
+    first.append((first[-1][0] + 1.0, level))
+    second = [(t, vdd - v) for t, v in first]
+    return first, second
+
+
+def deck(cell, model, corner, netlist, runs, ports):
+    lines = [spice.header(f"{cell} characterisation at {corner}", corner, netlist)]
+    lines.append(f"xdut {' '.join(port.lower() for port in ports)} {cell}")
+    lines.append("vvdd vdd 0 {vdd}")
+    lines.append("vvss vss 0 0")
+    for pin in model.inputs + (model.clock,):
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
+    for output, _ in model.outputs:
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 1f")
+
+    vectors = " ".join([f"v({port.lower()})" for port in ports if port not in ("VDD", "VSS")]
+                       + [f"i(v{pin.lower()})" for pin in model.inputs + (model.clock,)]
+                       + ["i(vvdd)", "i(vvss)"])
+    lines += [".control", "set filetype=binary"]
+    for number, run in enumerate(runs):
+        for pin, points in run.sources.items():
+            values = " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} ]")
+        for output, _ in model.outputs:
+            lines.append(f"alter cload_{output.lower()} = {run.loads[output]:.6e}")
+        lines.append(f"tran {run.step:.4e} {run.stop:.6e} 0 {run.step:.4e}")
+        lines.append(f"write run{number}.raw {vectors}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(job, runs):
+    """Run a batch of runs in the job's folder and read every raw file."""
+    folder = job.folder
+    for old in folder.glob("run*.raw"):
+        old.unlink()
+    text = deck(job.cell, job.model, job.corner, job.netlist, runs, job.ports)
+    spice.run(text, folder)
+    waves = []
+    for number in range(len(runs)):
+        try:
+            waves.append(read_raw(folder / f"run{number}.raw"))
+        except RawError as error:
+            raise CharacteriseError(f"{job.cell} {job.corner}: {error}")
+    return waves
+
+
+def least_loads(model):
+    return {output: LOADS[0] * 1e-12 for output, _ in model.outputs}
+
+
+def step_for(*slews):
+    """Largest time step: a share of the slowest edge, as ngspice stops at every corner of a PWL."""
+    return max(edge.duration(slew * 1e-9) for slew in slews) / STEPS_PER_EDGE
+
+
+@dataclass
+class Job:
+    cell: str
+    model: Model
+    corner: str
+    netlist: Path
+    ports: tuple
+    kind: str
+    folder: Path
+
+
+# ------------------------------------------------------------------------
+# delay, slew and pin capacitance
+# ------------------------------------------------------------------------
+
+def delay_runs(job):
+    """An earlier pulse of the same or the other state, then the measured rise and fall."""
+    vdd = spice.corner(job.corner).vdd
+    runs, keys = [], []
+    for output, pin in job.model.outputs:
+        partner = next(p for pair in job.model.pairs if pin in pair for p in pair if p != pin)
+        for slew in CLOCK_SLEWS:
+            length = edge.duration(slew * 1e-9)
+            plateau = max(length, EVENT * 1e-9)
+            first = LEAD * 1e-9
+            swap = first + 2 * length + plateau + plateau / 2
+            start = first + 2 * length + 2 * plateau
+            pulses = [(first, slew * 1e-9, plateau), (start, slew * 1e-9, plateau)]
+            for history in HISTORIES:
+                sources = {name: constant(0.0) for name in job.model.inputs}
+                if history == "other":
+                    sources[partner], sources[pin] = pair_swaps([swap], PAIR_SWAP * 1e-9, True, vdd)
+                else:
+                    sources[pin] = constant(vdd)
+                sources[job.model.clock] = clock_pulses(pulses, vdd)
+                stop = start + 3 * length + plateau + TAIL * 1e-9
+                for load in LOADS:
+                    for side in SIDE_LOADS:
+                        loads = {name: side * 1e-12 for name, _ in job.model.outputs}
+                        loads[output] = load * 1e-12
+                        runs.append(Run(sources, loads, stop, step_for(slew)))
+                        keys.append((output, slew, load, (history, side), start))
+    return runs, keys
+
+
+def measure_delays(job, keys, waves):
+    """Delays and slews of each output, the worst over the side states.
+
+    A point where the output does not switch in some side state is listed
+    in 'failed', and its entries are extended from the two lighter loads.
+    """
+    vdd = spice.corner(job.corner).vdd
+    clock_name = f"v({job.model.clock.lower()})"
+    found = {}
+    failed = set()
+    clock_charge = []
+    for (output, slew, load, side, start), wave in zip(keys, waves):
+        time = wave["time"]
+        pcy = wave[clock_name]
+        out = wave[f"v({output.lower()})"]
+        try:
+            clock_rise = crossing(time, pcy, vdd / 2, True, start)
+            clock_fall = crossing(time, pcy, vdd / 2, False, clock_rise)
+            rise = crossing(time, out, vdd / 2, True, start)
+            rise_low = crossing(time, out, edge.LOWER * vdd, True, start)
+            rise_high = crossing(time, out, edge.UPPER * vdd, True, rise_low)
+            fall = crossing(time, out, vdd / 2, False, rise)
+            fall_high = crossing(time, out, edge.UPPER * vdd, False, rise_high)
+            fall_low = crossing(time, out, edge.LOWER * vdd, False, fall_high)
+        except CharacteriseError:
+            failed.add((output, slew, load))
+            continue
+        point = found.setdefault((output, slew, load), {"rise": [], "fall": []})
+        point["rise"].append((rise - clock_rise, rise_high - rise_low))
+        point["fall"].append((fall - clock_fall, fall_low - fall_high))
+
+        # clock charge on the measured rise at the least loads
+        if slew == CLOCK_SLEWS[0] and load == LOADS[0] and side == ("same", SIDE_LOADS[-1]):
+            length = edge.duration(slew * 1e-9)
+            current = wave[f"i(v{job.model.clock.lower()})"]
+            clock_charge.append(charge(time, current, start - 1e-9, start + length + 1e-9) / vdd)
+
+    arcs = {}
+    for output, _ in job.model.outputs:
+        arcs[output] = {}
+        for sense in ("rise", "fall"):
+            tables = {"delay": [], "slew": []}
+            for slew in CLOCK_SLEWS:
+                delays, slews = [], []
+                for load in LOADS:
+                    if (output, slew, load) in failed:
+                        delays.append(None)
+                        slews.append(None)
+                        continue
+                    values = found[(output, slew, load)][sense]
+                    delays.append(worst(v[0] for v in values) * 1e9)
+                    slews.append(worst(v[1] for v in values) * 1e9)
+                tables["delay"].append(extend(delays, LOADS, job, output, slew))
+                tables["slew"].append(extend(slews, LOADS, job, output, slew))
+            arcs[output][sense] = tables
+    if not clock_charge:
+        raise CharacteriseError(f"{job.cell} {job.corner}: no run for the clock capacitance")
+    listed = sorted([output, slew, load] for output, slew, load in failed)
+    return arcs, sum(clock_charge) / len(clock_charge), listed
+
+
+def extend(row, loads, job, output, slew):
+    """Fill the heaviest loads where the output did not switch from the two lighter ones."""
+    filled = list(row)
+    for index, value in enumerate(filled):
+        if value is not None:
+            continue
+        if index < 2 or filled[index - 1] is None or filled[index - 2] is None:
+            raise CharacteriseError(f"{job.cell} {job.corner}: {output} does not switch at slew "
+                                    f"{slew} ns and load {loads[index]} pF, and too few lighter "
+                                    f"loads work to extend the table")
+        rate = (filled[index - 1] - filled[index - 2]) / (loads[index - 1] - loads[index - 2])
+        filled[index] = filled[index - 1] + rate * (loads[index] - loads[index - 1])
+    return filled
+
+
+def pin_runs(job):
+    """Each pair swaps up and back with the clock low, then every static state for leakage."""
+    vdd = spice.corner(job.corner).vdd
+    runs, keys = [], []
+    length = edge.duration(PIN_SLEW * 1e-9)
+    up = LEAD * 1e-9 + length / 2
+    down = up + length + TAIL * 1e-9
+    for first, second in job.model.pairs:
+        sources = {name: constant(0.0) for name in job.model.inputs}
+        sources[first], sources[second] = pair_swaps([up, down], PIN_SLEW * 1e-9, False, vdd)
+        sources[job.model.clock] = constant(0.0)
+        stop = down + length / 2 + TAIL * 1e-9
+        runs.append(Run(sources, least_loads(job.model), stop, step_for(PIN_SLEW)))
+        keys.append(("capacitance", first, second, up, down))
+
+    # the state before a slow clock pulse, which is its operating point, and the end of its
+    # high time; after the pulse the floating outputs take microseconds to settle
+    length = edge.duration(LEAKAGE_SLEW * 1e-9)
+    hold = LEAKAGE_HOLD * 1e-9
+    for pair in job.model.pairs:
+        for high in pair:
+            sources = {name: constant(vdd if name == high else 0.0) for name in job.model.inputs}
+            sources[job.model.clock] = clock_pulse(LEAD * 1e-9, LEAKAGE_SLEW * 1e-9, hold, vdd)
+            stop = LEAD * 1e-9 + length + hold + 1e-9
+            runs.append(Run(sources, least_loads(job.model), stop, step_for(LEAKAGE_SLEW)))
+            keys.append(("leakage", high, LEAD * 1e-9 + length + hold))
+    return runs, keys
+
+
+def when_text(state):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def measure_pins(job, keys, waves):
+    vdd = spice.corner(job.corner).vdd
+    capacitance, leakage = {}, []
+    for key, wave in zip(keys, waves):
+        time = wave["time"]
+        if key[0] == "capacitance":
+            _, first, second, up, down = key
+            middle = (up + down) / 2
+            for pin in (first, second):
+                current = wave[f"i(v{pin.lower()})"]
+                swings = (charge(time, current, 0.0, middle), charge(time, current, middle, time[-1]))
+                capacitance[pin] = (abs(swings[0]) + abs(swings[1])) / (2 * vdd)
+        else:
+            _, high, top = key
+            for clock_level, at in ((1, top), (0, 0.0)):
+                index = max(int(np.searchsorted(time, at)) - 1, 0)
+                state = {pin: int(pin == high) for pin in job.model.inputs}
+                state[job.model.clock] = clock_level
+                power = -vdd * float(wave["i(vvdd)"][index])
+                for pin in job.model.inputs + (job.model.clock,):
+                    if state[pin]:
+                        power -= vdd * float(wave[f"i(v{pin.lower()})"][index])
+                leakage.append({"when": when_text(state), "value": power * 1e12})
+    return capacitance, leakage
+
+
+# ------------------------------------------------------------------------
+# setup and hold
+# ------------------------------------------------------------------------
+
+def constraint_run(job, kind, sense, pin, pair_slew, clock_slew, value, history):
+    """Pair swap at value before (setup) or after (hold) the clock's 50% point.
+
+    An earlier clock pulse sees the pair in its first state, or in the other
+    state with a swap back before the measured pulse. A hold against the
+    falling edge keeps the clock high and swaps the pair around its fall.
+    Returns the run and the time from which it is judged.
+    """
+    vdd = spice.corner(job.corner).vdd
+    pair = next(p for p in job.model.pairs if pin in p)
+    partner = pair[1] if pin == pair[0] else pair[0]
+    pair_length = edge.duration(pair_slew * 1e-9)
+    clock_length = edge.duration(clock_slew * 1e-9)
+    reach = pair_length + clock_length
+    settle = max(clock_length, 2e-9)
+    sources = {name: constant(0.0) for name in job.model.inputs}
+
+    # earlier pulse, fast, which leaves the largest residue on the outputs
+    fast = edge.duration(EARLIER_SLEW * 1e-9)
+    plateau = EVENT * 1e-9
+    pulses = [(LEAD * 1e-9, EARLIER_SLEW * 1e-9, plateau)]
+    judged = LEAD * 1e-9 + 2 * fast + 2 * plateau
+    swaps = [] if history == "same" else [judged - plateau / 2]
+
+    if kind == "hold" and job.model.hold_edge == "fall":
+        high = reach + pair_length + settle
+        pulses.append((judged, clock_slew * 1e-9, high))
+        clock_centre = judged + clock_length + high + clock_length / 2
+        swap = clock_centre + value
+        stop = clock_centre + clock_length / 2 + reach + pair_length + settle
+        clock = clock_pulses(pulses, vdd)
+    else:
+        clock_centre = judged + reach + pair_length / 2
+        swap = clock_centre - value if kind == "setup" else clock_centre + value
+        high = reach + pair_length + settle
+        stop = clock_centre + clock_length / 2 + high
+        clock = clock_pulses(pulses, vdd)[:-1] + clock_pulse(
+            clock_centre - clock_length / 2, clock_slew * 1e-9, high, vdd, fall=False)
+
+    starts_high = (sense == "fall") != (history != "same")
+    waves = pair_swaps([(t, PAIR_SWAP * 1e-9) for t in swaps] + [(swap, pair_slew * 1e-9)],
+                       None, starts_high, vdd)
+    sources[pin], sources[partner] = waves
+    sources[job.model.clock] = clock
+    return Run(sources, least_loads(job.model), stop, step_for(pair_slew, clock_slew)), judged
+
+
+def works(job, kind, sense, pin, wave, judged):
+    """True when the captured state is right and the output that should stand stays down.
+
+    Against the falling edge the held output must still be high as the
+    clock starts to fall.
+    """
+    vdd = spice.corner(job.corner).vdd
+    pin_ends_high = sense == "rise"
+    captured_high = pin_ends_high if kind == "setup" else not pin_ends_high
+    high = pin if captured_high else next(p for pair in job.model.pairs if pin in pair
+                                          for p in pair if p != pin)
+    falling = kind == "hold" and job.model.hold_edge == "fall"
+    if falling:
+        clock = wave[f"v({job.model.clock.lower()})"]
+        tops = np.nonzero(clock >= CLOCK_TOP * vdd)[0]
+        if not len(tops):
+            raise CharacteriseError(f"{job.cell} {job.corner}: the clock never reaches its top")
+        last = tops[-1]
+    window = wave["time"] >= judged
+    for output, follows in job.model.outputs:
+        values = wave[f"v({output.lower()})"]
+        if follows == high:
+            level = values[last] if falling else values[-1]
+            if level < (1 - DISTURBED) * vdd:
+                return False
+        elif values[window].max() > DISTURBED * vdd:
+            return False
+    return True
+
+
+def search_range(pair_slew, clock_slew):
+    reach = (edge.duration(pair_slew * 1e-9) + edge.duration(clock_slew * 1e-9))
+    return -reach, reach
+
+
+def constraint_tables(job, kind):
+    """Bisect every point of the constraint grids of one kind, all points in each round.
+
+    Each point is searched after an earlier pulse of either state, and the
+    table takes the larger of the two.
+    """
+    points = [(pair[0], sense, a, c, history) for pair in job.model.pairs
+              for sense in ("rise", "fall") for a in PAIR_SLEWS for c in CONSTRAINT_CLOCK_SLEWS
+              for history in HISTORIES]
+    low = {p: search_range(p[2], p[3])[0] for p in points}
+    high = {p: search_range(p[2], p[3])[1] for p in points}
+
+    def outcomes(values):
+        made = [constraint_run(job, kind, p[1], p[0], p[2], p[3], values[p], p[4]) for p in points]
+        waves = simulate(job, [run for run, _ in made])
+        return [works(job, kind, p[1], p[0], wave, judged)
+                for p, wave, (_, judged) in zip(points, waves, made)]
+
+    # both ends first
+    for p, early, late in zip(points, outcomes(low), outcomes(high)):
+        if early or not late:
+            raise CharacteriseError(f"{job.cell} {job.corner} {kind} {p[0]} {p[1]} at slews "
+                                    f"{p[2]} and {p[3]} ns after a pulse of the {p[4]} state: "
+                                    f"no change of outcome within {high[p] * 1e9:.2f} ns of "
+                                    f"the clock edge")
+
+    for _ in range(SEARCH_ROUNDS):
+        middle = {p: (low[p] + high[p]) / 2 for p in points}
+        for p, passed in zip(points, outcomes(middle)):
+            if passed:
+                high[p] = middle[p]
+            else:
+                low[p] = middle[p]
+
+    # the partner of a pair falls as the first pin rises, in the same run
+    tables = {}
+    for pin, sense, a, c in {p[:4] for p in points}:
+        partner = next(pair[1] for pair in job.model.pairs if pair[0] == pin)
+        other = "fall" if sense == "rise" else "rise"
+        value = worst(high[(pin, sense, a, c, history)] for history in HISTORIES) * 1e9
+        tables.setdefault(pin, {}).setdefault(sense, {})[(a, c)] = value
+        tables.setdefault(partner, {}).setdefault(other, {})[(a, c)] = value
+    return {pin: {sense: [[values[(a, c)] for c in CONSTRAINT_CLOCK_SLEWS] for a in PAIR_SLEWS]
+                  for sense, values in senses.items()} for pin, senses in tables.items()}
+
+
+# ------------------------------------------------------------------------
+# jobs
+# ------------------------------------------------------------------------
+
+KINDS = ("delay", "pins", "setup", "hold")
+
+
+def run_job(job):
+    began = clock.monotonic()
+    job.folder.mkdir(parents=True, exist_ok=True)
+    if job.kind == "delay":
+        runs, keys = delay_runs(job)
+        arcs, clock_capacitance, failed = measure_delays(job, keys, simulate(job, runs))
+        result = {"arcs": arcs, "capacitance": {job.model.clock: clock_capacitance},
+                  "failed": failed}
+    elif job.kind == "pins":
+        runs, keys = pin_runs(job)
+        capacitance, leakage = measure_pins(job, keys, simulate(job, runs))
+        result = {"capacitance": capacitance, "leakage": leakage}
+    else:
+        result = {"constraints": {job.kind: constraint_tables(job, job.kind)}}
+    (job.folder / "result.json").write_text(json.dumps(result, indent=1))
+    return result, clock.monotonic() - began
+
+
+def merge(results):
+    merged = {"arcs": {}, "capacitance": {}, "leakage": [], "constraints": {}, "failed": []}
+    for result in results:
+        for key, value in result.items():
+            if key in ("leakage", "failed"):
+                merged[key] += value
+            else:
+                merged[key].update(value)
+    return merged
+
+
+def job_folder(build, cell, corner, kind):
+    return Path(build) / "char" / cell / corner / kind
+
+
+def collect(build, cell, corner):
+    """The merged result of every kind of run of a cell at a corner."""
+    parts = []
+    for kind in KINDS:
+        path = job_folder(build, cell, corner, kind) / "result.json"
+        if not path.is_file():
+            raise CharacteriseError(f"{cell} has no {kind} runs at {corner}; "
+                                    f"run 'walc characterise {cell}'")
+        parts.append(json.loads(path.read_text()))
+    return merge(parts)
+
+
+def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=print):
+    """Run the jobs of (cell name, model) pairs at each corner; each leaves its result.json."""
+    work = []
+    for cell, model in targets:
+        netlist = Path(netlists) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"{cell}: no extracted netlist {netlist}; run 'make extract'")
+        ports = tuple(spice.subckt_ports(netlist, cell))
+        needed = set(model.inputs) | {model.clock} | {o for o, _ in model.outputs} | {"VDD", "VSS"}
+        if set(ports) != needed:
+            raise CharacteriseError(f"{cell}: netlist ports {' '.join(ports)} are not the model's")
+        for corner in corners:
+            spice.corner(corner)
+            for kind in kinds:
+                folder = job_folder(build, cell, corner, kind)
+                result = folder / "result.json"
+                if result.exists():
+                    result.unlink()
+                work.append(Job(cell, model, corner, netlist, ports, kind, folder))
+
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
+        futures = [(job, pool.submit(run_job, job)) for job in work]
+        for number, (job, future) in enumerate(futures, 1):
+            result, seconds = future.result()
+            failed = "".join(f", {output} does not switch at {slew} ns and {load} pF"
+                             for output, slew, load in result.get("failed", []))
+            report(f"[{number}/{len(work)}] {job.cell} {job.corner} {job.kind}: "
+                   f"{seconds:.1f} s{failed}")

@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------------
+# spice.py  ngspice decks, corners and batch runs
+# ------------------------------------------------------------------------
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from walc import kit
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temperature: float
+
+
+# corners of the Liberty files
+CORNERS = {
+    "typ_1p20V_25C":   Corner("typ_1p20V_25C",   "mos_tt", 1.20,  25),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
+    "slow_1p08V_m40C": Corner("slow_1p08V_m40C", "mos_ss", 1.08, -40),
+}
+
+# compiled device models of the kit
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# accuracy of every characterisation run
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"
+
+
+def corner(name):
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise SpiceError(f"no corner {name}; corners are {', '.join(CORNERS)}")
+
+
+def models_folder(kit_name=kit.KIT):
+    folder = kit.kit_root(kit_name) / "libs.tech" / "ngspice"
+    if not (folder / "models" / "cornerMOSlv.lib").is_file():
+        raise SpiceError(f"cornerMOSlv.lib not found under {folder / 'models'}")
+    return folder
+
+
+def write_spiceinit(folder, kit_name=kit.KIT):
+    """Start-up file of a run folder: the kit's compiled models and one thread."""
+    osdi = models_folder(kit_name) / "osdi"
+    lines = ["set num_threads=1"]
+    for name in OSDI:
+        if not (osdi / name).is_file():
+            raise SpiceError(f"compiled model {name} not found under {osdi}")
+        lines.append(f"osdi '{osdi / name}'")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def header(title, corner_name, netlist, kit_name=kit.KIT):
+    chosen = corner(corner_name)
+    library = models_folder(kit_name) / "models" / "cornerMOSlv.lib"
+    if not Path(netlist).is_file():
+        raise SpiceError(f"netlist {netlist} not found; run 'make extract' first")
+    return "\n".join([
+        f"* {title}",
+        f".lib '{library}' {chosen.section}",
+        f".temp {chosen.temperature}",
+        f".param vdd={chosen.vdd}",
+        f".include '{Path(netlist).resolve()}'",
+        OPTIONS,
+    ])
+
+
+def subckt_ports(netlist, cell):
+    """Port order of a cell in a SPICE netlist."""
+    lines = Path(netlist).read_text().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            ports = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise SpiceError(f"no subcircuit {cell} in {Path(netlist).name}")
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def run(deck, folder, kit_name=kit.KIT):
+    """Run one deck in batch in its own folder; an error or a missing output fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder, kit_name)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the PATH")
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered \
+                or "timestep too small" in lowered or "aborted" in lowered:
+            raise SpiceError(f"{folder}: {line.strip()}")
+    return log
