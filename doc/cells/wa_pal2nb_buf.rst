@@ -1,0 +1,330 @@
+wa_pal2nb_buf
+=============
+
+wa_pal2nb_buf is a dual-rail PAL-2NB buffer stage for the IHP SG13G2
+process. It draws the charge of its outputs from the power clock PCy and
+returns it to PCy as the clock falls. The stage is two kit rows high and
+seven WalcSite sites wide.
+
+
+1. Function
+-----------
+
+The input NMOS MN1 and MN2 connect PCy to Y and YB, and the cross-coupled
+PMOS MP1 and MP2 hold the high output at PCy. The clamps MN3 and MN4 are
+gated by the inputs (MN3 by AB, MN4 by A), so the low output is held at VSS
+while the opposite input is high. While PCy is high, Y carries the value of A
+and YB that of AB, as taken while PCy rose. Both outputs follow PCy down and
+read 0 while it is low. Note that an output whose input has already fallen,
+as in a pipeline, is discharged through its PMOS only and stops near the
+PMOS threshold (Section 6).
+
+
+2. Pins and devices
+-------------------
+
+The pins are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - A
+     - input
+     - true rail of the input pair, from the previous stage, also the gate of
+       the clamp MN4
+   * - AB
+     - input
+     - complement rail of the input pair, also the gate of the clamp MN3
+   * - Y
+     - output
+     - true rail of the output pair
+   * - YB
+     - output
+     - complement rail of the output pair
+   * - PCy
+     - input
+     - power clock, sinusoidal, and the only supply of the outputs
+   * - VDD
+     - supply
+     - 1.2 V, biases the NWell of MP1 and MP2
+   * - VSS
+     - supply
+     - ground, sources of the clamps and body of the NMOS
+
+The devices are listed in the following table. Every device has one finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 10 10 12 12 12 14
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - MN1
+     - sg13_lv_nmos
+     - 0.50
+     - 0.13
+     - Y
+     - A
+     - PCy
+     - VSS
+   * - MN2
+     - sg13_lv_nmos
+     - 0.50
+     - 0.13
+     - YB
+     - AB
+     - PCy
+     - VSS
+   * - MP1
+     - sg13_lv_pmos
+     - 0.50
+     - 0.13
+     - Y
+     - YB
+     - PCy
+     - VDD
+   * - MP2
+     - sg13_lv_pmos
+     - 0.50
+     - 0.13
+     - YB
+     - Y
+     - PCy
+     - VDD
+   * - MN3
+     - sg13_lv_nmos
+     - 0.50
+     - 0.13
+     - Y
+     - AB
+     - VSS
+     - VSS
+   * - MN4
+     - sg13_lv_nmos
+     - 0.50
+     - 0.13
+     - YB
+     - A
+     - VSS
+     - VSS
+
+Both tables are read from cdl/wa_pal2nb_buf.cdl.
+
+
+3. Area
+-------
+
+The area is compared with the kit's smallest buffer in the following table.
+The sizes are the SIZE statements of lef/wa_pal2nb_buf.lef and of the LEF of
+the kit's sg13g2_stdcell library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - Kit rows
+   * - wa_pal2nb_buf
+     - 3.36 x 7.56
+     - 25.4016
+     - 2
+   * - sg13g2_buf_1
+     - 1.92 x 3.78
+     - 7.2576
+     - 1
+
+The stage takes 3.5 times the area of sg13g2_buf_1, and it carries both rails
+of its signal. It is one site wider than wa_pal2n_buf because of the two
+Metal2 crossings that take A and AB to the clamps.
+
+
+4. Timing model
+---------------
+
+The Liberty models the stage as a flip-flop clocked by PCy whose outputs are
+gated by the clock.
+
+.. code-block:: text
+
+   ff (IQ, IQN) {
+     clocked_on : "PCy";
+     next_state : "A";
+   }
+   Y  = IQ & PCy
+   YB = IQN & PCy
+
+In a four-phase pipeline the input pair falls while PCy is high, because the
+previous stage recovers during the hold of this stage. The cell holds its
+outputs through that fall, so the state is taken as PCy rises. A transparent
+latch (enable PCy, data_in A) also passed the logic check, but it would pass
+the fall of A to Y and give a gate-level simulation of a pipeline the wrong
+bits.
+
+The arcs of the model are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Arc
+     - Timing type
+     - Meaning
+   * - PCy to Y, YB
+     - rising_edge (cell_rise)
+     - the output rises with PCy to the stored value
+   * - PCy to Y, YB
+     - combinational_fall, positive_unate (cell_fall)
+     - the output follows the clock down
+   * - A, AB to PCy
+     - setup_rising
+     - the pair must be settled before PCy rises
+   * - A, AB to PCy
+     - hold_falling
+     - the pair must not swap until PCy falls
+
+The hold is taken against the falling edge of PCy because the clamps are
+gated by the inputs. A swap of the pair while PCy is high turns the clamp of
+the high output on and flips the outputs at any time. In a pipeline the pair
+only falls during the hold, and the cell ignores that fall (Section 6). The
+arcs check of signoff does not accept a hold against the falling edge of a
+rising-edge flip-flop, so those items stand in signoff/pending as a tool row,
+and a unit test checks points of the hold table instead.
+
+
+5. Characterised values
+-----------------------
+
+The slow cold corner slow_1p08V_m40C (mos_ss, 1.08 V, -40 C) is the setup
+corner of the adiabatic cells, because at 1.08 V a stage is limited by the
+threshold voltage rather than by the mobility. Its delays are the longest of
+the three corners, but its setup and hold entries are not the largest at
+every point of the tables.
+
+The delays of Y into 5 fF are given in the following table, in ns, for three
+PCy slews (20 % to 80 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 15 23 23 23
+
+   * - Arc
+     - PCy slew
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+   * - cell_rise
+     - 0.51 ns
+     - 0.086526
+     - 0.14514
+     - 0.22123
+   * - cell_rise
+     - 8.2 ns
+     - 0.1121
+     - 0.25091
+     - 1.1797
+   * - cell_rise
+     - 205 ns
+     - 0.11496
+     - 0.2684
+     - 2.9844
+   * - cell_fall
+     - 0.51 ns
+     - 0.091159
+     - 0.14443
+     - 0.20681
+   * - cell_fall
+     - 8.2 ns
+     - 0.11681
+     - 0.2647
+     - 1.1333
+   * - cell_fall
+     - 205 ns
+     - 0.11513
+     - 0.269
+     - 3.2183
+
+From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
+lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
+build/extracted/wa_pal2nb_buf.spice).
+
+The constraints of a rising A at an A slew of 8.2 ns, the pin capacitances
+and the leakage are given in the following table. The hold is measured to
+the falling edge of PCy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Item
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+   * - Setup, PCy slew 3.2 ns (ns)
+     - -0.70561
+     - -0.69204
+     - -0.25782
+   * - Setup, PCy slew 20.5 ns (ns)
+     - -1.1273
+     - -1.264
+     - -1.7764
+   * - Hold, PCy slew 3.2 ns (ns)
+     - -1.4112
+     - -1.8861
+     - -3.0531
+   * - Hold, PCy slew 20.5 ns (ns)
+     - -1.6398
+     - -2.2547
+     - -5.3292
+   * - Capacitance of A (fF)
+     - 2.5514
+     - 2.4796
+     - 2.4839
+   * - Capacitance of PCy (fF)
+     - 5.6402
+     - 5.7227
+     - 5.6526
+   * - cell_leakage_power (pW)
+     - 50.149
+     - 285.64
+     - 2.07
+   * - max_capacitance of Y, YB (fF)
+     - 20
+     - 20
+     - 20
+
+From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
+lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
+build/extracted/wa_pal2nb_buf.spice).
+
+
+6. One cycle
+------------
+
+The figure shows one cycle of the pipeline case, made by python -m walc.plot
+on the extracted netlist at typ_1p20V_25C, 25 MHz. PCy rises and falls with
+the half-cosine edge of a 25 MHz clock (20 ns, 8.2 ns from 20 % to 80 %) and
+is held high until a quarter period after A is low. A rises with the same
+edge a quarter period before PCy and falls a quarter period after PCy reaches
+its top, AB stays low, and each output carries 5 fF.
+
+.. image:: img/wa_pal2nb_buf_cycle.png
+   :alt: PCy, A and AB above, Y and YB below, against time in ns
+
+Y rises with PCy and holds while A falls. In this run Y crosses 50 % 0.11 ns
+after PCy on the rise and 0.10 ns after it on the fall, against 0.11 ns and
+0.12 ns in the cell_rise and cell_fall tables. With A low, only MP1
+discharges Y, so Y is left at 0.24 V at the end of the run, 10 ns after PCy
+has reached 0 V. YB floats once A has turned MN4 off, and it is pulled to
+-0.20 V as A and PCy fall.
