@@ -155,8 +155,8 @@ WALC architecture.
      - low
      - The slew index of PCy spans 0.51 ns to 205 ns, for clocks from
        400 MHz down to 1 MHz (the WALC architecture, Section 7).
-     - pending, issue 3 (unit test of the 20% to 80% time of the half-cosine
-       edge against 0.205/f)
+     - test_clock_slew_is_0205_over_f (1, 25 and 400 MHz, within 1%), and
+       the Liberty slew index 0.51 ns to 205 ns
    * - 10
      - wa_pal2n_mux2 has 12 devices, not 10, and a schematic drawn to 10
        would lose the clamps. The added baseline also made eleven logic
@@ -196,11 +196,13 @@ buffer stages added in commit 9b0cb4f, at the three corners of that study
        stayed above 0.12 V for the rest of the hold window and rose further
        as PCy fell. With the same pair moving at the PCy minimum, YB stayed
        low (Section 6 of the study).
-     - Not built yet. Rectangular inputs may change only while PCy is low.
-       The models carry a hold constraint to the falling edge of PCy on
-       every rising input (issue 3), wa_c2a_in takes it on both edges of A
-       and has a bench of the violation (release 2). Both stand on the
-       pending list.
+     - Partly built. Rectangular inputs may change only while PCy is low.
+       wa_pal2nb_buf holds its pair to the falling edge of PCy
+       (Section 5, M3). The hold of wa_pal2n_buf is to the rising edge, by
+       the half-swing rule of the arcs check, which passes the 0.19 V that
+       this case leaves on YB. wa_c2a_in takes the falling-edge hold on both
+       edges of A and has a bench of the violation (release 2). The case
+       stands on the pending list.
    * - 2
      - The PAL-2NF1 form ends in wa_pal2nb_buf, which has no feedback. After
        a 1 and then a 0 at mos_ss and -40 C its output keeps the residual of
@@ -220,10 +222,10 @@ buffer stages added in commit 9b0cb4f, at the three corners of that study
      - The only slow Liberty corner is hot (slow_1p08V_125C), while the
        cells are slowest cold, where the threshold is highest (Section 1,
        finding 5).
-     - Open, listed. Not simulated here, because no Liberty is built yet.
-     - A third library, walc_slow_1p08V_m40C, characterised and checked as
-       the other two and named in the datasheets as the setup corner
-       (issue 3). It stands on the pending list.
+     - Fixed. lib/walc_slow_1p08V_m40C.lib is characterised as the other
+       two, and its max_capacitance is lower (Section 5, M2).
+     - signoff logic, liberty and arcs at the three corners, and the
+       datasheets, which name it the setup corner
    * - 4
      - The planned CI work of Section 1, finding 7, is parallel and takes
        about 140 minutes on 2 cores, against the limit of 60 minutes.
@@ -346,7 +348,79 @@ the last column names the unit tests that check the fix.
      - read, no test
 
 
-5. Open rows
+5. Findings of the characterisation
+-----------------------------------
+
+The first characterisation of wa_pal2n_buf and wa_pal2nb_buf, run against
+signoff's logic, liberty and arcs checks, found the seven faults in the
+following table. The last column names the run or unit test that covers
+each fix, and M7 is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - M1
+     - The rising delay of an output depends on the cycle before it and on
+       the load of the other output. Runs that started from rest read
+       152 ps for PCy to Y at 0.51 ns and 10 fF (typ_1p20V_25C), where the
+       arcs check read 192.1 ps after a pulse of the other state with YB
+       unloaded.
+     - Each delay run starts with a pulse of the same or the other state,
+       and the other output carries 0 or 1 fF. The table takes the slowest.
+     - test_clock_to_output_agrees_with_meas, signoff arcs
+   * - M2
+     - At slow_1p08V_m40C, with a 0.51 ns clock edge, 20 fF on one output
+       and nothing on the other, wa_pal2n_buf latches the wrong state.
+     - The characteriser lists each such point, extends the table there from
+       the two lighter loads, and lowers max_capacitance of that corner to
+       the largest load that works.
+     - test_failed_loads_are_extended_from_lighter_ones, the Liberty
+   * - M3
+     - wa_pal2nb_buf follows a swap of its pair at any time while PCy is
+       high, because its clamps are gated by the inputs. A hold against the
+       rising edge does not exist.
+     - Its hold is characterised against the falling edge of PCy
+       (hold_falling). The arcs check does not accept that arc, so its hold
+       items stand as a tool row.
+     - test_constraint_point (two points)
+   * - M4
+     - At a 20.5 ns clock slew the arcs check judges a setup from a time
+       inside its own earlier clock pulse, and reads the held output of that
+       pulse as a disturbance (a replay of its deck gave 44.7% of the swing
+       after the pulse, where it reported 100%).
+     - The setup items at that slew stand as a tool row.
+     - test_constraint_point (one point)
+   * - M5
+     - Near a setup or hold limit the output that should stand peaks close
+       to half the swing over a wide range of swap times, so two runs that
+       differ only in tolerances disagreed by more than 5%.
+     - The searches stop where that output reaches 45% of vdd, under the
+       half that the arcs check allows, and the earlier pulse of a setup or
+       hold run has a 0.07 ns edge, which leaves the largest residue.
+     - signoff arcs
+   * - M6
+     - The operating point with PCy high settled in a mid-level state of the
+       latch at mos_ss and gave 58 uW of leakage.
+     - Leakage with PCy high is taken at the end of a 200 ns high time
+       after an 8.2 ns edge, and with PCy low at the operating point.
+     - signoff arcs (leakage within a factor of 1.35)
+   * - M7
+     - The fall tables are taken with the input pair held until PCy is low,
+       as the arcs check drives it. In a pipeline the pair is low as PCy
+       falls, and in the one-cycle run of its datasheet Y of wa_pal2n_buf
+       fell 0.28 ns after PCy, against 0.124 ns in the table
+       (typ_1p20V_25C, 8.2 ns, 5 fF).
+     - Open. A fall table taken with the pair low would fail the arcs
+       check, which keeps the pair legal.
+     - pending (models:pipeline_fall_delay)
+
+
+6. Open rows
 ------------
 
 Each row that no test or run covers yet stands on the project's pending list

@@ -16,13 +16,18 @@ The library is built and checked with two commands.
 
 `make` creates a Python environment in .venv, writes the Magic Tcl of every
 drawn cell and runs Magic in batch to make its layout, GDS and LEF under
-build/. `make test` runs the unit tests and then the whole sign-off run,
+build/. It then extracts each cell with `signoff extract`, characterises the
+extracted netlists with ngspice at the three corners (`walc characterise`,
+Liberty under build/lib/) and writes the Verilog models from the typical
+Liberty (`walc verilog`, under build/verilog/).
+`make test` runs the unit tests and then the whole sign-off run,
 `signoff run signoff/walc.toml`. A cell is signed off only when the last line
 of that run reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item
 stands in signoff/pending with its reason.
 
-After a change to a cell description, `make update` copies the built Tcl and
-LEF over the committed views, which sign-off compares with every build.
+After a change to a cell description, `make update` copies the built Tcl,
+LEF, Liberty and Verilog over the committed views, which sign-off compares
+with every build.
 
 ## 2. Tools
 
@@ -31,9 +36,10 @@ $PDK_ROOT.
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 | the `walc` package, which draws the cells |
+| Python 3.11 | the `walc` package, which draws and characterises the cells (numpy; matplotlib for the datasheet plots) |
 | Magic 8.3 | layout, GDS and LEF from the generated Tcl |
-| KLayout, Netgen, ngspice | run by sign-off for DRC, LVS and simulation |
+| ngspice | characterisation, and simulation under sign-off |
+| KLayout, Netgen | run by sign-off for DRC and LVS |
 | `signoff` | the project's sign-off command (`signoff help`) |
 
 ## 3. Cells
@@ -47,7 +53,10 @@ kit rows high (7.56 um) on the site WalcSite of lef/walc_site.lef.
 | wa_pal2nb_buf | PAL-2NB buffer, Y = A, clamps gated by AB and A | 3.36 um (7 sites) | 6 |
 
 The layout rules of the cells, their pins and their use of Metal2 are given
-in the cell template (doc/).
+in the cell template (doc/). Each characterised cell has a datasheet in
+doc/cells/, with its model and its arcs at the three corners of
+lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
+lib/walc_slow_1p08V_m40C.lib.
 
 The other cells of release 1 and 2 are listed in signoff/walc.toml and stand
 in signoff/pending until they are drawn.
@@ -58,12 +67,14 @@ The source folders are given in the following table.
 
 | Folder | Contents |
 |---|---|
-| walc/ | the package: template, cell descriptions, layout generator, Tcl and LEF writers |
+| walc/ | the package: template, cell descriptions, layout generator, Tcl and LEF writers, characteriser, Liberty and Verilog writers |
 | cdl/ | hand-written schematics, one for each cell |
 | tcl/ | generated Magic Tcl, one for each cell |
 | lef/ | generated LEF abstracts and the site |
+| lib/ | generated Liberty, one file for each corner |
+| verilog/ | generated behavioural Verilog, one for each cell |
 | signoff/ | sign-off configuration, the specification's limits and the open items |
-| doc/ | template, design review record and CI time budget |
+| doc/ | template, design review record, CI time budget and cell datasheets (doc/cells/) |
 | tests/ | unit tests, with their inputs in tests/cases |
 | study/ | design studies with their decks and scripts |
 
@@ -76,4 +87,5 @@ The project keeps the following documents beside the code.
 | Cell template | doc/ | site, rails, wells, taps and pins of the double-height cells |
 | Design review record | doc/ | every finding against the plan, its fix and what covers it |
 | CI time budget | doc/ | core-minutes by step, and the measured CI runs |
+| Cell datasheets | doc/cells/ | function, pins, devices, model and arcs of each characterised cell |
 | Schematic sizing study of the WALC buffer stages | study/sizing/ | widths of the buffer stages and the runs behind them |
