@@ -36,7 +36,8 @@ update: verilog
 unit: $(VENV)/installed
 	$(VENV)/bin/pytest -q
 
-signoff: verilog
+# sign-off judges the views that 'make' built
+signoff:
 	signoff run $(CONFIG)
 
 test: unit signoff
