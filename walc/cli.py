@@ -29,6 +29,14 @@ CELL_ERRORS = (cells.CellError, layout.LayoutError, magic.MagicError, lef.LefErr
 MODEL_ERRORS = (characterise.CharacteriseError, spice.SpiceError, liberty.LibertyError, RawError)
 
 
+def cores():
+    """Cores this process may run on, which a taskset or a container can narrow."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def chosen(names):
     if not names:
         return list(cells.CELLS.values())
@@ -141,7 +149,7 @@ def parser():
 
     sub = commands.add_parser("cells", help="Tcl, layout, GDS and LEF of cells")
     sub.add_argument("cells", nargs="*")
-    sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    sub.add_argument("--jobs", type=int, default=cores())
     sub.set_defaults(run=command_cells)
 
     sub = commands.add_parser("tcl", help="write the Magic Tcl of cells")
@@ -155,7 +163,7 @@ def parser():
     sub.add_argument("--netlists", default="build/extracted", help="extracted netlists")
     sub.add_argument("--kind", action="append", choices=list(characterise.KINDS),
                      help="one kind of run; repeat for more (default: all)")
-    sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    sub.add_argument("--jobs", type=int, default=cores())
     sub.set_defaults(run=command_characterise)
 
     sub = commands.add_parser("verilog", help="Verilog models from the typical Liberty")
