@@ -83,7 +83,28 @@ pinned to two cores of the same machine with taskset.
      - 9 s
      - 15 s
      - 24 s
+   * - commit 1284bc9, wa_pal2n_buf and wa_pal2nb_buf characterised at
+       three corners, 111 unit tests
+     - 8
+     - 181 s
+     - 18 s
+     - 199 s
+   * - the same, pinned to 2 cores
+     - 2
+     - 532 s
+     - 36 s
+     - 568 s
 
-In the 2-core run the unit tests took 3 s and the whole ``signoff run`` about
-12 s, a fifth of a core-minute of the 30 that the budget gives the sign-off
-checks.
+In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
+``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
+budget gives the sign-off checks.
+
+The 2-core run of commit 1284bc9 ran eight characterisation jobs at a time
+on its two cores, because the job count then came from the whole machine.
+The characterisation of the two buffers is most of the build of commit
+1284bc9. Its 24 jobs took 1193 s of job time in the 8-core run, about
+17 core-minutes of the 22 that the budget gives the characterisation of all
+12 cells. The setup and hold searches take 80% of it: 14 rounds of
+bisection at 24 grid points after an earlier pulse of each state. The
+search is cut before the next cells are characterised (issue 4), by fewer
+rounds around a first estimate and a smaller grid of pair slews.
