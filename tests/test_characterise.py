@@ -6,7 +6,6 @@ import re
 import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from walc import characterise, edge, liberty, spice
@@ -37,10 +36,6 @@ def table_value(cell, pin, timing_type, table, row, column, corner=TYPICAL):
 # clock to output, by .meas
 # ------------------------------------------------------------------------
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
-
-
 def test_clock_to_output_agrees_with_meas(tmp_path):
     """PCy to Y at 0.51 ns and 10 fF after a pulse of the other state, YB unloaded."""
     cell = "wa_pal2n_buf"
@@ -63,7 +58,7 @@ def test_clock_to_output_agrees_with_meas(tmp_path):
         spice.header("clock to output by meas", TYPICAL, path),
         f"xdut a ab y yb pcy vdd vss {cell}",
         f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
-        f"va a 0 {pwl(a)}", f"vab ab 0 {pwl(ab)}", f"vpcy pcy 0 {pwl(clock)}",
+        f"va a 0 {spice.pwl(a)}", f"vab ab 0 {spice.pwl(ab)}", f"vpcy pcy 0 {spice.pwl(clock)}",
         f"cy y 0 {load}", "cyb yb 0 0",
         ".control",
         f"tran 1e-12 {clock[-1][0]:.6e} 0 5e-12",

@@ -16,8 +16,25 @@ from walc.characterise import CharacteriseError, crossing, extend, worst
 from walc.liberty import LibertyError
 from walc.raw import RawError, read_raw
 
-ROOT  = Path(__file__).parent.parent
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+# an ASCII raw file of three points, as ngspice writes it
+RAMP = """Title: * ramp
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 2
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(y)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t0.000000000000000e+00
+ 1\t1.000000000000000e-09
+\t6.000000000000000e-01
+ 2\t2.000000000000000e-09
+\t1.200000000000000e+00
+"""
 
 
 # ------------------------------------------------------------------------
@@ -63,8 +80,13 @@ def binary_raw(path, points, drop=0):
     return path
 
 
-def test_ascii_raw_is_read():
-    waves = read_raw(CASES / "ramp.raw")
+def ascii_raw(path, text=RAMP):
+    path.write_text(text)
+    return path
+
+
+def test_ascii_raw_is_read(tmp_path):
+    waves = read_raw(ascii_raw(tmp_path / "ramp.raw"))
     assert list(waves) == ["time", "v(y)"]
     assert waves["v(y)"].tolist() == [0.0, 0.6, 1.2]
 
@@ -86,9 +108,7 @@ def test_truncated_binary_raw_fails(tmp_path):
 
 
 def test_truncated_ascii_raw_fails(tmp_path):
-    text = (CASES / "ramp.raw").read_text()
-    path = tmp_path / "cut.raw"
-    path.write_text(text[:text.rindex(" 2\t")])
+    path = ascii_raw(tmp_path / "cut.raw", RAMP[:RAMP.rindex(" 2\t")])
     with pytest.raises(RawError, match="truncated"):
         read_raw(path)
 
@@ -101,8 +121,7 @@ def test_raw_without_header_end_fails(tmp_path):
 
 
 def test_garbled_ascii_values_fail(tmp_path):
-    path = tmp_path / "garbled.raw"
-    path.write_text((CASES / "ramp.raw").read_text().replace("6.000000000000000e-01", "six"))
+    path = ascii_raw(tmp_path / "garbled.raw", RAMP.replace("6.000000000000000e-01", "six"))
     with pytest.raises(RawError, match="garbled"):
         read_raw(path)
 

@@ -70,8 +70,6 @@ TAIL = 2.0
 # steps per edge, at least
 STEPS_PER_EDGE = 50
 
-CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
-
 
 # ------------------------------------------------------------------------
 # measurements
@@ -145,19 +143,13 @@ def clock_pulses(pulses, vdd):
     return points + [(points[-1][0] + 1.0, 0.0)]
 
 
-def pair_edge(centre, slew, high_first, vdd):
-    """Two complementary pins swapping with their 50% point at centre."""
-    return pair_swaps([(centre, slew)], None, high_first, vdd)
-
-
-def pair_swaps(swaps, slew, high_first, vdd):
-    """Two complementary pins swapping at each (centre, slew) in turn, or at centres of one slew."""
+def pair_swaps(swaps, high_first, vdd):
+    """Two complementary pins swapping at each (centre, slew) in turn, in seconds."""
     level = vdd if high_first else 0.0
     first = [(0.0, level)]
-    for swap in swaps:
-        centre, own = swap if isinstance(swap, tuple) else (swap, slew)
+    for centre, slew in swaps:
         target = vdd - level
-        first += edge.pwl(centre - edge.duration(own) / 2, own, level, target)
+        first += edge.pwl(centre - edge.duration(slew) / 2, slew, level, target)
         level = target
     first.append((first[-1][0] + 1.0, level))
     second = [(t, vdd - v) for t, v in first]
@@ -247,7 +239,7 @@ def delay_runs(job):
             for history in HISTORIES:
                 sources = {name: constant(0.0) for name in job.model.inputs}
                 if history == "other":
-                    sources[partner], sources[pin] = pair_swaps([swap], PAIR_SWAP * 1e-9, True, vdd)
+                    sources[partner], sources[pin] = pair_swaps([(swap, PAIR_SWAP * 1e-9)], True, vdd)
                 else:
                     sources[pin] = constant(vdd)
                 sources[job.model.clock] = clock_pulses(pulses, vdd)
@@ -346,7 +338,8 @@ def pin_runs(job):
     down = up + length + TAIL * 1e-9
     for first, second in job.model.pairs:
         sources = {name: constant(0.0) for name in job.model.inputs}
-        sources[first], sources[second] = pair_swaps([up, down], PIN_SLEW * 1e-9, False, vdd)
+        sources[first], sources[second] = pair_swaps(
+            [(up, PIN_SLEW * 1e-9), (down, PIN_SLEW * 1e-9)], False, vdd)
         sources[job.model.clock] = constant(0.0)
         stop = down + length / 2 + TAIL * 1e-9
         runs.append(Run(sources, least_loads(job.model), stop, step_for(PIN_SLEW)))
@@ -441,7 +434,7 @@ def constraint_run(job, kind, sense, pin, pair_slew, clock_slew, value, history)
 
     starts_high = (sense == "fall") != (history != "same")
     waves = pair_swaps([(t, PAIR_SWAP * 1e-9) for t in swaps] + [(swap, pair_slew * 1e-9)],
-                       None, starts_high, vdd)
+                       starts_high, vdd)
     sources[pin], sources[partner] = waves
     sources[job.model.clock] = clock
     return Run(sources, least_loads(job.model), stop, step_for(pair_slew, clock_slew)), judged
