@@ -87,11 +87,10 @@ def test_clock_to_output_agrees_with_meas(tmp_path):
 SHORT = 0.1
 
 STAND_INS = [
-    # signoff's window reaches back into its earlier clock pulse at this slew
-    ("wa_pal2n_buf", "setup", "setup_rising", "fall", 0.51, 20.5),
+    ("wa_pal2n_buf", "setup", "setup_rising", "fall", 0.51, 8.2),
     # signoff takes no hold against the falling edge of a rising-edge flip-flop
-    ("wa_pal2nb_buf", "hold", "hold_falling", "rise", 0.51, 3.2),
-    ("wa_pal2nb_buf", "hold", "hold_falling", "fall", 8.2, 20.5),
+    ("wa_pal2nb_buf", "hold", "hold_falling", "rise", 0.51, 0.51),
+    ("wa_pal2nb_buf", "hold", "hold_falling", "fall", 8.2, 8.2),
 ]
 
 
@@ -107,11 +106,12 @@ def test_constraint_point(tmp_path, monkeypatch, cell, kind, timing_type, sense,
     monkeypatch.setattr(characterise, "DISTURBED", 0.5)
     job = characterise.Job(cell, model, TYPICAL, path, tuple(spice.subckt_ports(path, cell)),
                            kind, tmp_path)
-    for history in characterise.HISTORIES:
+    point = characterise.Point("A", sense, pair_slew, clock_slew)
+    for condition in characterise.conditions(model, "A"):
         outcomes = []
         for shift in (0.0, -SHORT * clock_slew):
-            run, judged = characterise.constraint_run(job, kind, sense, "A", pair_slew, clock_slew,
-                                                      (value + shift) * 1e-9, history)
+            run, judged = characterise.constraint_run(job, kind, point, condition,
+                                                      (value + shift) * 1e-9)
             wave = characterise.simulate(job, [run])[0]
-            outcomes.append(characterise.works(job, kind, sense, "A", wave, judged))
-        assert outcomes == [True, False], history
+            outcomes.append(characterise.works(job, kind, point, condition, wave, judged))
+        assert outcomes == [True, False], condition.history

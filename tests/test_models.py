@@ -164,6 +164,107 @@ def test_failed_loads_are_extended_from_lighter_ones():
 
 
 # ------------------------------------------------------------------------
+# setup and hold search
+# ------------------------------------------------------------------------
+
+MUX_MODEL = characterise.Model(clock="PCy", pairs=(("IN1", "IN1B"), ("IN2", "IN2B"), ("S", "SB")),
+                               outputs=("Y", "YB"), function="(IN1 & S) | (IN2 & !S)")
+
+
+def reach(point):
+    return -characterise.search_range(point.pair_slew, point.clock_slew)[0]
+
+
+def search(monkeypatch, tmp_path, model, share):
+    """Tables from a stand-in cell that works once the value passes share(condition) of the reach."""
+    monkeypatch.setattr(characterise, "constraint_run",
+                        lambda job, kind, point, condition, value: ((point, condition, value), 0.0))
+    monkeypatch.setattr(characterise, "simulate", lambda job, runs: list(runs))
+    monkeypatch.setattr(characterise, "works",
+                        lambda job, kind, point, condition, trial, judged:
+                        trial[2] >= share(condition) * reach(point))
+    job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), "setup", tmp_path)
+    return characterise.constraint_tables(job, "setup")
+
+
+def step(point, share):
+    wide = abs(share) > characterise.FIRST_BRACKET
+    bracket = 2 * reach(point) * (1 if wide else characterise.FIRST_BRACKET)
+    return bracket / 2 ** (characterise.SEARCH_ROUNDS + (characterise.WIDER_ROUNDS if wide else 0))
+
+
+@pytest.mark.parametrize("shares", [(0.1, 0.2), (0.2, 0.1), (-0.05, 0.3), (0.3, -0.05)])
+def test_search_takes_the_later_history_in_both_orders(monkeypatch, tmp_path, shares):
+    model = CELLS["wa_pal2n_buf"].model
+    share = lambda condition: shares[characterise.HISTORIES.index(condition.history)]
+    tables = search(monkeypatch, tmp_path, model, share)
+    for a_index, a in enumerate(characterise.PAIR_SLEWS):
+        for c_index, c in enumerate(characterise.CONSTRAINT_CLOCK_SLEWS):
+            point = characterise.Point("A", "rise", a, c)
+            true = max(shares) * reach(point) * 1e9
+            value = tables["A"]["rise"][a_index][c_index]
+            assert true <= value <= true + step(point, max(shares)) * 1e9
+            for pin in ("A", "AB"):
+                for sense in ("rise", "fall"):
+                    assert tables[pin][sense][a_index][c_index] == value
+
+
+def test_search_past_the_whole_reach_fails(monkeypatch, tmp_path):
+    model = CELLS["wa_pal2n_buf"].model
+    with pytest.raises(CharacteriseError, match="no change of outcome"):
+        search(monkeypatch, tmp_path, model, lambda condition: 1.01)
+
+
+def test_other_condition_past_the_whole_reach_fails(monkeypatch, tmp_path):
+    model = CELLS["wa_pal2n_buf"].model
+    share = lambda condition: 1.01 if condition.history == "same" else 0.1
+    with pytest.raises(CharacteriseError, match="fails at the whole reach"):
+        search(monkeypatch, tmp_path, model, share)
+
+
+@pytest.mark.parametrize("later", [0, 1])
+def test_mux_select_takes_the_later_side_in_both_orders(monkeypatch, tmp_path, later):
+    def share(condition):
+        side = dict(condition.side)
+        if "IN1" in side and "IN2" in side:
+            return 0.2 if side["IN1"] == later else 0.1
+        return 0.05
+
+    tables = search(monkeypatch, tmp_path, MUX_MODEL, share)
+    point = characterise.Point("S", "fall", 0.51, 0.51)
+    value = tables["S"]["fall"][0][0]
+    assert 0.2 * reach(point) * 1e9 <= value <= (0.2 * reach(point) + step(point, 0.2)) * 1e9
+    assert tables["SB"]["rise"][0][0] == value
+    assert tables["IN1"]["rise"][0][0] < value
+
+
+def test_mux_conditions_are_the_deciding_sides():
+    sides = {pin: sorted(condition.side for condition in characterise.conditions(MUX_MODEL, pin)
+                         if condition.history == "same")
+             for pin in ("IN1", "IN2", "S")}
+    assert sides["IN1"] == [(("IN2", 0), ("S", 1)), (("IN2", 1), ("S", 1))]
+    assert sides["IN2"] == [(("IN1", 0), ("S", 0)), (("IN1", 1), ("S", 0))]
+    assert sides["S"] == [(("IN1", 0), ("IN2", 1)), (("IN1", 1), ("IN2", 0))]
+
+
+def test_captured_state_follows_setup_and_hold():
+    point = characterise.Point("S", "rise", 0.51, 0.51)
+    condition = characterise.Condition((("IN1", 1), ("IN2", 0)), "same")
+    assert characterise.captured(MUX_MODEL, "setup", point, condition) == 1
+    assert characterise.captured(MUX_MODEL, "hold", point, condition) == 0
+
+
+def test_delay_states_set_the_output_high():
+    for output, wanted in zip(MUX_MODEL.outputs, (1, 0)):
+        states = characterise.delay_states(MUX_MODEL, output)
+        assert len(states) == 4
+        for levels, other, moved in states:
+            assert MUX_MODEL.state(levels) == wanted
+            assert MUX_MODEL.state(other) != wanted
+            assert {name for name in levels if levels[name] != other[name]} == {moved}
+
+
+# ------------------------------------------------------------------------
 # Liberty and Verilog
 # ------------------------------------------------------------------------
 
@@ -180,7 +281,7 @@ def test_library_tables_have_their_index_size(path):
     for cell in (c for c in CELLS.values() if c.model):
         found = library.one("cell", cell.name)
         assert float(found.attributes["area"]) == pytest.approx(cell.area)
-        for output, _ in cell.model.outputs:
+        for output in cell.model.outputs:
             for arc in found.one("pin", output).find("timing"):
                 for table in arc.groups:
                     rows = table.values()

@@ -23,14 +23,14 @@ module wa_pal2nb_buf (Y, YB, A, AB, PCy);
     (negedge PCy => (Y +: 1'b0)) = 0.1168;
     (posedge PCy => (YB +: AB)) = 0.1121;
     (negedge PCy => (YB +: 1'b0)) = 0.1168;
-    $setup (posedge A, posedge PCy, -0.7056);
-    $hold (negedge PCy, posedge A, -1.4112);
-    $setup (negedge A, posedge PCy, -0.7056);
-    $hold (negedge PCy, negedge A, -1.4112);
-    $setup (posedge AB, posedge PCy, -0.7056);
-    $hold (negedge PCy, posedge AB, -1.4112);
-    $setup (negedge AB, posedge PCy, -0.7056);
-    $hold (negedge PCy, negedge AB, -1.4112);
+    $setup (posedge A, posedge PCy, -1.5226);
+    $hold (negedge PCy, posedge A, -1.6788);
+    $setup (negedge A, posedge PCy, -1.5226);
+    $hold (negedge PCy, negedge A, -1.6788);
+    $setup (posedge AB, posedge PCy, -1.5226);
+    $hold (negedge PCy, posedge AB, -1.6788);
+    $setup (negedge AB, posedge PCy, -1.5226);
+    $hold (negedge PCy, negedge AB, -1.6788);
   endspecify
 endmodule
 `endcelldefine

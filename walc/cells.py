@@ -4,8 +4,10 @@
 
 from dataclasses import dataclass, field
 from functools import partial
+from itertools import product
 from typing import Callable
 
+from walc import function
 from walc import template as t
 from walc.layout import (PAD, Bar, Crossing, Device, Jog, LayoutError, Metal1, Pad, Pin,
                          SharedGate, Stack, Strap, Via, contact_rows)
@@ -19,19 +21,48 @@ class CellError(Exception):
 class Model:
     """Pins of a stage modelled as a storage element clocked by its power clock.
 
-    outputs pairs each output with the input it follows. hold_edge is the
-    clock edge until which the pair must not swap: a stage whose clamps are
-    gated by its outputs ignores a late swap, one whose clamps are gated by
-    its inputs follows a swap until the clock falls.
+    The state is function of the true pins of the pairs, taken as the clock
+    rises, and outputs[0] is the state gated by the clock, outputs[1] its
+    complement. held lists inputs that are low whenever the clock rises,
+    such as feedback pins and a later clock. hold_edge is the clock edge
+    until which the pairs must not swap: a stage whose clamps are gated by
+    its outputs ignores a late swap, one whose clamps are gated by its
+    inputs follows a swap until the clock falls. mirrored marks a cell that
+    is its own image under the turn that exchanges each pin with its
+    complement, so that the complement's arcs equal the true pin's.
     """
     clock: str
     pairs: tuple
     outputs: tuple
+    function: str = ""
+    held: tuple = ()
     hold_edge: str = "rise"
+    mirrored: bool = False
+
+    def __post_init__(self):
+        if not self.function:
+            object.__setattr__(self, "function", self.pairs[0][0])
+        unknown = set(function.pins(self.function)) - {pair[0] for pair in self.pairs}
+        if unknown:
+            raise CellError(f"function '{self.function}' names {', '.join(sorted(unknown))}, "
+                            f"which are not true pins of its pairs")
+        if len(self.outputs) != 2:
+            raise CellError(f"a stage has an output pair, not {self.outputs}")
+        if self.hold_edge not in ("rise", "fall"):
+            raise CellError(f"hold edge '{self.hold_edge}' is neither rise nor fall")
 
     @property
     def inputs(self):
         return tuple(pin for pair in self.pairs for pin in pair)
+
+    def state(self, levels):
+        """Stored state for levels of the true pins."""
+        return function.evaluate(self.function, levels)
+
+    def levels(self):
+        """Every legal state of the pairs, as levels of the true pins."""
+        names = [pair[0] for pair in self.pairs]
+        return [dict(zip(names, bits)) for bits in product((0, 1), repeat=len(names))]
 
 
 @dataclass(frozen=True)
@@ -70,9 +101,9 @@ BUFFER_PINS = (("A", INPUT), ("AB", INPUT), ("Y", OUTPUT), ("YB", OUTPUT),
 
 PAIR_TURN = {"A": "AB", "AB": "A", "Y": "YB", "YB": "Y"}
 
-BUFFER_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=(("Y", "A"), ("YB", "AB")))
-BUFFER_B_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=(("Y", "A"), ("YB", "AB")),
-                       hold_edge="fall")
+BUFFER_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y", "YB"), mirrored=True)
+BUFFER_B_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y", "YB"),
+                       hold_edge="fall", mirrored=True)
 BUFFER_TURN = {"N1": "N2", "N3": "N4", "P1": "P2"}
 
 

@@ -31,10 +31,15 @@ LOADS = (0.001, 0.002, 0.005, 0.01, 0.02)
 
 # constraint tables: input pair slew by power clock slew, in ns
 PAIR_SLEWS = (0.51, 8.2, 205.0)
-CONSTRAINT_CLOCK_SLEWS = (0.51, 3.2, 20.5, 205.0)
+CONSTRAINT_CLOCK_SLEWS = (0.51, 8.2, 205.0)
 
-# bisection rounds of each setup and hold search
-SEARCH_ROUNDS = 12
+# Setup and hold searches start within a quarter of the reach of the two
+# edges, where every value of the first two cells lay, and widen to the
+# whole reach only where that bracket holds no change of outcome. The
+# rounds then give the same step as 12 rounds over the whole reach.
+FIRST_BRACKET = 0.25
+SEARCH_ROUNDS = 10
+WIDER_ROUNDS = 2
 
 # an output that should stand may move by less than this share of vdd in a
 # setup or hold search, a margin under the half that sign-off allows
@@ -156,25 +161,29 @@ def pair_swaps(swaps, high_first, vdd):
     return first, second
 
 
+def driven(model):
+    return model.inputs + model.held + (model.clock,)
+
+
 def deck(cell, model, corner, netlist, runs, ports):
     lines = [spice.header(f"{cell} characterisation at {corner}", corner, netlist)]
     lines.append(f"xdut {' '.join(port.lower() for port in ports)} {cell}")
     lines.append("vvdd vdd 0 {vdd}")
     lines.append("vvss vss 0 0")
-    for pin in model.inputs + (model.clock,):
+    for pin in driven(model):
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
-    for output, _ in model.outputs:
+    for output in model.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 1f")
 
     vectors = " ".join([f"v({port.lower()})" for port in ports if port not in ("VDD", "VSS")]
-                       + [f"i(v{pin.lower()})" for pin in model.inputs + (model.clock,)]
+                       + [f"i(v{pin.lower()})" for pin in driven(model)]
                        + ["i(vvdd)", "i(vvss)"])
     lines += [".control", "set filetype=binary"]
     for number, run in enumerate(runs):
         for pin, points in run.sources.items():
             values = " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} ]")
-        for output, _ in model.outputs:
+        for output in model.outputs:
             lines.append(f"alter cload_{output.lower()} = {run.loads[output]:.6e}")
         lines.append(f"tran {run.step:.4e} {run.stop:.6e} 0 {run.step:.4e}")
         lines.append(f"write run{number}.raw {vectors}")
@@ -200,7 +209,7 @@ def simulate(job, runs):
 
 
 def least_loads(model):
-    return {output: LOADS[0] * 1e-12 for output, _ in model.outputs}
+    return {output: LOADS[0] * 1e-12 for output in model.outputs}
 
 
 def step_for(*slews):
@@ -223,33 +232,68 @@ class Job:
 # delay, slew and pin capacitance
 # ------------------------------------------------------------------------
 
+def pin_levels(model, levels, vdd):
+    """Constant sources for levels of the true pins; complements opposite, held pins low."""
+    sources = {}
+    for true, complement in model.pairs:
+        sources[true] = constant(vdd * levels[true])
+        sources[complement] = constant(vdd * (1 - levels[true]))
+    for name in model.held:
+        sources[name] = constant(0.0)
+    return sources
+
+
+def measured_outputs(model):
+    """Outputs whose arcs are simulated; a mirrored cell's complement is the image of the first."""
+    return model.outputs[:1] if model.mirrored else model.outputs
+
+
+def delay_states(model, output):
+    """States in which an output is high, each with a neighbour, one pair away, where it is low."""
+    wanted = 1 if output == model.outputs[0] else 0
+    found = []
+    for levels in model.levels():
+        if model.state(levels) != wanted:
+            continue
+        for name in levels:
+            other = {**levels, name: 1 - levels[name]}
+            if model.state(other) != wanted:
+                found.append((levels, other, name))
+                break
+    if not found:
+        raise CharacteriseError(f"no state of {' '.join(model.inputs)} sets {output} high")
+    return found
+
+
 def delay_runs(job):
     """An earlier pulse of the same or the other state, then the measured rise and fall."""
     vdd = spice.corner(job.corner).vdd
+    model = job.model
     runs, keys = [], []
-    for output, pin in job.model.outputs:
-        partner = next(p for pair in job.model.pairs if pin in pair for p in pair if p != pin)
-        for slew in CLOCK_SLEWS:
-            length = edge.duration(slew * 1e-9)
-            plateau = max(length, EVENT * 1e-9)
-            first = LEAD * 1e-9
-            swap = first + 2 * length + plateau + plateau / 2
-            start = first + 2 * length + 2 * plateau
-            pulses = [(first, slew * 1e-9, plateau), (start, slew * 1e-9, plateau)]
-            for history in HISTORIES:
-                sources = {name: constant(0.0) for name in job.model.inputs}
-                if history == "other":
-                    sources[partner], sources[pin] = pair_swaps([(swap, PAIR_SWAP * 1e-9)], True, vdd)
-                else:
-                    sources[pin] = constant(vdd)
-                sources[job.model.clock] = clock_pulses(pulses, vdd)
-                stop = start + 3 * length + plateau + TAIL * 1e-9
-                for load in LOADS:
-                    for side in SIDE_LOADS:
-                        loads = {name: side * 1e-12 for name, _ in job.model.outputs}
-                        loads[output] = load * 1e-12
-                        runs.append(Run(sources, loads, stop, step_for(slew)))
-                        keys.append((output, slew, load, (history, side), start))
+    for output in measured_outputs(model):
+        for levels, other, moved in delay_states(model, output):
+            pair = next(pair for pair in model.pairs if pair[0] == moved)
+            for slew in CLOCK_SLEWS:
+                length = edge.duration(slew * 1e-9)
+                plateau = max(length, EVENT * 1e-9)
+                first = LEAD * 1e-9
+                swap = first + 2 * length + plateau + plateau / 2
+                start = first + 2 * length + 2 * plateau
+                pulses = [(first, slew * 1e-9, plateau), (start, slew * 1e-9, plateau)]
+                for history in HISTORIES:
+                    sources = pin_levels(model, levels, vdd)
+                    if history == "other":
+                        sources[pair[0]], sources[pair[1]] = pair_swaps(
+                            [(swap, PAIR_SWAP * 1e-9)], bool(other[moved]), vdd)
+                    sources[model.clock] = clock_pulses(pulses, vdd)
+                    stop = start + 3 * length + plateau + TAIL * 1e-9
+                    for load in LOADS:
+                        for side in SIDE_LOADS:
+                            loads = {name: side * 1e-12 for name in model.outputs}
+                            loads[output] = load * 1e-12
+                            state = when_text({name: levels[name] for name in levels})
+                            runs.append(Run(sources, loads, stop, step_for(slew)))
+                            keys.append((output, slew, load, (state, history, side), start))
     return runs, keys
 
 
@@ -285,13 +329,13 @@ def measure_delays(job, keys, waves):
         point["fall"].append((fall - clock_fall, fall_low - fall_high))
 
         # clock charge on the measured rise at the least loads
-        if slew == CLOCK_SLEWS[0] and load == LOADS[0] and side == ("same", SIDE_LOADS[-1]):
+        if slew == CLOCK_SLEWS[0] and load == LOADS[0] and side[1:] == ("same", SIDE_LOADS[-1]):
             length = edge.duration(slew * 1e-9)
             current = wave[f"i(v{job.model.clock.lower()})"]
             clock_charge.append(charge(time, current, start - 1e-9, start + length + 1e-9) / vdd)
 
     arcs = {}
-    for output, _ in job.model.outputs:
+    for output in measured_outputs(job.model):
         arcs[output] = {}
         for sense in ("rise", "fall"):
             tables = {"delay": [], "slew": []}
@@ -310,6 +354,10 @@ def measure_delays(job, keys, waves):
             arcs[output][sense] = tables
     if not clock_charge:
         raise CharacteriseError(f"{job.cell} {job.corner}: no run for the clock capacitance")
+    if job.model.mirrored:
+        first, second = job.model.outputs
+        arcs[second] = arcs[first]
+        failed |= {(second, slew, load) for output, slew, load in failed if output == first}
     listed = sorted([output, slew, load] for output, slew, load in failed)
     return arcs, sum(clock_charge) / len(clock_charge), listed
 
@@ -330,32 +378,43 @@ def extend(row, loads, job, output, slew):
 
 
 def pin_runs(job):
-    """Each pair swaps up and back with the clock low, then every static state for leakage."""
+    """Each pair swaps up and back with the clock low, each held pin pulses, then leakage.
+
+    The other pairs rest with their true pins low.
+    """
     vdd = spice.corner(job.corner).vdd
+    model = job.model
+    rest = {pair[0]: 0 for pair in model.pairs}
     runs, keys = [], []
     length = edge.duration(PIN_SLEW * 1e-9)
     up = LEAD * 1e-9 + length / 2
     down = up + length + TAIL * 1e-9
-    for first, second in job.model.pairs:
-        sources = {name: constant(0.0) for name in job.model.inputs}
-        sources[first], sources[second] = pair_swaps(
-            [(up, PIN_SLEW * 1e-9), (down, PIN_SLEW * 1e-9)], False, vdd)
-        sources[job.model.clock] = constant(0.0)
-        stop = down + length / 2 + TAIL * 1e-9
-        runs.append(Run(sources, least_loads(job.model), stop, step_for(PIN_SLEW)))
-        keys.append(("capacitance", first, second, up, down))
+    stop = down + length / 2 + TAIL * 1e-9
+    swings = [(PIN_SLEW * 1e-9, up), (PIN_SLEW * 1e-9, down)]
+    for first, second in model.pairs:
+        sources = pin_levels(model, rest, vdd)
+        sources[first], sources[second] = pair_swaps([(up, PIN_SLEW * 1e-9), (down, PIN_SLEW * 1e-9)],
+                                                     False, vdd)
+        sources[model.clock] = constant(0.0)
+        runs.append(Run(sources, least_loads(model), stop, step_for(PIN_SLEW)))
+        keys.append(("capacitance", (first, second), up, down))
+    for name in model.held:
+        sources = pin_levels(model, rest, vdd)
+        sources[name] = pair_swaps([(up, PIN_SLEW * 1e-9), (down, PIN_SLEW * 1e-9)], False, vdd)[0]
+        sources[model.clock] = constant(0.0)
+        runs.append(Run(sources, least_loads(model), stop, step_for(PIN_SLEW)))
+        keys.append(("capacitance", (name,), up, down))
 
     # the state before a slow clock pulse, which is its operating point, and the end of its
     # high time; after the pulse the floating outputs take microseconds to settle
     length = edge.duration(LEAKAGE_SLEW * 1e-9)
     hold = LEAKAGE_HOLD * 1e-9
-    for pair in job.model.pairs:
-        for high in pair:
-            sources = {name: constant(vdd if name == high else 0.0) for name in job.model.inputs}
-            sources[job.model.clock] = clock_pulse(LEAD * 1e-9, LEAKAGE_SLEW * 1e-9, hold, vdd)
-            stop = LEAD * 1e-9 + length + hold + 1e-9
-            runs.append(Run(sources, least_loads(job.model), stop, step_for(LEAKAGE_SLEW)))
-            keys.append(("leakage", high, LEAD * 1e-9 + length + hold))
+    for levels in model.levels():
+        sources = pin_levels(model, levels, vdd)
+        sources[model.clock] = clock_pulse(LEAD * 1e-9, LEAKAGE_SLEW * 1e-9, hold, vdd)
+        stop = LEAD * 1e-9 + length + hold + 1e-9
+        runs.append(Run(sources, least_loads(model), stop, step_for(LEAKAGE_SLEW)))
+        keys.append(("leakage", levels, LEAD * 1e-9 + length + hold))
     return runs, keys
 
 
@@ -363,26 +422,37 @@ def when_text(state):
     return " & ".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
+def pin_state(model, levels):
+    """Level of every input pin, held pins low, for levels of the true pins."""
+    state = {}
+    for true, complement in model.pairs:
+        state[true] = levels[true]
+        state[complement] = 1 - levels[true]
+    state.update({name: 0 for name in model.held})
+    return state
+
+
 def measure_pins(job, keys, waves):
     vdd = spice.corner(job.corner).vdd
+    model = job.model
     capacitance, leakage = {}, []
     for key, wave in zip(keys, waves):
         time = wave["time"]
         if key[0] == "capacitance":
-            _, first, second, up, down = key
+            _, names, up, down = key
             middle = (up + down) / 2
-            for pin in (first, second):
+            for pin in names:
                 current = wave[f"i(v{pin.lower()})"]
                 swings = (charge(time, current, 0.0, middle), charge(time, current, middle, time[-1]))
                 capacitance[pin] = (abs(swings[0]) + abs(swings[1])) / (2 * vdd)
         else:
-            _, high, top = key
+            _, levels, top = key
             for clock_level, at in ((1, top), (0, 0.0)):
                 index = max(int(np.searchsorted(time, at)) - 1, 0)
-                state = {pin: int(pin == high) for pin in job.model.inputs}
-                state[job.model.clock] = clock_level
+                state = pin_state(model, levels)
+                state[model.clock] = clock_level
                 power = -vdd * float(wave["i(vvdd)"][index])
-                for pin in job.model.inputs + (job.model.clock,):
+                for pin in driven(model):
                     if state[pin]:
                         power -= vdd * float(wave[f"i(v{pin.lower()})"][index])
                 leakage.append({"when": when_text(state), "value": power * 1e12})
@@ -393,7 +463,39 @@ def measure_pins(job, keys, waves):
 # setup and hold
 # ------------------------------------------------------------------------
 
-def constraint_run(job, kind, sense, pin, pair_slew, clock_slew, value, history):
+@dataclass(frozen=True)
+class Point:
+    """One search: a pin's swap in one sense at one pair and clock slew."""
+    pin: str
+    sense: str
+    pair_slew: float
+    clock_slew: float
+
+
+@dataclass(frozen=True)
+class Condition:
+    """What else holds in a search: the other pairs, and the earlier pulse's state."""
+    side: tuple
+    history: str
+
+
+def searched_senses(model):
+    """A mirrored cell's fall of a pin is the image of its complement's rise."""
+    return ("rise",) if model.mirrored else ("rise", "fall")
+
+
+def conditions(model, pin):
+    """Side states in which the pin decides the state, each after either earlier pulse."""
+    sides = []
+    for levels in model.levels():
+        if levels[pin] == 0 and model.state(levels) != model.state({**levels, pin: 1}):
+            sides.append(tuple((name, level) for name, level in levels.items() if name != pin))
+    if not sides:
+        raise CharacteriseError(f"{pin} decides no state of '{model.function}'")
+    return [Condition(side, history) for history in reversed(HISTORIES) for side in sides]
+
+
+def constraint_run(job, kind, point, condition, value):
     """Pair swap at value before (setup) or after (hold) the clock's 50% point.
 
     An earlier clock pulse sees the pair in its first state, or in the other
@@ -401,25 +503,27 @@ def constraint_run(job, kind, sense, pin, pair_slew, clock_slew, value, history)
     falling edge keeps the clock high and swaps the pair around its fall.
     Returns the run and the time from which it is judged.
     """
+    model = job.model
     vdd = spice.corner(job.corner).vdd
-    pair = next(p for p in job.model.pairs if pin in p)
-    partner = pair[1] if pin == pair[0] else pair[0]
-    pair_length = edge.duration(pair_slew * 1e-9)
-    clock_length = edge.duration(clock_slew * 1e-9)
+    pair = next(p for p in model.pairs if point.pin in p)
+    pair_length = edge.duration(point.pair_slew * 1e-9)
+    clock_length = edge.duration(point.clock_slew * 1e-9)
     reach = pair_length + clock_length
     settle = max(clock_length, 2e-9)
-    sources = {name: constant(0.0) for name in job.model.inputs}
+    levels = dict(condition.side)
+    levels[pair[0]] = 0
+    sources = pin_levels(model, levels, vdd)
 
     # earlier pulse, fast, which leaves the largest residue on the outputs
     fast = edge.duration(EARLIER_SLEW * 1e-9)
     plateau = EVENT * 1e-9
     pulses = [(LEAD * 1e-9, EARLIER_SLEW * 1e-9, plateau)]
     judged = LEAD * 1e-9 + 2 * fast + 2 * plateau
-    swaps = [] if history == "same" else [judged - plateau / 2]
+    swaps = [] if condition.history == "same" else [judged - plateau / 2]
 
-    if kind == "hold" and job.model.hold_edge == "fall":
+    if kind == "hold" and model.hold_edge == "fall":
         high = reach + pair_length + settle
-        pulses.append((judged, clock_slew * 1e-9, high))
+        pulses.append((judged, point.clock_slew * 1e-9, high))
         clock_centre = judged + clock_length + high + clock_length / 2
         swap = clock_centre + value
         stop = clock_centre + clock_length / 2 + reach + pair_length + settle
@@ -430,38 +534,49 @@ def constraint_run(job, kind, sense, pin, pair_slew, clock_slew, value, history)
         high = reach + pair_length + settle
         stop = clock_centre + clock_length / 2 + high
         clock = clock_pulses(pulses, vdd)[:-1] + clock_pulse(
-            clock_centre - clock_length / 2, clock_slew * 1e-9, high, vdd, fall=False)
+            clock_centre - clock_length / 2, point.clock_slew * 1e-9, high, vdd, fall=False)
 
-    starts_high = (sense == "fall") != (history != "same")
-    waves = pair_swaps([(t, PAIR_SWAP * 1e-9) for t in swaps] + [(swap, pair_slew * 1e-9)],
+    starts_high = (point.sense == "fall") != (condition.history != "same")
+    waves = pair_swaps([(t, PAIR_SWAP * 1e-9) for t in swaps] + [(swap, point.pair_slew * 1e-9)],
                        starts_high, vdd)
-    sources[pin], sources[partner] = waves
-    sources[job.model.clock] = clock
-    return Run(sources, least_loads(job.model), stop, step_for(pair_slew, clock_slew)), judged
+    if point.pin == pair[0]:
+        sources[pair[0]], sources[pair[1]] = waves
+    else:
+        sources[pair[1]], sources[pair[0]] = waves
+    sources[model.clock] = clock
+    step = step_for(point.pair_slew, point.clock_slew)
+    return Run(sources, least_loads(model), stop, step), judged
 
 
-def works(job, kind, sense, pin, wave, judged):
+def captured(model, kind, point, condition):
+    """The state that the run must store: after the swap for setup, before it for hold."""
+    pair = next(p for p in model.pairs if point.pin in p)
+    pin_ends_high = point.sense == "rise"
+    true_ends_high = pin_ends_high if point.pin == pair[0] else not pin_ends_high
+    level = true_ends_high if kind == "setup" else not true_ends_high
+    return model.state({**dict(condition.side), pair[0]: int(level)})
+
+
+def works(job, kind, point, condition, wave, judged):
     """True when the captured state is right and the output that should stand stays down.
 
     Against the falling edge the held output must still be high as the
     clock starts to fall.
     """
+    model = job.model
     vdd = spice.corner(job.corner).vdd
-    pin_ends_high = sense == "rise"
-    captured_high = pin_ends_high if kind == "setup" else not pin_ends_high
-    high = pin if captured_high else next(p for pair in job.model.pairs if pin in pair
-                                          for p in pair if p != pin)
-    falling = kind == "hold" and job.model.hold_edge == "fall"
+    high = model.outputs[0] if captured(model, kind, point, condition) else model.outputs[1]
+    falling = kind == "hold" and model.hold_edge == "fall"
     if falling:
-        clock = wave[f"v({job.model.clock.lower()})"]
+        clock = wave[f"v({model.clock.lower()})"]
         tops = np.nonzero(clock >= CLOCK_TOP * vdd)[0]
         if not len(tops):
             raise CharacteriseError(f"{job.cell} {job.corner}: the clock never reaches its top")
         last = tops[-1]
     window = wave["time"] >= judged
-    for output, follows in job.model.outputs:
+    for output in model.outputs:
         values = wave[f"v({output.lower()})"]
-        if follows == high:
+        if output == high:
             level = values[last] if falling else values[-1]
             if level < (1 - DISTURBED) * vdd:
                 return False
@@ -470,53 +585,98 @@ def works(job, kind, sense, pin, wave, judged):
     return True
 
 
-def search_range(pair_slew, clock_slew):
-    reach = (edge.duration(pair_slew * 1e-9) + edge.duration(clock_slew * 1e-9))
+def search_range(pair_slew, clock_slew, share=1.0):
+    reach = (edge.duration(pair_slew * 1e-9) + edge.duration(clock_slew * 1e-9)) * share
     return -reach, reach
 
 
 def constraint_tables(job, kind):
     """Bisect every point of the constraint grids of one kind, all points in each round.
 
-    Each point is searched after an earlier pulse of either state, and the
-    table takes the larger of the two.
+    Each point is bisected in its first condition, then every other
+    condition is tried at the value found, and only a condition that fails
+    there is bisected again, above it. The table takes the value at which
+    every condition works.
     """
-    points = [(pair[0], sense, a, c, history) for pair in job.model.pairs
-              for sense in ("rise", "fall") for a in PAIR_SLEWS for c in CONSTRAINT_CLOCK_SLEWS
-              for history in HISTORIES]
-    low = {p: search_range(p[2], p[3])[0] for p in points}
-    high = {p: search_range(p[2], p[3])[1] for p in points}
+    model = job.model
+    points = [Point(pin, sense, a, c) for pin, _ in model.pairs for sense in searched_senses(model)
+              for a in PAIR_SLEWS for c in CONSTRAINT_CLOCK_SLEWS]
+    lists = {pin: conditions(model, pin) for pin, _ in model.pairs}
 
-    def outcomes(values):
-        made = [constraint_run(job, kind, p[1], p[0], p[2], p[3], values[p], p[4]) for p in points]
+    def outcomes(trials):
+        """trials: (point, condition, value) each; returns whether each works."""
+        made = [constraint_run(job, kind, p, c, v) for p, c, v in trials]
         waves = simulate(job, [run for run, _ in made])
-        return [works(job, kind, p[1], p[0], wave, judged)
-                for p, wave, (_, judged) in zip(points, waves, made)]
+        return [works(job, kind, p, c, wave, judged)
+                for (p, c, _), wave, (_, judged) in zip(trials, waves, made)]
 
-    # both ends first
-    for p, early, late in zip(points, outcomes(low), outcomes(high)):
-        if early or not late:
-            raise CharacteriseError(f"{job.cell} {job.corner} {kind} {p[0]} {p[1]} at slews "
-                                    f"{p[2]} and {p[3]} ns after a pulse of the {p[4]} state: "
-                                    f"no change of outcome within {high[p] * 1e9:.2f} ns of "
-                                    f"the clock edge")
+    def describe(point, condition):
+        side = ", ".join(f"{name} = {level}" for name, level in condition.side)
+        return (f"{job.cell} {job.corner} {kind} {point.pin} {point.sense} at slews "
+                f"{point.pair_slew} and {point.clock_slew} ns after a pulse of the "
+                f"{condition.history} state" + (f" with {side}" if side else ""))
 
-    for _ in range(SEARCH_ROUNDS):
-        middle = {p: (low[p] + high[p]) / 2 for p in points}
-        for p, passed in zip(points, outcomes(middle)):
-            if passed:
-                high[p] = middle[p]
-            else:
-                low[p] = middle[p]
+    def bisect(searches, rounds):
+        """searches: key to (point, condition, low, high) with low failing and high working."""
+        bounds = {key: [low, high] for key, (_, _, low, high) in searches.items()}
+        for number in range(max(rounds.values(), default=0)):
+            active = [key for key in searches if rounds[key] > number]
+            trials = [(searches[key][0], searches[key][1], sum(bounds[key]) / 2) for key in active]
+            for key, (_, _, middle), passed in zip(active, trials, outcomes(trials)):
+                bounds[key][1 if passed else 0] = middle
+        return {key: high for key, (_, high) in bounds.items()}
 
-    # the partner of a pair falls as the first pin rises, in the same run
+    # first condition: a quarter of the reach, then the whole reach where needed
+    first = {p: lists[next(pair[0] for pair in model.pairs if p.pin in pair)][0] for p in points}
+    brackets = {p: search_range(p.pair_slew, p.clock_slew, FIRST_BRACKET) for p in points}
+    rounds = {p: SEARCH_ROUNDS for p in points}
+    for attempt in ("narrow", "wide"):
+        pending = [p for p in points if attempt == "narrow" or rounds[p] > SEARCH_ROUNDS]
+        if not pending:
+            break
+        trials = [(p, first[p], brackets[p][0]) for p in pending]
+        trials += [(p, first[p], brackets[p][1]) for p in pending]
+        results = outcomes(trials)
+        for index, p in enumerate(pending):
+            early, late = results[index], results[index + len(pending)]
+            if early or not late:
+                if attempt == "wide":
+                    low, high = brackets[p]
+                    raise CharacteriseError(f"{describe(p, first[p])}: no change of outcome "
+                                            f"within {high * 1e9:.2f} ns of the clock edge")
+                brackets[p] = search_range(p.pair_slew, p.clock_slew)
+                rounds[p] = SEARCH_ROUNDS + WIDER_ROUNDS
+    found = bisect({p: (p, first[p], *brackets[p]) for p in points}, rounds)
+
+    # every other condition at the value found
+    others = [(p, c) for p in points for c in lists[next(pair[0] for pair in model.pairs
+                                                         if p.pin in pair)][1:]]
+    results = outcomes([(p, c, found[p]) for p, c in others])
+    failing = [(p, c) for (p, c), passed in zip(others, results) if not passed]
+    if failing:
+        tops = outcomes([(p, c, search_range(p.pair_slew, p.clock_slew)[1]) for p, c in failing])
+        for (p, c), passed in zip(failing, tops):
+            if not passed:
+                raise CharacteriseError(f"{describe(p, c)}: fails at the whole reach, "
+                                        f"{search_range(p.pair_slew, p.clock_slew)[1] * 1e9:.2f} ns")
+        again = bisect({(p, c): (p, c, found[p], search_range(p.pair_slew, p.clock_slew)[1])
+                        for p, c in failing},
+                       {(p, c): SEARCH_ROUNDS + WIDER_ROUNDS for p, c in failing})
+        for (p, c), value in again.items():
+            found[p] = max(found[p], value)
+
+    # the partner of a pair swaps the other way in the same run
     tables = {}
-    for pin, sense, a, c in {p[:4] for p in points}:
-        partner = next(pair[1] for pair in job.model.pairs if pair[0] == pin)
-        other = "fall" if sense == "rise" else "rise"
-        value = worst(high[(pin, sense, a, c, history)] for history in HISTORIES) * 1e9
-        tables.setdefault(pin, {}).setdefault(sense, {})[(a, c)] = value
-        tables.setdefault(partner, {}).setdefault(other, {})[(a, c)] = value
+    for p, value in found.items():
+        pair = next(pair for pair in model.pairs if p.pin in pair)
+        partner = pair[1] if p.pin == pair[0] else pair[0]
+        other = "fall" if p.sense == "rise" else "rise"
+        grid = (p.pair_slew, p.clock_slew)
+        tables.setdefault(p.pin, {}).setdefault(p.sense, {})[grid] = value * 1e9
+        tables.setdefault(partner, {}).setdefault(other, {})[grid] = value * 1e9
+        if model.mirrored:
+            tables[p.pin].setdefault(other, {})[grid] = value * 1e9
+            tables[partner].setdefault(p.sense, {})[grid] = value * 1e9
     return {pin: {sense: [[values[(a, c)] for c in CONSTRAINT_CLOCK_SLEWS] for a in PAIR_SLEWS]
                   for sense, values in senses.items()} for pin, senses in tables.items()}
 
@@ -581,7 +741,7 @@ def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=pr
         if not netlist.is_file():
             raise CharacteriseError(f"{cell}: no extracted netlist {netlist}; run 'make extract'")
         ports = tuple(spice.subckt_ports(netlist, cell))
-        needed = set(model.inputs) | {model.clock} | {o for o, _ in model.outputs} | {"VDD", "VSS"}
+        needed = set(driven(model)) | set(model.outputs) | {"VDD", "VSS"}
         if set(ports) != needed:
             raise CharacteriseError(f"{cell}: netlist ports {' '.join(ports)} are not the model's")
         for corner in corners:

@@ -116,9 +116,8 @@ def cell_lines(name, area, model, result):
                   f'      when : "{state["when"]}";', "    }"]
 
     # state taken as the clock rises
-    first = model.pairs[0][0]
     lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{model.clock}";',
-              f'      next_state : "{first}";', "    }"]
+              f'      next_state : "{model.function}";', "    }"]
 
     # pair inputs
     for pin in model.inputs:
@@ -136,16 +135,21 @@ def cell_lines(name, area, model, result):
             lines.append("      }")
         lines.append("    }")
 
+    # held low while the clock rises, so no arc
+    for pin in model.held:
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      capacitance : {number(result['capacitance'][pin] * 1e12)};",
+                  f"      max_transition : {number(MAX_TRANSITION)};", "    }"]
+
     # power clock
     lines += [f"    pin ({model.clock}) {{", "      direction : input;", "      clock : true;",
               f"      capacitance : {number(result['capacitance'][model.clock] * 1e12)};",
               f"      max_transition : {number(MAX_TRANSITION)};", "    }"]
 
     # outputs gated by the clock, loaded up to the least load where one fails
-    for output, follows in model.outputs:
+    for output, state in zip(model.outputs, ("IQ", "IQN")):
         failing = [load for name, _, load in result.get("failed", []) if name == output]
         working = [load for load in LOADS if not failing or load < min(failing)]
-        state = "IQ" if follows == first else "IQN"
         arcs = result["arcs"][output]
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f'      function : "({state} & {model.clock})";',

@@ -4,16 +4,17 @@
 
 from pathlib import Path
 
+from walc import function
 from walc.characterise import CLOCK_SLEWS, CONSTRAINT_CLOCK_SLEWS, LOADS, PAIR_SLEWS
 from walc.liberty import LibertyError, read_library
 
 GENERATOR = "walc verilog"
 
-# table entries that the specify block takes: a 25 MHz clock edge into 5 fF
+# table entries that the specify block takes: 25 MHz edges, 5 fF
 CLOCK_POINT = CLOCK_SLEWS.index(8.2)
 LOAD_POINT = LOADS.index(0.005)
 PAIR_POINT = PAIR_SLEWS.index(8.2)
-CONSTRAINT_POINT = CONSTRAINT_CLOCK_SLEWS.index(3.2)
+CONSTRAINT_POINT = CONSTRAINT_CLOCK_SLEWS.index(8.2)
 
 
 def entry(group, row, column):
@@ -38,9 +39,9 @@ def ns(value):
 
 def module_text(cell, model, library_cell, library_name):
     clock = model.clock
-    first = model.pairs[0][0]
-    outputs = [output for output, _ in model.outputs]
-    inputs = list(model.inputs) + [clock]
+    state = function.verilog(model.function)
+    outputs = list(model.outputs)
+    inputs = list(model.inputs) + list(model.held) + [clock]
     lines = [
         "// " + "-" * 72,
         f"// {cell.name}.v  {cell.summary}, behavioural model",
@@ -56,17 +57,17 @@ def module_text(cell, model, library_cell, library_name):
         "  initial IQ = 1'b0;",
         "",
         f"  // state taken as {clock} rises",
-        f"  always @(posedge {clock}) IQ <= {first};",
+        f"  always @(posedge {clock}) IQ <= {state};",
         "",
         "  // outputs gated by the power clock",
     ]
-    for output, follows in model.outputs:
-        state = "IQ" if follows == first else "~IQ"
-        lines.append(f"  assign {output} = {state} & {clock};")
+    for output, stored in zip(model.outputs, ("IQ", "~IQ")):
+        lines.append(f"  assign {output} = {stored} & {clock};")
     lines += ["", "  specify"]
 
     # clock to output
-    for output, follows in model.outputs:
+    sources = (state, f"~({state})") if len(model.pairs) > 1 else model.pairs[0]
+    for output, follows in zip(model.outputs, sources):
         pin = library_cell.one("pin", output)
         rise = entry(timing(pin, clock, "rising_edge").one("cell_rise"), CLOCK_POINT, LOAD_POINT)
         fall = entry(timing(pin, clock, "combinational_fall").one("cell_fall"), CLOCK_POINT,
