@@ -316,3 +316,20 @@ def test_every_specify_value_is_a_table_value():
         numbers = [n for n in numbers if n.replace(".", "").replace("-", "").isdigit()]
         assert numbers, cell.name
         assert set(numbers) <= values, cell.name
+
+
+# ------------------------------------------------------------------------
+# datasheet tables
+# ------------------------------------------------------------------------
+
+def test_datasheet_tables_read_every_corner():
+    from walc import tables
+    text = tables.text(CELLS["wa_pal2n_buf"], ROOT / "lib")
+    assert text.count("* - Setup of A (ns)") == 1
+    assert all(corner in text for corner in spice.CORNERS)
+
+
+def test_datasheet_tables_without_a_library_fail(tmp_path):
+    from walc import tables
+    with pytest.raises(LibertyError, match="not found"):
+        tables.text(CELLS["wa_pal2n_buf"], tmp_path)

@@ -106,6 +106,20 @@ BUFFER_B_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y", "YB"),
                        hold_edge="fall", mirrored=True)
 BUFFER_TURN = {"N1": "N2", "N3": "N4", "P1": "P2"}
 
+# Z and ZB are low while PCy rises in a pipeline, and the chain bench judges
+# the feedback, so the model holds them low.
+FEEDBACK_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y", "YB"),
+                       held=("Z", "ZB"), mirrored=True)
+
+MUX_PAIRS = (("IN1", "IN1B"), ("IN2", "IN2B"), ("S", "SB"))
+MUX_FUNCTION = "(IN1 & S) | (IN2 & !S)"
+MUX_MODEL = Model(clock="PCy", pairs=MUX_PAIRS, outputs=("Y", "YB"), function=MUX_FUNCTION)
+
+# The feedback stage on PCz drives only the feedback gates, as Z and ZB of
+# a feedback buffer, so the model holds PCz low for the same reason.
+MUX_F_MODEL = Model(clock="PCy", pairs=MUX_PAIRS, outputs=("Y", "YB"), function=MUX_FUNCTION,
+                    held=("PCz",))
+
 
 # ------------------------------------------------------------------------
 # buffer stage

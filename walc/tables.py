@@ -1,0 +1,108 @@
+# ------------------------------------------------------------------------
+# tables.py  Datasheet tables from the committed Liberty
+# ------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from walc import cells, spice
+from walc.characterise import CLOCK_SLEWS, CONSTRAINT_CLOCK_SLEWS, LOADS, PAIR_SLEWS
+from walc.liberty import LibertyError, read_library
+
+# points of the datasheet tables, ns and pF; constraints at the 25 MHz edges
+DELAY_SLEWS = (0.51, 8.2, 205.0)
+DELAY_LOAD = 0.005
+PAIR_SLEW = 8.2
+CONSTRAINT_SLEW = 8.2
+
+
+def arc(pin, kind):
+    found = [g for g in pin.find("timing") if g.attributes.get("timing_type") == kind]
+    if len(found) != 1:
+        raise LibertyError(f"pin {pin.name} has {len(found)} {kind} arcs")
+    return found[0]
+
+
+def rows_of(cell, libraries):
+    """Rows (item, value at each corner) of the two datasheet tables."""
+    model = cell.model
+    found = [library.one("cell", cell.name) for library in libraries]
+    output = model.outputs[0]
+    delays = []
+    for kind, table in (("rising_edge", "cell_rise"), ("combinational_fall", "cell_fall")):
+        for slew in DELAY_SLEWS:
+            values = [arc(c.one("pin", output), kind).one(table).values()
+                      [CLOCK_SLEWS.index(slew)][LOADS.index(DELAY_LOAD)] for c in found]
+            delays.append((table, f"{slew:g} ns", values))
+
+    items = []
+    hold = "hold_falling" if model.hold_edge == "fall" else "hold_rising"
+    senses = ("rise",) if model.mirrored else ("rise", "fall")
+    for pin, _ in model.pairs:
+        for kind, word in (("setup_rising", "Setup"), (hold, "Hold")):
+            for sense in senses:
+                values = [arc(c.one("pin", pin), kind).one(f"{sense}_constraint").values()
+                          [PAIR_SLEWS.index(PAIR_SLEW)][CONSTRAINT_CLOCK_SLEWS.index(CONSTRAINT_SLEW)]
+                          for c in found]
+                moving = pin if model.mirrored else f"{pin} {sense}"
+                items.append((f"{word} of {moving} (ns)", values))
+    for pin in model.inputs + model.held + (model.clock,):
+        values = [float(c.one("pin", pin).attributes["capacitance"]) * 1e3 for c in found]
+        items.append((f"Capacitance of {pin} (fF)", values))
+    items.append(("cell_leakage_power (pW)",
+                  [float(c.attributes["cell_leakage_power"]) for c in found]))
+    items.append((f"max_capacitance of {', '.join(model.outputs)} (fF)",
+                  [float(c.one("pin", output).attributes["max_capacitance"]) * 1e3
+                   for c in found]))
+    return delays, items
+
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def list_table(header, widths, rows):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def text(cell, folder):
+    corners = list(spice.CORNERS)
+    names = [f"walc_{corner}.lib" for corner in corners]
+    libraries = [read_library(Path(folder) / name) for name in names]
+    delays, items = rows_of(cell, libraries)
+    source = (f"From {', '.join('lib/' + name for name in names[:-1])} and lib/{names[-1]}, "
+              f"made by walc characterise (ngspice on build/extracted/{cell.name}.spice).")
+    lines = list_table(["Arc", "PCy slew"] + corners, [16, 15, 23, 23, 23],
+                       [[table, slew] + [number(v) for v in values]
+                        for table, slew, values in delays])
+    lines += ["", source, ""]
+    lines += list_table(["Item"] + corners, [31, 23, 23, 23],
+                        [[item] + [number(v) for v in values] for item, values in items])
+    lines += ["", source]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m walc.tables",
+                                     description="datasheet tables of a characterised cell")
+    parser.add_argument("cell")
+    parser.add_argument("--lib", default="lib", help="folder of the corner libraries")
+    arguments = parser.parse_args(argv)
+    try:
+        cell = cells.cell(arguments.cell)
+        if cell.model is None:
+            raise cells.CellError(f"{cell.name} has no model")
+        sys.stdout.write(text(cell, arguments.lib))
+    except (cells.CellError, LibertyError) as error:
+        print(f"walc.tables: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
