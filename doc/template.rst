@@ -67,9 +67,9 @@ gates in one diffusion that share the contacts between them, as the kit's
 Magic device generator does with nf.
 
 The lower half of a cell is described once. The upper half is the same
-description drawn with the sizes of its own devices (N2, N4 and P2 in place
-of N1, N3 and P1) and turned by 180 degrees about the cell centre, with Y, A
-and their complements exchanged. Column c of one half lands on column -c of
+description drawn with the sizes of its own devices (N2, N4, N6 and P2 in
+place of N1, N3, N5 and P1) and turned by 180 degrees about the cell centre,
+with Y, A, Z and their complements exchanged. Column c of one half lands on column -c of
 the other at every cell width, so the halves meet on one grid whether the
 cell has an even or an odd number of sites. A Metal2 crossing leaves one half
 at a via and ends on the nearest via of the other half in the same column.
@@ -132,6 +132,58 @@ N3 shares its gate with P1. The clamps of wa_pal2nb_buf are gated by the
 inputs (N3 by AB, N4 by A), which is why that cell carries the two extra
 crossings.
 
+wa_pal2nf_buf_1 is the PAL-2N stage with the feedback NMOS N5 (PCy to Y,
+gate Z) and N6 (PCy to YB, gate ZB), six sites wide. N5 shares the input
+NMOS diffusion and therefore its 0.5 um finger, because a narrower feedback
+finger would step the diffusion next to the shared PCy contact, 40 nm from the
+gate's end cap where 70 nm is required. N5 has its own Y drain at column +1,
+which joins the first one over the channel on Metal1. The feedback gate takes
+the channel pad at column 2, so the gate of N1 turns down to a pad between the
+NMOS and the VSS rail. Its pins are given in the following table, in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 24 52
+
+   * - Pin
+     - Layer
+     - Place
+     - Notes
+   * - A
+     - Metal1
+     - (1.185, 0.715)
+     - 0.30 um square pad on the gate of N1, below the NMOS
+   * - AB
+     - Metal1
+     - (1.695, 6.845)
+     - the turned image of A
+   * - Z
+     - Metal1
+     - (2.46, 1.575)
+     - 0.30 um square pad on the gate of N5, in the lower channel
+   * - ZB
+     - Metal1
+     - (0.42, 5.985)
+     - the turned image of Z
+   * - Y
+     - Metal1, Metal2
+     - x = 0.93
+     - as in wa_pal2n_buf, with a Metal1 bar at y = 1.78 um to the drain of N5
+       at x = 1.95
+   * - YB
+     - Metal1, Metal2
+     - x = 1.95
+     - the turned image of Y
+   * - PCy
+     - Metal2
+     - x = 1.44
+     - as in wa_pal2n_buf, and also the source of N5 and N6
+   * - VDD, VSS
+     - Metal1
+     - y = 3.78, and y = 0 and 7.56
+     - as in wa_pal2n_buf
+
 
 4. Metal2
 ---------
@@ -161,6 +213,9 @@ reason for each.
    * - wa_pal2nb_buf
      - 0.66, 1.17, 1.68, 2.19, 2.70
      - as wa_pal2n_buf, and A and AB to the other half's clamp gate
+   * - wa_pal2nf_buf_1
+     - 0.93, 1.44, 1.95
+     - as wa_pal2n_buf, since N5 and N6 take their source from the PCy column
 
 The in-cell Via1 cuts are written into the LEF, in the port of the pin whose
 metal holds them, so that the router keeps its own vias clear of them.

@@ -247,8 +247,83 @@ def test_unknown_cell_fails():
 
 
 def test_unknown_form_fails():
-    with pytest.raises(cells.CellError, match="neither pal2n nor pal2nb"):
+    with pytest.raises(cells.CellError, match="none of pal2n, pal2nb, pal2nf"):
         cells.buffer("wa_odd_buf", "odd", "pal2x", 6, 500, 500)
+
+
+# ------------------------------------------------------------------------
+# feedback NMOS of the PAL-2NF buffer
+# ------------------------------------------------------------------------
+
+def feedback(nmos=500, pmos=500, **devices):
+    sizes = {name: layout.Device(nmos) for name in ("N1", "N2", "N3", "N4", "N5", "N6")}
+    sizes.update(P1=layout.Device(pmos), P2=layout.Device(pmos))
+    sizes.update(devices)
+    return replace(cells.cell("wa_pal2nf_buf_1"), sizes=sizes)
+
+
+def gate_poly(drawing, net):
+    """Poly joined to the contact under a pin, and the diffusions that poly crosses."""
+    pin = next(l.rect for l in drawing.labels if l.net == net)
+    contact = next(r for r in drawing.layer("pc") if r.touches(pin))
+    poly = drawing.layer("poly")
+    start = next(i for i, r in enumerate(poly) if r.touches(contact))
+    joined = [poly[i] for i in layout.component(poly, start)]
+    crossed = [d.layer for d in drawing.layer("ndiff") + drawing.layer("pdiff")
+               if any(p.x0 > d.x0 and p.x1 < d.x1 and p.y0 < d.y0 and p.y1 > d.y1
+                      for p in joined)]
+    return joined, crossed
+
+
+@pytest.mark.parametrize("net", ["Z", "ZB", "A", "AB"])
+def test_feedback_and_input_gates_reach_their_pins(net):
+    _, crossed = gate_poly(layout.draw_cell(cells.cell("wa_pal2nf_buf_1")), net)
+    assert crossed == ["ndiff"]
+
+
+def test_feedback_gate_is_a_gate_of_its_own():
+    drawing = layout.draw_cell(cells.cell("wa_pal2nf_buf_1"))
+    feedback_poly, _ = gate_poly(drawing, "Z")
+    input_poly, _ = gate_poly(drawing, "A")
+    assert not set(feedback_poly) & set(input_poly)
+
+
+def test_feedback_pins_turn_into_each_other():
+    cell = cells.cell("wa_pal2nf_buf_1")
+    labels = {l.net: l.rect for l in layout.draw_cell(cell).labels}
+    assert labels["ZB"] == labels["Z"].turned(cell.width)
+    assert labels["AB"] == labels["A"].turned(cell.width)
+    assert [name for name, _ in cell.pins] == "A AB Z ZB Y YB PCy VDD VSS".split()
+
+
+def test_narrow_feedback_fingers_fail():
+    """N5 and N6 share the input NMOS diffusion, so they cannot be drawn narrower."""
+    with pytest.raises(layout.LayoutError, match="differ in width"):
+        layout.draw_cell(feedback(N5=layout.Device(300), N6=layout.Device(300)))
+
+
+def test_input_pad_fits_over_the_rail():
+    layout.draw_cell(feedback(630))
+    with pytest.raises(layout.LayoutError, match="no room for its gate pad over the VSS rail"):
+        layout.draw_cell(feedback(640))
+
+
+def test_y_drains_join_in_the_channel():
+    layout.draw_cell(feedback(300, 450))
+    with pytest.raises(layout.LayoutError, match="no room to join the two Y drains"):
+        layout.draw_cell(feedback(300, 440))
+
+
+def test_feedback_buffer_with_two_pmos_fingers_fails():
+    cell = feedback(P1=layout.Device(1000, 2), P2=layout.Device(1000, 2))
+    with pytest.raises(layout.LayoutError, match="PAL-2NF buffer is drawn with a one-finger"):
+        layout.draw_cell(replace(cell, sites=8))
+
+
+def test_feedback_buffer_without_feedback_sizes_fails():
+    cell = cells.buffer("wa_bare_buf", "bare", "pal2nf", 6, 500, 500)
+    with pytest.raises(layout.LayoutError, match="N5 has no size"):
+        layout.draw_cell(cell)
 
 
 def built_views(build, names):

@@ -68,12 +68,22 @@ INPUT, OUTPUT, POWER, GROUND = "INPUT", "OUTPUT", "POWER", "GROUND"
 BUFFER_PINS = (("A", INPUT), ("AB", INPUT), ("Y", OUTPUT), ("YB", OUTPUT),
                ("PCy", INPUT), ("VDD", POWER), ("VSS", GROUND))
 
+FEEDBACK_PINS = (("A", INPUT), ("AB", INPUT), ("Z", INPUT), ("ZB", INPUT),
+                 ("Y", OUTPUT), ("YB", OUTPUT), ("PCy", INPUT), ("VDD", POWER),
+                 ("VSS", GROUND))
+
 PAIR_TURN = {"A": "AB", "AB": "A", "Y": "YB", "YB": "Y"}
+FEEDBACK_TURN = {**PAIR_TURN, "Z": "ZB", "ZB": "Z"}
 
 BUFFER_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=(("Y", "A"), ("YB", "AB")))
 BUFFER_B_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=(("Y", "A"), ("YB", "AB")),
                        hold_edge="fall")
+
+# models of the buffer forms, none yet for PAL-2NF
+MODELS = {"pal2n": BUFFER_MODEL, "pal2nb": BUFFER_B_MODEL, "pal2nf": None}
+
 BUFFER_TURN = {"N1": "N2", "N3": "N4", "P1": "P2"}
+FEEDBACK_DEVICES = {**BUFFER_TURN, "N5": "N6"}
 
 
 # ------------------------------------------------------------------------
@@ -107,17 +117,10 @@ def buffer_half(form, sizes):
     if above + PAD // 2 + t.METAL1_SPACE > t.VDD_RAIL - t.RAIL_WIDTH // 2:
         raise LayoutError(f"a PMOS finger of {pmos.finger} nm leaves no room for the gate "
                           f"pad under the VDD rail, draw it in more fingers")
-    clamp_gate = "YB" if form == "pal2n" else "AB"
-    input_pad = 1 if form == "pal2n" else 2
+    clamp_gate = "AB" if form == "pal2nb" else "YB"
+    input_pad = 2 if form == "pal2nb" else 1
 
     items = [
-        # devices
-        Stack("n", -2, ("VSS", ("N3", clamp_gate), "Y", ("N1", "A"), "PCy")),
-
-        # input gate
-        Jog(-0.5, input_pad, t.NMOS_TOP, INPUT_JOG, half=JOG_HALF),
-        Pad(input_pad, INPUT_JOG, via=form == "pal2nb"),
-
         # output through the channel and over to the other half
         Metal1(-1, nmos_middle, pmos_middle),
         Via(-1, pmos_middle),
@@ -133,15 +136,24 @@ def buffer_half(form, sizes):
         Strap(-2),
 
         # ports
-        Pin("A", "m1", input_pad, INPUT_JOG),
         Pin("Y", "m1", -1, t.CHANNEL),
         Pin("PCy", "m2", 0, t.VDD_RAIL),
     ]
+
+    if form == "pal2nf":
+        items += feedback_nmos(sizes, nmos_middle, pmos_middle)
+    else:
+        items += [Stack("n", -2, ("VSS", ("N3", clamp_gate), "Y", ("N1", "A"), "PCy")),
+                  Jog(-0.5, input_pad, t.NMOS_TOP, INPUT_JOG, half=JOG_HALF),
+                  Pad(input_pad, INPUT_JOG, via=form == "pal2nb"),
+                  Pin("A", "m1", input_pad, INPUT_JOG)]
 
     if pmos.fingers == 1:
         items += [Stack("p", -1, ("Y", ("P1", "YB"), "PCy")),
                   Jog(-0.5, 1, pmos_top, above, half=75)]
     elif pmos.fingers == 2:
+        if form == "pal2nf":
+            raise LayoutError("a PAL-2NF buffer is drawn with a one-finger PMOS only")
         # The outer PMOS source joins column 0 over the Y strip and its via.
         rows = contact_rows(t.PMOS_BOTTOM, pmos_top)
         y_top = max(rows[-1] + t.CONTACT + t.M1_END, pmos_middle + t.VIA // 2 + t.VIA_END)
@@ -154,7 +166,7 @@ def buffer_half(form, sizes):
         raise LayoutError(f"a buffer PMOS is drawn in one or two fingers, "
                           f"not {pmos.fingers}")
 
-    if form == "pal2n":
+    if form != "pal2nb":
         if pmos.fingers == 1:
             items.append(Jog(-1.5, -0.5, t.NMOS_TOP, CLAMP_JOG, half=JOG_HALF))
         else:
@@ -169,18 +181,81 @@ def buffer_half(form, sizes):
     return items
 
 
+# ------------------------------------------------------------------------
+# feedback NMOS of the PAL-2NF stage
+# ------------------------------------------------------------------------
+
+# Metal1 area of a via landing
+LANDING = (t.VIA + 2 * t.VIA_SIDE) * (t.VIA + 2 * t.VIA_END)
+
+
+def on_grid(value):
+    return value + -value % 5
+
+
+def feedback_nmos(sizes, nmos_middle, pmos_middle):
+    """NMOS of a PAL-2NF half: N5 from PCy to a second Y drain at column +1.
+
+    N5 takes column +0.5 of the input NMOS diffusion, so the input gate
+    turns down to a pad under the NMOS and the feedback gate takes the
+    channel pad at column 2. The two Y drains join over the channel, and
+    the PCy column grows up to its Metal1 area, clear of the input pad.
+    """
+    nmos = sizes["N1"]
+    nmos_bottom = t.NMOS_TOP - nmos.finger
+    rows = contact_rows(nmos_bottom, t.NMOS_TOP)
+    landing_bottom = nmos_middle - t.VIA // 2 - t.VIA_END
+    lowest_metal = min(rows[0] - t.M1_END, landing_bottom)
+    input_y = min(nmos_bottom - t.POLY_TO_DIFF, lowest_metal - t.METAL1_SPACE) - PAD // 2
+    if input_y - PAD // 2 < t.RAIL_WIDTH // 2 + t.METAL1_SPACE:
+        raise LayoutError(f"an input NMOS finger of {nmos.finger} nm leaves no room for "
+                          f"its gate pad over the VSS rail")
+
+    pcy_top = on_grid(nmos_middle + t.VIA // 2 + t.VIA_END
+                      + -(-(t.METAL1_AREA - LANDING) // t.CONTACT))
+    drains = pcy_top + t.METAL1_SPACE + t.CONTACT // 2
+    pmos_landing = pmos_middle - t.VIA // 2 - t.VIA_END
+    if drains + t.CONTACT // 2 + t.METAL1_SPACE > pmos_landing:
+        raise LayoutError("the channel has no room to join the two Y drains")
+
+    return [
+        Stack("n", -2, ("VSS", ("N3", "YB"), "Y", ("N1", "A"), "PCy", ("N5", "Z"), "Y")),
+
+        # input gate down to its pad
+        Jog(-0.5, -0.5, nmos_bottom, input_y, half=PAD // 2),
+        Pad(-0.5, input_y),
+
+        # feedback gate up into the channel
+        Jog(0.5, 2, t.NMOS_TOP, INPUT_JOG, half=JOG_HALF),
+        Pad(2, INPUT_JOG),
+
+        # second Y drain and the power clock column
+        Metal1(1, nmos_middle, drains),
+        Bar(-1, 1, drains),
+        Metal1(0, nmos_middle, pcy_top),
+
+        Pin("A", "m1", -0.5, input_y),
+        Pin("Z", "m1", 2, INPUT_JOG),
+    ]
+
+
 def buffer(name, summary, form, sites, input_width, pmos_width, pmos_fingers=1,
-           sizes=None):
-    if form not in ("pal2n", "pal2nb"):
-        raise CellError(f"{name}: buffer form '{form}' is neither pal2n nor pal2nb")
+           feedback_width=None, sizes=None):
+    if form not in MODELS:
+        raise CellError(f"{name}: buffer form '{form}' is none of {', '.join(MODELS)}")
     nmos = Device(input_width)
     pmos = Device(pmos_width, pmos_fingers)
     table = {"N1": nmos, "N2": nmos, "N3": nmos, "N4": nmos, "P1": pmos, "P2": pmos}
+    if feedback_width is not None:
+        table.update(N5=Device(feedback_width), N6=Device(feedback_width))
     table.update(sizes or {})
-    return Cell(name=name, summary=summary, sites=sites, pins=BUFFER_PINS, sizes=table,
+    feedback = form == "pal2nf"
+    return Cell(name=name, summary=summary, sites=sites,
+                pins=FEEDBACK_PINS if feedback else BUFFER_PINS, sizes=table,
                 half=partial(buffer_half, form),
-                turn_names=PAIR_TURN, turn_devices=BUFFER_TURN,
-                model=BUFFER_MODEL if form == "pal2n" else BUFFER_B_MODEL)
+                turn_names=FEEDBACK_TURN if feedback else PAIR_TURN,
+                turn_devices=FEEDBACK_DEVICES if feedback else BUFFER_TURN,
+                model=MODELS[form])
 
 
 # ------------------------------------------------------------------------
@@ -194,6 +269,11 @@ CELLS = {cell.name: cell for cell in (
     # cell keeps Metal2 clear of its sides.
     buffer("wa_pal2nb_buf", "PAL-2NB buffer", "pal2nb", sites=7,
            input_width=500, pmos_width=500),
+    # N5 and N6 share the input NMOS diffusion and so its 0.5 um finger. A
+    # 0.3 um finger there would step the diffusion beside a shared contact,
+    # 40 nm from the feedback gate's end cap where the kit asks 70 nm.
+    buffer("wa_pal2nf_buf_1", "PAL-2NF buffer", "pal2nf", sites=6,
+           input_width=500, pmos_width=500, feedback_width=500),
 )}
 
 
