@@ -139,8 +139,8 @@ finger would step the diffusion next to the shared PCy contact, 40 nm from the
 gate's end cap where 70 nm is required. N5 has its own Y drain at column +1,
 which joins the first one over the channel on Metal1. The feedback gate takes
 the channel pad at column 2, so the gate of N1 turns down to a pad between the
-NMOS and the VSS rail. Its pins are given in the following table, in the same
-form.
+NMOS and the VSS rail. The pins of wa_pal2nf_buf_1 are given in the following
+table, in the same form.
 
 .. list-table::
    :header-rows: 1

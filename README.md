@@ -51,9 +51,11 @@ kit rows high (7.56 um) on the site WalcSite of lef/walc_site.lef.
 |---|---|---|---|
 | wa_pal2n_buf | PAL-2N buffer, Y = A, clamps gated by YB and Y | 2.88 um (6 sites) | 6 |
 | wa_pal2nb_buf | PAL-2NB buffer, Y = A, clamps gated by AB and A | 3.36 um (7 sites) | 6 |
+| wa_pal2nf_buf_1 | PAL-2NF buffer, as wa_pal2n_buf with feedback NMOS from PCy gated by Z and ZB | 2.88 um (6 sites) | 8 |
 
 The layout rules of the cells, their pins and their use of Metal2 are given
-in the cell template (doc/). Each characterised cell has a datasheet in
+in the cell template (doc/). wa_pal2nf_buf_1 is drawn and passes the layout
+checks, but has no model yet. Each characterised cell has a datasheet in
 doc/cells/, with its model and its arcs at the three corners of
 lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib.
