@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from walc import characterise, edge, liberty, spice, verilog
+from walc import cells, characterise, edge, liberty, spice, verilog
 from walc.cells import CELLS
 from walc.characterise import CharacteriseError, crossing, extend, worst
 from walc.liberty import LibertyError
@@ -167,8 +167,7 @@ def test_failed_loads_are_extended_from_lighter_ones():
 # setup and hold search
 # ------------------------------------------------------------------------
 
-MUX_MODEL = characterise.Model(clock="PCy", pairs=(("IN1", "IN1B"), ("IN2", "IN2B"), ("S", "SB")),
-                               outputs=("Y", "YB"), function="(IN1 & S) | (IN2 & !S)")
+MUX_MODEL = cells.MUX_MODEL
 
 
 def reach(point):
@@ -256,12 +255,36 @@ def test_captured_state_follows_setup_and_hold():
 
 def test_delay_states_set_the_output_high():
     for output, wanted in zip(MUX_MODEL.outputs, (1, 0)):
-        states = characterise.delay_states(MUX_MODEL, output)
-        assert len(states) == 4
-        for levels, other, moved in states:
+        for levels, other, moved in characterise.delay_states(MUX_MODEL, output):
             assert MUX_MODEL.state(levels) == wanted
             assert MUX_MODEL.state(other) != wanted
             assert {name for name in levels if levels[name] != other[name]} == {moved}
+
+
+def test_mux_delay_states_are_one_for_each_path():
+    chosen = {output: [tuple(levels.values()) for levels, _, _ in
+                       characterise.delay_states(MUX_MODEL, output)]
+              for output in MUX_MODEL.outputs}
+    assert chosen == {"Y": [(1, 1, 1), (1, 1, 0)], "YB": [(0, 1, 1), (1, 0, 0)]}
+
+
+def test_every_state_is_a_delay_state_by_default():
+    model = cells.Model(clock="PCy", pairs=cells.MUX_PAIRS, outputs=("Y", "YB"),
+                        function=cells.MUX_FUNCTION)
+    assert len(characterise.delay_states(model, "Y")) == 4
+
+
+@pytest.mark.parametrize("states", [("IN1 & IN2",), ("IN1 & IN1 & S",), ("IN1 & IN2 & nokit",)])
+def test_garbled_delay_state_fails(states):
+    model = cells.Model(clock="PCy", pairs=cells.MUX_PAIRS, outputs=("Y", "YB"),
+                        function=cells.MUX_FUNCTION, timing_states=states)
+    with pytest.raises(cells.CellError):
+        model.delay_levels()
+
+
+def test_buffer_delay_state_is_its_pin():
+    model = CELLS["wa_pal2n_buf"].model
+    assert characterise.delay_states(model, "Y") == [({"A": 1}, {"A": 0}, "A")]
 
 
 # ------------------------------------------------------------------------

@@ -38,6 +38,7 @@ class Model:
     held: tuple = ()
     hold_edge: str = "rise"
     mirrored: bool = False
+    timing_states: tuple = ()
 
     def __post_init__(self):
         if not self.function:
@@ -63,6 +64,24 @@ class Model:
         """Every legal state of the pairs, as levels of the true pins."""
         names = [pair[0] for pair in self.pairs]
         return [dict(zip(names, bits)) for bits in product((0, 1), repeat=len(names))]
+
+    def delay_levels(self):
+        if not self.timing_states:
+            return self.levels()
+        names = [pair[0] for pair in self.pairs]
+        found = []
+        for text in self.timing_states:
+            levels = {}
+            for term in text.split("&"):
+                term = term.strip()
+                name = term.removeprefix("!")
+                if name not in names or name in levels:
+                    raise CellError(f"timing state '{text}' is not one level of each true pin")
+                levels[name] = int(not term.startswith("!"))
+            if set(levels) != set(names):
+                raise CellError(f"timing state '{text}' misses a true pin")
+            found.append(levels)
+        return found
 
 
 @dataclass(frozen=True)
@@ -122,12 +141,19 @@ MODELS = {"pal2n": BUFFER_MODEL, "pal2nb": BUFFER_B_MODEL, "pal2nf": FEEDBACK_MO
 
 MUX_PAIRS = (("IN1", "IN1B"), ("IN2", "IN2B"), ("S", "SB"))
 MUX_FUNCTION = "(IN1 & S) | (IN2 & !S)"
-MUX_MODEL = Model(clock="PCy", pairs=MUX_PAIRS, outputs=("Y", "YB"), function=MUX_FUNCTION)
+
+# One delay state for each path of the networks. A pin that does not decide
+# the state is high, so its complement is low and the fewest parallel FB
+# devices are on. A survey of all eight states found these the slowest of
+# their paths within 0.2% (datasheet of wa_pal2n_mux2, Section 5).
+MUX_TIMING = ("IN1 & IN2 & S", "IN1 & IN2 & !S", "!IN1 & IN2 & S", "IN1 & !IN2 & !S")
+MUX_MODEL = Model(clock="PCy", pairs=MUX_PAIRS, outputs=("Y", "YB"), function=MUX_FUNCTION,
+                  timing_states=MUX_TIMING)
 
 # The feedback stage on PCz drives only the feedback gates, as Z and ZB of
 # a feedback buffer, so the model holds PCz low for the same reason.
 MUX_F_MODEL = Model(clock="PCy", pairs=MUX_PAIRS, outputs=("Y", "YB"), function=MUX_FUNCTION,
-                    held=("PCz",))
+                    held=("PCz",), timing_states=MUX_TIMING)
 
 
 # ------------------------------------------------------------------------

@@ -35,10 +35,12 @@ CONSTRAINT_CLOCK_SLEWS = (0.51, 8.2, 205.0)
 
 # Setup and hold searches start within a quarter of the reach of the two
 # edges, where every value of the first two cells lay, and widen to the
-# whole reach only where that bracket holds no change of outcome. The
-# rounds then give the same step as 12 rounds over the whole reach.
+# whole reach only where that bracket holds no change of outcome. The step
+# of the last round is reach/512, 41 ps at a 8.2 ns clock edge and a
+# 0.51 ns pair edge, where sign-off's arcs check takes its disturbed point
+# 1 ns short of the table value.
 FIRST_BRACKET = 0.25
-SEARCH_ROUNDS = 10
+SEARCH_ROUNDS = 8
 WIDER_ROUNDS = 2
 
 # an output that should stand may move by less than this share of vdd in a
@@ -197,6 +199,7 @@ def simulate(job, runs):
     folder = job.folder
     for old in folder.glob("run*.raw"):
         old.unlink()
+    job.runs += len(runs)
     text = deck(job.cell, job.model, job.corner, job.netlist, runs, job.ports)
     spice.run(text, folder)
     waves = []
@@ -226,6 +229,7 @@ class Job:
     ports: tuple
     kind: str
     folder: Path
+    runs: int = 0
 
 
 # ------------------------------------------------------------------------
@@ -248,18 +252,28 @@ def measured_outputs(model):
     return model.outputs[:1] if model.mirrored else model.outputs
 
 
+def deciding(model, levels):
+    """True pins whose swap alone changes the state."""
+    return [name for name in levels
+            if model.state({**levels, name: 1 - levels[name]}) != model.state(levels)]
+
+
 def delay_states(model, output):
-    """States in which an output is high, each with a neighbour, one pair away, where it is low."""
+    """States in which an output is high, each with a neighbour, one pair away, where it is low.
+
+    A model may name its delay states, one for each path of its networks;
+    otherwise every state is taken.
+    """
     wanted = 1 if output == model.outputs[0] else 0
     found = []
-    for levels in model.levels():
+    for levels in model.delay_levels():
         if model.state(levels) != wanted:
             continue
-        for name in levels:
-            other = {**levels, name: 1 - levels[name]}
-            if model.state(other) != wanted:
-                found.append((levels, other, name))
-                break
+        moving = deciding(model, levels)
+        if not moving:
+            raise CharacteriseError(f"no pin decides the state {when_text(levels)}")
+        other = {**levels, moving[0]: 1 - levels[moving[0]]}
+        found.append((levels, other, moving[0]))
     if not found:
         raise CharacteriseError(f"no state of {' '.join(model.inputs)} sets {output} high")
     return found
@@ -653,6 +667,10 @@ def constraint_tables(job, kind):
                                                          if p.pin in pair)][1:]]
     results = outcomes([(p, c, found[p]) for p, c in others])
     failing = [(p, c) for (p, c), passed in zip(others, results) if not passed]
+    import os
+    if os.environ.get("WALC_DEBUG"):
+        for p, c in failing:
+            print("retry", kind, p, c, found[p], flush=True)
     if failing:
         tops = outcomes([(p, c, search_range(p.pair_slew, p.clock_slew)[1]) for p, c in failing])
         for (p, c), passed in zip(failing, tops):
@@ -702,6 +720,7 @@ def run_job(job):
         result = {"capacitance": capacitance, "leakage": leakage}
     else:
         result = {"constraints": {job.kind: constraint_tables(job, job.kind)}}
+    result["runs"] = job.runs
     (job.folder / "result.json").write_text(json.dumps(result, indent=1))
     return result, clock.monotonic() - began
 
@@ -710,6 +729,8 @@ def merge(results):
     merged = {"arcs": {}, "capacitance": {}, "leakage": [], "constraints": {}, "failed": []}
     for result in results:
         for key, value in result.items():
+            if key == "runs":
+                continue
             if key in ("leakage", "failed"):
                 merged[key] += value
             else:
@@ -760,4 +781,4 @@ def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=pr
             failed = "".join(f", {output} does not switch at {slew} ns and {load} pF"
                              for output, slew, load in result.get("failed", []))
             report(f"[{number}/{len(work)}] {job.cell} {job.corner} {job.kind}: "
-                   f"{seconds:.1f} s{failed}")
+                   f"{result['runs']} runs, {seconds:.1f} s{failed}")
