@@ -122,6 +122,61 @@ def test_metal2_near_a_side_fails():
 
 
 # ------------------------------------------------------------------------
+# halves with descriptions of their own
+# ------------------------------------------------------------------------
+
+MUX = "wa_pal2n_mux2"
+
+
+def pins_by_half(cell):
+    drawing = layout.draw_cell(cell)
+    lower = {l.net for l in drawing.labels if l.rect.y1 < t.VDD_RAIL}
+    upper = {l.net for l in drawing.labels if l.rect.y0 > t.VDD_RAIL}
+    return lower, upper
+
+
+def test_own_upper_half_keeps_its_names():
+    lower, upper = pins_by_half(cells.cell(MUX))
+    assert {"IN1", "IN2", "S", "SB", "Y"} <= lower
+    assert {"IN1B", "IN2B", "YB"} <= upper
+    assert not {"IN1B", "IN2B", "YB"} & lower and not {"IN1", "IN2", "Y"} & upper
+
+
+def test_own_upper_half_reads_its_own_sizes():
+    cell = cells.cell(MUX)
+    wide = replace(cell, sizes={**cell.sizes, "NB1": layout.Device(800)})
+    with pytest.raises(layout.LayoutError, match="differ in width"):
+        layout.draw_cell(wide)
+    sizes = {name: size for name, size in cell.sizes.items() if name != "NB1"}
+    with pytest.raises(layout.LayoutError, match="device NB1 has no size"):
+        layout.draw_cell(replace(cell, sizes=sizes))
+
+
+def test_own_upper_half_unread_size_fails():
+    cell = cells.cell(MUX)
+    with pytest.raises(layout.LayoutError, match="NB9 are read by no device"):
+        layout.draw_cell(replace(cell, sizes={**cell.sizes, "NB9": layout.Device(500)}))
+
+
+def test_select_without_its_landing_fails():
+    cell = cells.cell(MUX)
+
+    def upper(sizes):
+        return [item for item in cells.mux_upper(sizes)
+                if not (isinstance(item, layout.Pad) and item.column == 1.5)]
+
+    with pytest.raises(layout.LayoutError, match="crossing of S finds no via"):
+        layout.draw_cell(replace(cell, upper=upper))
+
+
+def test_mux_one_site_narrower_fails():
+    cell = cells.cell(MUX)
+    with pytest.raises(layout.LayoutError, match="within 240 nm of a side"):
+        layout.draw_cell(replace(cell, sites=cell.sites - 1))
+    layout.draw_cell(cell)
+
+
+# ------------------------------------------------------------------------
 # sizes of each half
 # ------------------------------------------------------------------------
 
@@ -403,3 +458,15 @@ def test_halves_of_unequal_size_extract_apart(tmp_path):
     devices = extracted_devices(cell, tmp_path)
     assert total_width(devices, "sg13_lv_nmos", "A") == 500
     assert total_width(devices, "sg13_lv_nmos", "AB") == 800
+
+
+def test_mux_extracts_its_networks(tmp_path):
+    devices = extracted_devices(cells.cell(MUX), tmp_path)
+    assert len(devices) == 12
+    for gate in ("IN1", "IN1B", "IN2", "IN2B"):
+        assert total_width(devices, "sg13_lv_nmos", gate) == 500
+    for gate in ("S", "SB"):
+        assert total_width(devices, "sg13_lv_nmos", gate) == 1000
+    for gate in ("Y", "YB"):
+        assert total_width(devices, "sg13_lv_nmos", gate) == 500
+        assert total_width(devices, "sg13_lv_pmos", gate) == 500

@@ -36,11 +36,13 @@ class Model:
 
 @dataclass(frozen=True)
 class Cell:
-    """A double-height cell whose upper half is its lower half turned.
+    """A double-height cell whose upper half is drawn turned about its centre.
 
-    half(sizes) gives the items of the lower half. The upper half is drawn
-    from the same function with the sizes of the turned devices, and its
-    nets are renamed by turn_names.
+    half(sizes) gives the items of the lower half. Without upper, the upper
+    half is drawn from the same function with the sizes of the turned
+    devices, and its nets are renamed by turn_names. With upper, the upper
+    half has a description of its own, written in the same columns as the
+    lower one and with its own device and net names.
     """
     name: str
     summary: str
@@ -51,6 +53,7 @@ class Cell:
     turn_names: dict = field(default_factory=dict)
     turn_devices: dict = field(default_factory=dict)
     model: Model = None
+    upper: Callable = None
 
     @property
     def width(self):
@@ -184,6 +187,154 @@ def buffer(name, summary, form, sites, input_width, pmos_width, pmos_fingers=1,
 
 
 # ------------------------------------------------------------------------
+# multiplexer stage
+# ------------------------------------------------------------------------
+
+MUX_PINS = (("IN1", INPUT), ("IN1B", INPUT), ("IN2", INPUT), ("IN2B", INPUT),
+            ("S", INPUT), ("SB", INPUT), ("Y", OUTPUT), ("YB", OUTPUT),
+            ("PCy", INPUT), ("VDD", POWER), ("VSS", GROUND))
+
+# Input pads sit under the NMOS, clear of the contact strips (Cnt.e and
+# the Metal1 space), which leaves the channel free for the output bars.
+MUX_PAD      = 700
+
+# Metal1 bars across the channel: the output, and node c of the FB network
+# under it. The PCy vias sit at the strip ends so that both bars fit.
+OUTPUT_BAR   = 1920
+NODE_BAR     = 1580
+NODE_TOP     = OUTPUT_BAR - t.CONTACT // 2 - t.METAL1_SPACE
+PCY_NMOS_VIA = 1175
+PCY_PMOS_VIA = 2325
+
+# The via landing reaches under the output bar, beside the output's own
+# strip, so Metal1 fills the corner between them to leave no notch.
+LANDING_FILL = t.VIA // 2 + t.VIA_END - t.CONTACT // 2
+
+# clamp gate around the PMOS to the cross-coupled gate pad
+CLAMP_RISE   = 1800
+
+# pad of the select gate that leaves the FB network upwards
+RISER_PAD    = 2335
+
+
+def mux_output(sizes, output, clamp, pmos, network):
+    """Items that both halves of a multiplexer share, columns from the centre.
+
+    The network stack runs from the output at column -2 to the output at
+    column 2, then the clamp to VSS at column 3. The PMOS sits at columns 1
+    and 2 and takes PCy over a bar from the via at column 0. Its gate and
+    the clamp's gate meet at a pad at column 2.5 above the PMOS, where the
+    other half's output lands, and the clamp's poly passes the PMOS at
+    column 3. The output leaves at column -2.5.
+    """
+    finger = sizes[network[1][0]].finger
+    nmos_middle = t.NMOS_TOP - finger // 2
+    pmos_top = t.PMOS_BOTTOM + sizes[pmos].finger
+    pmos_middle = t.PMOS_BOTTOM + sizes[pmos].finger // 2
+    above = pmos_top + PAD_ABOVE_PMOS
+    opposite = {"Y": "YB", "YB": "Y"}[output]
+    return [
+        # devices
+        Stack("n", -2, network + ((clamp, opposite), "VSS")),
+        Stack("p", 1, ("PCy", (pmos, opposite), output)),
+
+        # output joined across the channel, then over to the other half
+        Metal1(-2, nmos_middle, OUTPUT_BAR),
+        Metal1(2, nmos_middle, pmos_middle),
+        Bar(-2.5, 2, OUTPUT_BAR),
+        Bar(-2.5, -2, OUTPUT_BAR - LANDING_FILL),
+        Via(-2.5, OUTPUT_BAR),
+        Crossing(-2.5, OUTPUT_BAR, output),
+
+        # cross-coupled gate and clamp gate, landing of the other output
+        Jog(1.5, 2.5, pmos_top, above, half=75),
+        Jog(2.5, 3, t.NMOS_TOP, CLAMP_RISE, half=JOG_HALF),
+        Jog(3, 2.5, CLAMP_RISE, above, half=PAD // 2),
+        Pad(2.5, above, via=True),
+
+        # power clock and ground
+        Via(0, PCY_NMOS_VIA),
+        Via(0, PCY_PMOS_VIA),
+        Bar(0, 1, PCY_PMOS_VIA),
+        Crossing(0, PCY_NMOS_VIA, "PCy"),
+        Strap(3),
+
+        Pin(output, "m1", 2, t.CHANNEL),
+    ]
+
+
+def mux_lower(sizes):
+    """Y half: Y = IN1 S + IN2 SB, each branch from PCy at column 0.
+
+    S and SB cross to the other half on Metal2 from vias on their pads.
+    """
+    nmos_middle = t.NMOS_TOP - sizes["NF1"].finger // 2
+    network = ("Y", ("NF2", "S"), "a", ("NF1", "IN1"), "PCy",
+               ("NF3", "IN2"), "b", ("NF4", "SB"), "Y")
+    return mux_output(sizes, "Y", "N3", "P1", network) + [
+        # inputs
+        Pad(-1.5, MUX_PAD, via=True),
+        Pad(-0.5, MUX_PAD),
+        Pad(0.5, MUX_PAD),
+        Pad(1.5, MUX_PAD, via=True),
+        Crossing(-1.5, MUX_PAD, "S"),
+        Crossing(1.5, MUX_PAD, "SB"),
+
+        # inner nodes and PCy, grown into the channel for their Metal1 area
+        Metal1(-1, nmos_middle, NODE_TOP),
+        Metal1(0, nmos_middle, NODE_TOP),
+        Metal1(1, nmos_middle, NODE_TOP),
+
+        Pin("S", "m1", -1.5, MUX_PAD),
+        Pin("IN1", "m1", -0.5, MUX_PAD),
+        Pin("IN2", "m1", 0.5, MUX_PAD),
+        Pin("SB", "m1", 1.5, MUX_PAD),
+        Pin("PCy", "m2", 0, t.VDD_RAIL),
+    ]
+
+
+def mux_upper(sizes):
+    """YB half: YB = (IN1B + SB)(IN2B + S), drawn in the turned frame.
+
+    Node c is on both sides of PCy and is joined by a bar under the YB bar.
+    S lands on its pad at column 1.5. SB sits next to PCy, so its gate
+    rises through the channel to a pad at column -1.5, where it lands.
+    """
+    nmos_middle = t.NMOS_TOP - sizes["NB1"].finger // 2
+    network = ("YB", ("NB3", "IN2B"), "c", ("NB2", "SB"), "PCy",
+               ("NB1", "IN1B"), "c", ("NB4", "S"), "YB")
+    return mux_output(sizes, "YB", "N4", "P2", network) + [
+        # inputs
+        Pad(-1.5, MUX_PAD),
+        Pad(0.5, MUX_PAD),
+        Pad(1.5, MUX_PAD, via=True),
+        Jog(-0.5, -1.5, t.NMOS_TOP, RISER_PAD, half=JOG_HALF),
+        Pad(-1.5, RISER_PAD, via=True),
+
+        # node c
+        Metal1(-1, nmos_middle, NODE_BAR),
+        Metal1(1, nmos_middle, NODE_BAR),
+        Bar(-1, 1, NODE_BAR),
+
+        # PCy landing widened for its Metal1 area, under the node bar
+        Bar(-0.3, 0.3, PCY_NMOS_VIA),
+
+        Pin("IN2B", "m1", -1.5, MUX_PAD),
+        Pin("IN1B", "m1", 0.5, MUX_PAD),
+    ]
+
+
+def mux(name, summary, sites, width, pmos_width):
+    nmos = Device(width)
+    pmos = Device(pmos_width)
+    table = {device: nmos for device in ("NF1", "NF2", "NF3", "NF4", "NB1", "NB2", "NB3",
+                                         "NB4", "N3", "N4")}
+    table.update(P1=pmos, P2=pmos)
+    return Cell(name=name, summary=summary, sites=sites, pins=MUX_PINS, sizes=table,
+                half=mux_lower, upper=mux_upper)
+
+
+# ------------------------------------------------------------------------
 # library
 # ------------------------------------------------------------------------
 
@@ -194,6 +345,7 @@ CELLS = {cell.name: cell for cell in (
     # cell keeps Metal2 clear of its sides.
     buffer("wa_pal2nb_buf", "PAL-2NB buffer", "pal2nb", sites=7,
            input_width=500, pmos_width=500),
+    mux("wa_pal2n_mux2", "PAL-2N 2:1 multiplexer", sites=8, width=500, pmos_width=500),
 )}
 
 

@@ -484,14 +484,27 @@ def check_sides(cell, rects):
 
 
 def draw_cell(cell):
-    """Template, lower half, and the upper half turned about the cell centre."""
+    """Template, lower half, and the upper half turned about the cell centre.
+
+    A cell without an upper description draws its lower description again
+    with the turned devices' sizes and renames the nets by turn_names. A
+    cell with one draws it as given, with its own device and net names.
+    """
     width = cell.width
     lower_sizes = Sizes(cell.sizes)
-    upper_names = cell.turn_devices
-    upper_sizes = Sizes({lower: cell.sizes[upper] for lower, upper in upper_names.items()
-                         if upper in cell.sizes}, names=upper_names)
+    if cell.upper is None:
+        upper_names = cell.turn_devices
+        upper_sizes = Sizes({lower: cell.sizes[upper] for lower, upper in upper_names.items()
+                             if upper in cell.sizes}, names=upper_names)
+        upper_items = cell.half(upper_sizes)
+        turn_names = cell.turn_names
+    else:
+        upper_names = {name: name for name in cell.sizes}
+        upper_sizes = Sizes(cell.sizes)
+        upper_items = cell.upper(upper_sizes)
+        turn_names = {}
     lower = draw_half(cell.half(lower_sizes), lower_sizes, width)
-    upper = draw_half(cell.half(upper_sizes), upper_sizes, width)
+    upper = draw_half(upper_items, upper_sizes, width)
 
     read = lower_sizes.read | {upper_names[name] for name in upper_sizes.read}
     unread = sorted(set(cell.sizes) - read)
@@ -502,7 +515,7 @@ def draw_cell(cell):
     upper_rects = [rect.turned(width) for rect in upper.drawing.rects]
     check_sides(cell, lower_rects + upper_rects)
 
-    turned_crossings = [(width - x, t.CELL_HEIGHT - y, cell.turn_names.get(net, net))
+    turned_crossings = [(width - x, t.CELL_HEIGHT - y, turn_names.get(net, net))
                         for x, y, net in upper.crossings]
     lower_vias = [r for r in lower_rects if r.layer == "via1"]
     upper_vias = [r for r in upper_rects if r.layer == "via1"]
@@ -513,5 +526,5 @@ def draw_cell(cell):
     drawing = draw_template(width)
     drawing.rects += lower_rects + upper_rects + wires
     drawing.labels += lower.drawing.labels
-    drawing.labels += [label.turned(width, cell.turn_names) for label in upper.drawing.labels]
+    drawing.labels += [label.turned(width, turn_names) for label in upper.drawing.labels]
     return Drawing(list(dict.fromkeys(drawing.rects)), list(dict.fromkeys(drawing.labels)))
