@@ -50,14 +50,43 @@ def test_metal2_is_vertical_and_clear_of_the_sides(name):
         assert rect.x0 >= t.METAL2_SIDE and rect.x1 <= cell.width - t.METAL2_SIDE
 
 
+def clocks(cell):
+    return [name for name, _ in cell.pins if name in ("PCy", "PCz")]
+
+
 def test_pcy_is_on_the_centre_line():
+    # A cell with its own feedback stage has PCy and PCz off the centre line.
     for cell in cells.CELLS.values():
+        if "PCz" in clocks(cell):
+            continue
         drawing = layout.draw_cell(cell)
         labels = [l for l in drawing.labels if l.net == "PCy"]
         assert labels and all(l.layer == "m2" for l in labels)
         strips = [r for r in drawing.layer("m2") if layout.centre_x(r) == cell.width // 2]
         assert strips and min(r.y0 for r in strips) < t.NMOS_TOP
         assert max(r.y1 for r in strips) > t.mirror_y(t.NMOS_TOP)
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_power_clocks_run_through_both_halves(name):
+    cell = cells.cell(name)
+    drawing = layout.draw_cell(cell)
+    for clock in clocks(cell):
+        labels = [l for l in drawing.labels if l.net == clock]
+        assert labels and all(l.layer == "m2" for l in labels)
+        x = layout.centre_x(labels[0].rect)
+        strips = [r for r in drawing.layer("m2") if layout.centre_x(r) == x]
+        assert strips and min(r.y0 for r in strips) < t.NMOS_TOP
+        assert max(r.y1 for r in strips) > t.mirror_y(t.NMOS_TOP)
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_power_clocks_sit_on_metal2_tracks(name):
+    cell = cells.cell(name)
+    drawing = layout.draw_cell(cell)
+    for clock in clocks(cell):
+        for label in (l for l in drawing.labels if l.net == clock):
+            assert layout.centre_x(label.rect) % t.METAL2_PITCH == 0, clock
 
 
 # ------------------------------------------------------------------------
@@ -169,11 +198,25 @@ def test_select_without_its_landing_fails():
         layout.draw_cell(replace(cell, upper=upper))
 
 
-def test_mux_one_site_narrower_fails():
-    cell = cells.cell(MUX)
-    with pytest.raises(layout.LayoutError, match="within 240 nm of a side"):
+@pytest.mark.parametrize("name", [MUX, "wa_pal2nf_mux2"])
+def test_mux_one_site_narrower_fails(name):
+    cell = cells.cell(name)
+    with pytest.raises(layout.LayoutError, match="of a side"):
         layout.draw_cell(replace(cell, sites=cell.sites - 1))
     layout.draw_cell(cell)
+
+
+def test_shifted_moves_every_column():
+    items = [layout.Bar(-1, 2, 100), layout.Jog(0.5, 1, 0, 100), layout.Pin("A", "m1", 0, 0)]
+    moved = layout.shifted(items, 1.5)
+    assert (moved[0].column0, moved[0].column1, moved[0].y) == (0.5, 3.5, 100)
+    assert (moved[1].gate, moved[1].pad) == (2, 2.5)
+    assert moved[2].column == 1.5
+
+
+def test_shifted_unknown_item_fails():
+    with pytest.raises(layout.LayoutError, match="no columns known for str"):
+        layout.shifted(["stray"], 1)
 
 
 # ------------------------------------------------------------------------
@@ -469,4 +512,21 @@ def test_mux_extracts_its_networks(tmp_path):
         assert total_width(devices, "sg13_lv_nmos", gate) == 1000
     for gate in ("Y", "YB"):
         assert total_width(devices, "sg13_lv_nmos", gate) == 500
+        assert total_width(devices, "sg13_lv_pmos", gate) == 500
+
+
+def test_mux_with_feedback_extracts_its_stage(tmp_path):
+    cell = cells.cell("wa_pal2nf_mux2")
+    devices = extracted_devices(cell, tmp_path)
+    assert len(devices) == 20
+
+    # Z and ZB carry no label, so they are the gates that are not pins.
+    pins = {name for name, _ in cell.pins}
+    inner = {gate for _, gate, _ in devices} - pins
+    assert len(inner) == 2
+    for gate in inner:
+        assert total_width(devices, "sg13_lv_nmos", gate) == 300
+        assert total_width(devices, "sg13_lv_pmos", gate) == 300
+    for gate in ("Y", "YB"):
+        assert total_width(devices, "sg13_lv_nmos", gate) == 1100
         assert total_width(devices, "sg13_lv_pmos", gate) == 500

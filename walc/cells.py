@@ -8,7 +8,7 @@ from typing import Callable
 
 from walc import template as t
 from walc.layout import (PAD, Bar, Crossing, Device, Jog, LayoutError, Metal1, Pad, Pin,
-                         SharedGate, Stack, Strap, Via, contact_rows)
+                         SharedGate, Stack, Strap, Via, contact_rows, shifted)
 
 
 class CellError(Exception):
@@ -335,6 +335,147 @@ def mux(name, summary, sites, width, pmos_width):
 
 
 # ------------------------------------------------------------------------
+# multiplexer with its own feedback stage
+# ------------------------------------------------------------------------
+
+MUX_F_PINS = MUX_PINS[:9] + (("PCz", INPUT),) + MUX_PINS[9:]
+
+# The feedback stage is a PAL-2NB buffer turned about its own PCz strip,
+# left of the multiplexer, whose PCy strip is as far right of the cell
+# centre as PCz is left of it. Both strips sit on 0.48 um tracks, so the
+# two blocks do not share the 0.51 um column grid.
+BLOCK_OFFSET = 2160 / t.COLUMN_PITCH
+
+# input pad of the feedback stage, touching the output bar above it
+FEEDBACK_PAD = OUTPUT_BAR - t.CONTACT // 2 - PAD // 2
+
+# Metal1 above the PMOS: Z to the gate of N5 and PCy to the strip of N5
+# and N6 in the lower half, ZB to the gate of N6 and YB to the feedback
+# stage's far input in the upper half
+LOWER_TOP    = 3000
+FEEDBACK_TOP = 2790
+UPPER_TOP    = 3200
+
+
+def feedback_half(sizes, output, other, source, clamp_gate, devices):
+    """One side of the feedback stage, columns counted from its PCz strip.
+
+    As in wa_pal2nb_buf, the input pad at column 2 crosses to the other
+    side's clamp, and the output leaves at column -1 for the other side's
+    PMOS gate, whose pad sits at column 1.
+    """
+    input_device, clamp, pmos = devices
+    nmos_middle = t.NMOS_TOP - sizes[input_device].finger // 2
+    pmos_top = t.PMOS_BOTTOM + sizes[pmos].finger
+    pmos_middle = t.PMOS_BOTTOM + sizes[pmos].finger // 2
+    above = pmos_top + PAD_ABOVE_PMOS
+    return [
+        # devices
+        Stack("n", -2, ("VSS", (clamp, clamp_gate), output, (input_device, source), "PCz")),
+        Stack("p", -1, (output, (pmos, other), "PCz")),
+
+        # input, clamp gate and cross-coupled gate
+        Jog(-0.5, 2, t.NMOS_TOP, INPUT_JOG, half=JOG_HALF),
+        Pad(2, FEEDBACK_PAD, via=True),
+        Crossing(2, FEEDBACK_PAD, source),
+        Jog(-1.5, -2, t.NMOS_TOP, t.CHANNEL),
+        Pad(-2, t.CHANNEL, via=True),
+        Jog(-0.5, 1, pmos_top, above, half=75),
+        Pad(1, above, via=True),
+
+        # output over to the other side
+        Metal1(-1, nmos_middle, pmos_middle),
+        Via(-1, pmos_middle),
+        Crossing(-1, pmos_middle, output),
+
+        # power clock and ground
+        Via(0, nmos_middle),
+        Via(0, pmos_middle),
+        Crossing(0, nmos_middle, "PCz"),
+        Strap(-2),
+    ]
+
+
+FEEDBACK_LOWER = ("NZ1", "NZ3", "PZ1")
+FEEDBACK_UPPER = ("NZ2", "NZ4", "PZ2")
+
+
+def mux_f_lower(sizes):
+    """Y half: the multiplexer's Y side, the Z side of the feedback stage and N5.
+
+    Columns are counted from the cell centre, so the multiplexer sits at
+    +BLOCK_OFFSET and the feedback stage at -BLOCK_OFFSET. N5 sits between
+    them, with PCy from a strip of its own that a bar above the PMOS joins
+    to the PCy strip.
+    """
+    mux, stage = BLOCK_OFFSET, -BLOCK_OFFSET
+    feedback = feedback_half(sizes, "Z", "ZB", "Y", "YB", FEEDBACK_LOWER)
+    n5_middle = t.NMOS_TOP - sizes["N5"].finger // 2
+    fb_middle = t.PMOS_BOTTOM + sizes["PZ1"].finger // 2
+    return shifted(mux_lower(sizes), mux) + shifted(feedback, stage) + shifted([
+        Stack("n", 3, ("Y", ("N5", "Z"), "PCy")),
+
+        # Y from the output bar to N5 and to the feedback stage's input pad
+        Bar(2, BLOCK_OFFSET * 2 - 2.5, OUTPUT_BAR),
+        Metal1(3, n5_middle, OUTPUT_BAR),
+
+        # gate of N5 from Z over the PMOS
+        Metal1(-1, fb_middle, LOWER_TOP),
+        Bar(-1, 3, LOWER_TOP),
+        Jog(3.5, 3, t.NMOS_TOP, LOWER_TOP, half=PAD // 2),
+        Pad(3, LOWER_TOP),
+
+        # PCy of N5 and N6
+        Via(4, n5_middle),
+        Crossing(4, n5_middle, "PCy"),
+        Via(4, LOWER_TOP),
+        Bar(4, BLOCK_OFFSET * 2, LOWER_TOP),
+        Via(BLOCK_OFFSET * 2, LOWER_TOP),
+
+        Pin("PCz", "m2", 0, t.VDD_RAIL),
+    ], stage)
+
+
+def mux_f_upper(sizes):
+    """YB half, in the turned frame: the multiplexer at -BLOCK_OFFSET, the
+    feedback stage at +BLOCK_OFFSET, and N6 at the feedback stage's columns
+    -3 to -4, which are the same places in the cell as N5's.
+    """
+    mux, stage = -BLOCK_OFFSET, BLOCK_OFFSET
+    feedback = feedback_half(sizes, "ZB", "Z", "YB", "Y", FEEDBACK_UPPER)
+    n6_middle = t.NMOS_TOP - sizes["N6"].finger // 2
+    fb_middle = t.PMOS_BOTTOM + sizes["PZ2"].finger // 2
+    return shifted(mux_upper(sizes), mux) + shifted(feedback, stage) + shifted([
+        Stack("n", -4, ("PCy", ("N6", "ZB"), "YB")),
+        Via(-4, n6_middle),
+
+        # YB from the output bar to N6
+        Metal1(-3, n6_middle, OUTPUT_BAR),
+        Bar(-3, -BLOCK_OFFSET * 2 + 2, OUTPUT_BAR),
+
+        # gate of N6 from ZB over the PMOS
+        Metal1(-1, fb_middle, FEEDBACK_TOP),
+        Bar(-1, -3.5, FEEDBACK_TOP),
+        SharedGate(-3.5, t.NMOS_TOP, FEEDBACK_TOP),
+        Pad(-3.5, FEEDBACK_TOP),
+
+        # YB over both blocks to the far input, at column 2 of the stage
+        Metal1(-BLOCK_OFFSET * 2 - 2.5, OUTPUT_BAR, UPPER_TOP),
+        Bar(-BLOCK_OFFSET * 2 - 2.5, 2, UPPER_TOP),
+        Via(2, UPPER_TOP),
+    ], stage)
+
+
+def mux_f(name, summary, sites, width, pmos_width, feedback_width):
+    main = mux(name, summary, sites, width, pmos_width)
+    small = Device(feedback_width)
+    table = dict(main.sizes)
+    table.update({device: small for device in ("N5", "N6") + FEEDBACK_LOWER + FEEDBACK_UPPER})
+    return Cell(name=name, summary=summary, sites=sites, pins=MUX_F_PINS, sizes=table,
+                half=mux_f_lower, upper=mux_f_upper)
+
+
+# ------------------------------------------------------------------------
 # library
 # ------------------------------------------------------------------------
 
@@ -346,6 +487,8 @@ CELLS = {cell.name: cell for cell in (
     buffer("wa_pal2nb_buf", "PAL-2NB buffer", "pal2nb", sites=7,
            input_width=500, pmos_width=500),
     mux("wa_pal2n_mux2", "PAL-2N 2:1 multiplexer", sites=8, width=500, pmos_width=500),
+    mux_f("wa_pal2nf_mux2", "PAL-2NF 2:1 multiplexer", sites=17, width=500, pmos_width=500,
+          feedback_width=300),
 )}
 
 

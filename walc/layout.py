@@ -2,7 +2,7 @@
 # layout.py  Shapes of a cell from its description
 # ------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from walc import template as t
 
@@ -184,6 +184,32 @@ class Pin:
     layer: str
     column: float
     y: int
+
+
+# column fields of each primitive
+COLUMNS = {
+    Stack: ("first",),
+    Jog: ("gate", "pad"),
+    SharedGate: ("gate",),
+    Pad: ("column",),
+    Strap: ("column",),
+    Via: ("column",),
+    Metal1: ("column",),
+    Bar: ("column0", "column1"),
+    Crossing: ("column",),
+    Pin: ("column",),
+}
+
+
+def shifted(items, offset):
+    """Items moved by offset columns, which need not be whole."""
+    moved = []
+    for item in items:
+        names = COLUMNS.get(type(item))
+        if names is None:
+            raise LayoutError(f"no columns known for {type(item).__name__}")
+        moved.append(replace(item, **{name: getattr(item, name) + offset for name in names}))
+    return moved
 
 
 # ------------------------------------------------------------------------

@@ -55,6 +55,9 @@ SIDE_MARGIN  = 240
 # pSD.b asks 0.31 um between the two.
 PDIFF_SIDE   = 180 + 310 + 70
 
+# vertical Metal2 tracks of the router, from x = 0
+METAL2_PITCH = 480
+
 # Metal2 keeps this far from the cell sides, so that a vertical Metal2 wire
 # on the router's 0.42 um tracks always finds a track between two cells.
 METAL2_SIDE  = 520
