@@ -132,6 +132,65 @@ N3 shares its gate with P1. The clamps of wa_pal2nb_buf are gated by the
 inputs (N3 by AB, N4 by A), which is why that cell carries the two extra
 crossings.
 
+The pins of the two multiplexers are given in the following table. Places
+are the centres of the pin shapes, in um from the cell origin, for
+wa_pal2n_mux2 (eight sites) and, after the slash, wa_pal2nf_mux2 (17 sites).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 24 52
+
+   * - Pin
+     - Layer
+     - Place
+     - Notes
+   * - IN1
+     - Metal1
+     - (1.665, 0.70) / (5.985, 0.70)
+     - 0.30 um square pad under the lower NMOS, on the gate of NF1
+   * - IN2
+     - Metal1
+     - (2.175, 0.70) / (6.495, 0.70)
+     - pad on the gate of NF3
+   * - S
+     - Metal1, Metal2
+     - (1.155, 0.70) / (5.475, 0.70)
+     - pad on the gate of NF2, and a Metal2 crossing to the pad of NB4
+   * - SB
+     - Metal1, Metal2
+     - (2.685, 0.70) / (7.005, 0.70)
+     - pad on the gate of NF4, and a Metal2 crossing to the pad that the
+       gate of NB2 rises to
+   * - IN1B
+     - Metal1
+     - (1.665, 6.86) / (5.985, 6.86)
+     - pad above the upper NMOS, on the gate of NB1
+   * - IN2B
+     - Metal1
+     - (2.685, 6.86) / (7.005, 6.86)
+     - pad on the gate of NB3
+   * - Y
+     - Metal1, Metal2
+     - x = 2.94 / 7.26
+     - Metal1 bar across the lower channel, then a Metal2 crossing at
+       x = 0.645 / 4.965 to the gates of P2 and N4
+   * - YB
+     - Metal1, Metal2
+     - x = 0.90 / 5.22
+     - the turned image of Y, crossing at x = 3.195 / 7.515
+   * - PCy
+     - Metal2
+     - x = 1.92 / 6.24
+     - straight strip from the lower NMOS to the upper NMOS
+   * - PCz
+     - Metal2
+     - x = 1.92 (wa_pal2nf_mux2 only)
+     - straight strip through the feedback stage
+   * - VDD, VSS
+     - Metal1
+     - y = 3.78, and y = 0 and 7.56
+     - rails as in the buffers
+
 
 4. Metal2
 ---------
@@ -161,6 +220,21 @@ reason for each.
    * - wa_pal2nb_buf
      - 0.66, 1.17, 1.68, 2.19, 2.70
      - as wa_pal2n_buf, and A and AB to the other half's clamp gate
+   * - wa_pal2n_mux2
+     - 0.645, 1.155, 1.92, 2.685, 3.195
+     - Y, S, PCy, SB and YB
+   * - wa_pal2nf_mux2
+     - 0.90, 1.41, 1.92, 2.43, 2.94, 3.96, 4.965, 5.475, 6.24, 7.005, 7.515
+     - YB, Z, PCz, ZB and Y of the feedback stage, PCy of N5 and N6, then
+       the strips of wa_pal2n_mux2
+
+The multiplexers differ from the buffers in two ways. Their S, SB, Y and
+YB strips stand on half columns, because the S and SB pads sit on gates
+and the strips on whole columns would pass 0.255 um from PCy. In
+wa_pal2nf_mux2, PCy and PCz stand 2.16 um right and left of the centre line
+on 0.48 um tracks, and the strip that brings PCy to N5 and N6 stands at
+x = 3.96 um, off those tracks. Every strip still keeps 0.52 um from the
+sides.
 
 The in-cell Via1 cuts are written into the LEF, in the port of the pin whose
 metal holds them, so that the router keeps its own vias clear of them.
@@ -173,3 +247,35 @@ A WALC cell starts on a row whose bottom rail is VSS. A block declares
 WalcSite from the site LEF beside the cells' LEF and makes its kit rows and
 WALC rows in one floorplan. No routed block of this project has been built
 yet, and the floorplan commands are set by the routed block of release 1.
+
+
+6. Multiplexers
+---------------
+
+The F and FB networks of a multiplexer differ, so its upper half has a
+description of its own. It is written in the same turned frame as the
+lower half, so column c of one half still lands on column -c of the other,
+and every Metal2 crossing ends on a via of the other half.
+
+1. Each half has one NMOS stack of six contacts: the output at columns -2
+   and 2 with its network between them, then the clamp to VSS at column 3.
+   PCy is at column 0. The output joins its two ends by a Metal1 bar across
+   the channel. In the upper half, node c of the FB network is on both
+   sides of PCy and is joined by a second bar under the YB bar.
+2. The input pads sit under the NMOS, one on each gate, which keeps the
+   channel free for the bars. S and SB cross to the upper half on Metal2
+   from vias on their pads. SB gates NB2, next to PCy, so the gate of NB2
+   rises through the channel to a pad at column -1.5, where SB lands.
+3. The cross-coupled PMOS of each half sits at columns 1 and 2 and takes
+   PCy over a short bar from column 0. Its gate and the clamp's gate meet
+   at a pad at column 2.5 above the PMOS, where the other half's output
+   lands. The clamp's poly passes the PMOS at column 3.
+4. In wa_pal2nf_mux2 the multiplexer is moved right and its feedback stage
+   stands left of it. The feedback stage is drawn as wa_pal2nb_buf is, with
+   300 nm devices, turned about its own PCz strip, with Y as its lower
+   input and YB as its upper one. Y reaches the input pad over the output
+   bar. YB reaches the far input pad over a Metal1 bar above the upper
+   PMOS and a via on the feedback stage's own crossing.
+5. N5 and N6 stand between the two blocks at the same place in both
+   halves. Their gates take Z and ZB over Metal1 above the PMOS. Their PCy
+   strip is joined to the PCy strip by a bar above the lower PMOS.
