@@ -51,6 +51,8 @@ kit rows high (7.56 um) on the site WalcSite of lef/walc_site.lef.
 |---|---|---|---|
 | wa_pal2n_buf | PAL-2N buffer, Y = A, clamps gated by YB and Y | 2.88 um (6 sites) | 6 |
 | wa_pal2nb_buf | PAL-2NB buffer, Y = A, clamps gated by AB and A | 3.36 um (7 sites) | 6 |
+| wa_pal2n_mux2 | PAL-2N 2:1 multiplexer, Y = IN1 S + IN2 SB, not characterised yet | 3.84 um (8 sites) | 12 |
+| wa_pal2nf_mux2 | PAL-2NF 2:1 multiplexer with its own feedback stage on PCz, not characterised yet | 8.16 um (17 sites) | 20 |
 
 The layout rules of the cells, their pins and their use of Metal2 are given
 in the cell template (doc/). Each characterised cell has a datasheet in
