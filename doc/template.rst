@@ -278,4 +278,6 @@ and every Metal2 crossing ends on a via of the other half.
    PMOS and a via on the feedback stage's own crossing.
 5. N5 and N6 stand between the two blocks at the same place in both
    halves. Their gates take Z and ZB over Metal1 above the PMOS. Their PCy
-   strip is joined to the PCy strip by a bar above the lower PMOS.
+   strip is joined to the PCy strip by a bar above the lower PMOS. N6 keeps
+   the 0.21 um diffusion space to the clamp's VSS contact of the upper
+   half, which sets 4.32 um between PCz and PCy and the width of 17 sites.
