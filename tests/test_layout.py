@@ -50,14 +50,50 @@ def test_metal2_is_vertical_and_clear_of_the_sides(name):
         assert rect.x0 >= t.METAL2_SIDE and rect.x1 <= cell.width - t.METAL2_SIDE
 
 
+def clocks(cell):
+    return [name for name, _ in cell.pins if name in ("PCy", "PCz")]
+
+
 def test_pcy_is_on_the_centre_line():
+    # A cell with its own feedback stage has PCy and PCz off the centre line.
     for cell in cells.CELLS.values():
+        if "PCz" in clocks(cell):
+            continue
         drawing = layout.draw_cell(cell)
         labels = [l for l in drawing.labels if l.net == "PCy"]
         assert labels and all(l.layer == "m2" for l in labels)
         strips = [r for r in drawing.layer("m2") if layout.centre_x(r) == cell.width // 2]
         assert strips and min(r.y0 for r in strips) < t.NMOS_TOP
         assert max(r.y1 for r in strips) > t.mirror_y(t.NMOS_TOP)
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_power_clocks_run_through_both_halves(name):
+    cell = cells.cell(name)
+    drawing = layout.draw_cell(cell)
+    for clock in clocks(cell):
+        labels = [l for l in drawing.labels if l.net == clock]
+        assert labels and all(l.layer == "m2" for l in labels)
+        x = layout.centre_x(labels[0].rect)
+        strips = [r for r in drawing.layer("m2") if layout.centre_x(r) == x]
+        assert strips and min(r.y0 for r in strips) < t.NMOS_TOP
+        assert max(r.y1 for r in strips) > t.mirror_y(t.NMOS_TOP)
+
+
+# Listed miss: the seven-site wa_pal2nb_buf has PCy on its centre line at
+# 1.68 um, half a track off the 0.48 um Metal2 grid of the cell template.
+OFF_TRACK = {"wa_pal2nb_buf"}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="listed miss: PCy off track"))
+    if name in OFF_TRACK else name for name in sorted(cells.CELLS)])
+def test_power_clocks_sit_on_metal2_tracks(name):
+    cell = cells.cell(name)
+    drawing = layout.draw_cell(cell)
+    for clock in clocks(cell):
+        for label in (l for l in drawing.labels if l.net == clock):
+            assert layout.centre_x(label.rect) % t.METAL2_PITCH == 0, clock
 
 
 # ------------------------------------------------------------------------
@@ -119,6 +155,75 @@ def test_metal2_near_a_side_fails():
     wide = cells.cell("wa_pal2nb_buf")
     with pytest.raises(layout.LayoutError, match="Metal2 at x"):
         layout.draw_cell(replace(wide, sites=6))
+
+
+# ------------------------------------------------------------------------
+# halves with descriptions of their own
+# ------------------------------------------------------------------------
+
+MUX = "wa_pal2n_mux2"
+
+
+def pins_by_half(cell):
+    drawing = layout.draw_cell(cell)
+    lower = {l.net for l in drawing.labels if l.rect.y1 < t.VDD_RAIL}
+    upper = {l.net for l in drawing.labels if l.rect.y0 > t.VDD_RAIL}
+    return lower, upper
+
+
+def test_own_upper_half_keeps_its_names():
+    lower, upper = pins_by_half(cells.cell(MUX))
+    assert {"IN1", "IN2", "S", "SB", "Y"} <= lower
+    assert {"IN1B", "IN2B", "YB"} <= upper
+    assert not {"IN1B", "IN2B", "YB"} & lower and not {"IN1", "IN2", "Y"} & upper
+
+
+def test_own_upper_half_reads_its_own_sizes():
+    cell = cells.cell(MUX)
+    wide = replace(cell, sizes={**cell.sizes, "NB1": layout.Device(800)})
+    with pytest.raises(layout.LayoutError, match="differ in width"):
+        layout.draw_cell(wide)
+    sizes = {name: size for name, size in cell.sizes.items() if name != "NB1"}
+    with pytest.raises(layout.LayoutError, match="device NB1 has no size"):
+        layout.draw_cell(replace(cell, sizes=sizes))
+
+
+def test_own_upper_half_unread_size_fails():
+    cell = cells.cell(MUX)
+    with pytest.raises(layout.LayoutError, match="NB9 are read by no device"):
+        layout.draw_cell(replace(cell, sizes={**cell.sizes, "NB9": layout.Device(500)}))
+
+
+def test_select_without_its_landing_fails():
+    cell = cells.cell(MUX)
+
+    def upper(sizes):
+        return [item for item in cells.mux_upper(sizes)
+                if not (isinstance(item, layout.Pad) and item.column == 1.5)]
+
+    with pytest.raises(layout.LayoutError, match="crossing of S finds no via"):
+        layout.draw_cell(replace(cell, upper=upper))
+
+
+@pytest.mark.parametrize("name", [MUX, "wa_pal2nf_mux2"])
+def test_mux_one_site_narrower_fails(name):
+    cell = cells.cell(name)
+    with pytest.raises(layout.LayoutError, match="of a side"):
+        layout.draw_cell(replace(cell, sites=cell.sites - 1))
+    layout.draw_cell(cell)
+
+
+def test_shifted_moves_every_column():
+    items = [layout.Bar(-1, 2, 100), layout.Jog(0.5, 1, 0, 100), layout.Pin("A", "m1", 0, 0)]
+    moved = layout.shifted(items, 1.5)
+    assert (moved[0].column0, moved[0].column1, moved[0].y) == (0.5, 3.5, 100)
+    assert (moved[1].gate, moved[1].pad) == (2, 2.5)
+    assert moved[2].column == 1.5
+
+
+def test_shifted_unknown_item_fails():
+    with pytest.raises(layout.LayoutError, match="no columns known for str"):
+        layout.shifted(["stray"], 1)
 
 
 # ------------------------------------------------------------------------
@@ -478,3 +583,32 @@ def test_halves_of_unequal_size_extract_apart(tmp_path):
     devices = extracted_devices(cell, tmp_path)
     assert total_width(devices, "sg13_lv_nmos", "A") == 500
     assert total_width(devices, "sg13_lv_nmos", "AB") == 800
+
+
+def test_mux_extracts_its_networks(tmp_path):
+    devices = extracted_devices(cells.cell(MUX), tmp_path)
+    assert len(devices) == 12
+    for gate in ("IN1", "IN1B", "IN2", "IN2B"):
+        assert total_width(devices, "sg13_lv_nmos", gate) == 500
+    for gate in ("S", "SB"):
+        assert total_width(devices, "sg13_lv_nmos", gate) == 1000
+    for gate in ("Y", "YB"):
+        assert total_width(devices, "sg13_lv_nmos", gate) == 500
+        assert total_width(devices, "sg13_lv_pmos", gate) == 500
+
+
+def test_mux_with_feedback_extracts_its_stage(tmp_path):
+    cell = cells.cell("wa_pal2nf_mux2")
+    devices = extracted_devices(cell, tmp_path)
+    assert len(devices) == 20
+
+    # Z and ZB carry no label, so they are the gates that are not pins.
+    pins = {name for name, _ in cell.pins}
+    inner = {gate for _, gate, _ in devices} - pins
+    assert len(inner) == 2
+    for gate in inner:
+        assert total_width(devices, "sg13_lv_nmos", gate) == 300
+        assert total_width(devices, "sg13_lv_pmos", gate) == 300
+    for gate in ("Y", "YB"):
+        assert total_width(devices, "sg13_lv_nmos", gate) == 1100
+        assert total_width(devices, "sg13_lv_pmos", gate) == 500

@@ -192,7 +192,8 @@ def step(point, share):
     return bracket / 2 ** (characterise.SEARCH_ROUNDS + (characterise.WIDER_ROUNDS if wide else 0))
 
 
-@pytest.mark.parametrize("shares", [(0.1, 0.2), (0.2, 0.1), (-0.05, 0.3), (0.3, -0.05)])
+@pytest.mark.parametrize("shares", [(0.1, 0.2), (0.2, 0.1), (0.1, 0.13), (0.13, 0.1),
+                                    (-0.05, 0.3), (0.3, -0.05)])
 def test_search_takes_the_later_history_in_both_orders(monkeypatch, tmp_path, shares):
     model = CELLS["wa_pal2n_buf"].model
     share = lambda condition: shares[characterise.HISTORIES.index(condition.history)]
@@ -216,7 +217,7 @@ def test_search_past_the_whole_reach_fails(monkeypatch, tmp_path):
 
 def test_other_condition_past_the_whole_reach_fails(monkeypatch, tmp_path):
     model = CELLS["wa_pal2n_buf"].model
-    share = lambda condition: 1.01 if condition.history == "same" else 0.1
+    share = lambda condition: 1.01 if condition.history == "other" else 0.1
     with pytest.raises(CharacteriseError, match="fails at the whole reach"):
         search(monkeypatch, tmp_path, model, share)
 

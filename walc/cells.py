@@ -10,7 +10,7 @@ from typing import Callable
 from walc import function
 from walc import template as t
 from walc.layout import (PAD, Bar, Crossing, Device, Jog, LayoutError, Metal1, Pad, Pin,
-                         SharedGate, Stack, Strap, Via, contact_rows)
+                         SharedGate, Stack, Strap, Via, contact_rows, shifted)
 
 
 class CellError(Exception):
@@ -86,11 +86,13 @@ class Model:
 
 @dataclass(frozen=True)
 class Cell:
-    """A double-height cell whose upper half is its lower half turned.
+    """A double-height cell whose upper half is drawn turned about its centre.
 
-    half(sizes) gives the items of the lower half. The upper half is drawn
-    from the same function with the sizes of the turned devices, and its
-    nets are renamed by turn_names.
+    half(sizes) gives the items of the lower half. Without upper, the upper
+    half is drawn from the same function with the sizes of the turned
+    devices, and its nets are renamed by turn_names. With upper, the upper
+    half has a description of its own, written in the same columns as the
+    lower one and with its own device and net names.
     """
     name: str
     summary: str
@@ -101,6 +103,7 @@ class Cell:
     turn_names: dict = field(default_factory=dict)
     turn_devices: dict = field(default_factory=dict)
     model: Model = None
+    upper: Callable = None
 
     @property
     def width(self):
@@ -329,6 +332,295 @@ def buffer(name, summary, form, sites, input_width, pmos_width, pmos_fingers=1,
 
 
 # ------------------------------------------------------------------------
+# multiplexer stage
+# ------------------------------------------------------------------------
+
+MUX_PINS = (("IN1", INPUT), ("IN1B", INPUT), ("IN2", INPUT), ("IN2B", INPUT),
+            ("S", INPUT), ("SB", INPUT), ("Y", OUTPUT), ("YB", OUTPUT),
+            ("PCy", INPUT), ("VDD", POWER), ("VSS", GROUND))
+
+# Input pads sit under the NMOS, clear of the contact strips (Cnt.e and
+# the Metal1 space), which leaves the channel free for the output bars.
+MUX_PAD      = 700
+
+# Metal1 bars across the channel: the output, and node c of the FB network
+# under it. The PCy vias sit at the strip ends so that both bars fit.
+OUTPUT_BAR   = 1920
+NODE_BAR     = 1580
+NODE_TOP     = OUTPUT_BAR - t.CONTACT // 2 - t.METAL1_SPACE
+PCY_NMOS_VIA = 1175
+PCY_PMOS_VIA = 2325
+
+# The via landing reaches under the output bar, beside the output's own
+# strip, so Metal1 fills the corner between them to leave no notch.
+LANDING_FILL = t.VIA // 2 + t.VIA_END - t.CONTACT // 2
+
+# clamp gate around the PMOS to the cross-coupled gate pad
+CLAMP_RISE   = 1800
+
+# pad of the select gate that leaves the FB network upwards
+RISER_PAD    = 2335
+
+
+def mux_output(sizes, output, clamp, pmos, network):
+    """Items that both halves of a multiplexer share, columns from the centre.
+
+    The network stack runs from the output at column -2 to the output at
+    column 2, then the clamp to VSS at column 3. The PMOS sits at columns 1
+    and 2 and takes PCy over a bar from the via at column 0. Its gate and
+    the clamp's gate meet at a pad at column 2.5 above the PMOS, where the
+    other half's output lands, and the clamp's poly passes the PMOS at
+    column 3. The output leaves at column -2.5.
+    """
+    finger = sizes[network[1][0]].finger
+    nmos_middle = t.NMOS_TOP - finger // 2
+    pmos_top = t.PMOS_BOTTOM + sizes[pmos].finger
+    pmos_middle = t.PMOS_BOTTOM + sizes[pmos].finger // 2
+    above = pmos_top + PAD_ABOVE_PMOS
+    opposite = {"Y": "YB", "YB": "Y"}[output]
+    return [
+        # devices
+        Stack("n", -2, network + ((clamp, opposite), "VSS")),
+        Stack("p", 1, ("PCy", (pmos, opposite), output)),
+
+        # output joined across the channel, then over to the other half
+        Metal1(-2, nmos_middle, OUTPUT_BAR),
+        Metal1(2, nmos_middle, pmos_middle),
+        Bar(-2.5, 2, OUTPUT_BAR),
+        Bar(-2.5, -2, OUTPUT_BAR - LANDING_FILL),
+        Via(-2.5, OUTPUT_BAR),
+        Crossing(-2.5, OUTPUT_BAR, output),
+
+        # cross-coupled gate and clamp gate, landing of the other output
+        Jog(1.5, 2.5, pmos_top, above, half=75),
+        Jog(2.5, 3, t.NMOS_TOP, CLAMP_RISE, half=JOG_HALF),
+        Jog(3, 2.5, CLAMP_RISE, above, half=PAD // 2),
+        Pad(2.5, above, via=True),
+
+        # power clock and ground
+        Via(0, PCY_NMOS_VIA),
+        Via(0, PCY_PMOS_VIA),
+        Bar(0, 1, PCY_PMOS_VIA),
+        Crossing(0, PCY_NMOS_VIA, "PCy"),
+        Strap(3),
+
+        Pin(output, "m1", 2, t.CHANNEL),
+    ]
+
+
+def mux_lower(sizes):
+    """Y half: Y = IN1 S + IN2 SB, each branch from PCy at column 0.
+
+    S and SB cross to the other half on Metal2 from vias on their pads.
+    """
+    nmos_middle = t.NMOS_TOP - sizes["NF1"].finger // 2
+    network = ("Y", ("NF2", "S"), "a", ("NF1", "IN1"), "PCy",
+               ("NF3", "IN2"), "b", ("NF4", "SB"), "Y")
+    return mux_output(sizes, "Y", "N3", "P1", network) + [
+        # inputs
+        Pad(-1.5, MUX_PAD, via=True),
+        Pad(-0.5, MUX_PAD),
+        Pad(0.5, MUX_PAD),
+        Pad(1.5, MUX_PAD, via=True),
+        Crossing(-1.5, MUX_PAD, "S"),
+        Crossing(1.5, MUX_PAD, "SB"),
+
+        # inner nodes and PCy, grown into the channel for their Metal1 area
+        Metal1(-1, nmos_middle, NODE_TOP),
+        Metal1(0, nmos_middle, NODE_TOP),
+        Metal1(1, nmos_middle, NODE_TOP),
+
+        Pin("S", "m1", -1.5, MUX_PAD),
+        Pin("IN1", "m1", -0.5, MUX_PAD),
+        Pin("IN2", "m1", 0.5, MUX_PAD),
+        Pin("SB", "m1", 1.5, MUX_PAD),
+        Pin("PCy", "m2", 0, t.VDD_RAIL),
+    ]
+
+
+def mux_upper(sizes):
+    """YB half: YB = (IN1B + SB)(IN2B + S), drawn in the turned frame.
+
+    Node c is on both sides of PCy and is joined by a bar under the YB bar.
+    S lands on its pad at column 1.5. SB sits next to PCy, so its gate
+    rises through the channel to a pad at column -1.5, where it lands.
+    """
+    nmos_middle = t.NMOS_TOP - sizes["NB1"].finger // 2
+    network = ("YB", ("NB3", "IN2B"), "c", ("NB2", "SB"), "PCy",
+               ("NB1", "IN1B"), "c", ("NB4", "S"), "YB")
+    return mux_output(sizes, "YB", "N4", "P2", network) + [
+        # inputs
+        Pad(-1.5, MUX_PAD),
+        Pad(0.5, MUX_PAD),
+        Pad(1.5, MUX_PAD, via=True),
+        Jog(-0.5, -1.5, t.NMOS_TOP, RISER_PAD, half=JOG_HALF),
+        Pad(-1.5, RISER_PAD, via=True),
+
+        # node c
+        Metal1(-1, nmos_middle, NODE_BAR),
+        Metal1(1, nmos_middle, NODE_BAR),
+        Bar(-1, 1, NODE_BAR),
+
+        # PCy landing widened for its Metal1 area, under the node bar
+        Bar(-0.3, 0.3, PCY_NMOS_VIA),
+
+        Pin("IN2B", "m1", -1.5, MUX_PAD),
+        Pin("IN1B", "m1", 0.5, MUX_PAD),
+    ]
+
+
+def mux(name, summary, sites, width, pmos_width):
+    nmos = Device(width)
+    pmos = Device(pmos_width)
+    table = {device: nmos for device in ("NF1", "NF2", "NF3", "NF4", "NB1", "NB2", "NB3",
+                                         "NB4", "N3", "N4")}
+    table.update(P1=pmos, P2=pmos)
+    return Cell(name=name, summary=summary, sites=sites, pins=MUX_PINS, sizes=table,
+                half=mux_lower, upper=mux_upper, model=MUX_MODEL)
+
+
+# ------------------------------------------------------------------------
+# multiplexer with its own feedback stage
+# ------------------------------------------------------------------------
+
+MUX_F_PINS = MUX_PINS[:9] + (("PCz", INPUT),) + MUX_PINS[9:]
+
+# The feedback stage is a PAL-2NB buffer turned about its own PCz strip,
+# left of the multiplexer, whose PCy strip is as far right of the cell
+# centre as PCz is left of it. Both strips sit on 0.48 um tracks, so the
+# two blocks do not share the 0.51 um column grid.
+BLOCK_OFFSET = 2160 / t.COLUMN_PITCH
+
+# input pad of the feedback stage, touching the output bar above it
+FEEDBACK_PAD = OUTPUT_BAR - t.CONTACT // 2 - PAD // 2
+
+# Metal1 above the PMOS: Z to the gate of N5 and PCy to the strip of N5
+# and N6 in the lower half, ZB to the gate of N6 and YB to the feedback
+# stage's far input in the upper half
+LOWER_TOP    = 3000
+FEEDBACK_TOP = 2790
+UPPER_TOP    = 3200
+
+
+def feedback_half(sizes, output, other, source, clamp_gate, devices):
+    """One side of the feedback stage, columns counted from its PCz strip.
+
+    As in wa_pal2nb_buf, the input pad at column 2 crosses to the other
+    side's clamp, and the output leaves at column -1 for the other side's
+    PMOS gate, whose pad sits at column 1.
+    """
+    input_device, clamp, pmos = devices
+    nmos_middle = t.NMOS_TOP - sizes[input_device].finger // 2
+    pmos_top = t.PMOS_BOTTOM + sizes[pmos].finger
+    pmos_middle = t.PMOS_BOTTOM + sizes[pmos].finger // 2
+    above = pmos_top + PAD_ABOVE_PMOS
+    return [
+        # devices
+        Stack("n", -2, ("VSS", (clamp, clamp_gate), output, (input_device, source), "PCz")),
+        Stack("p", -1, (output, (pmos, other), "PCz")),
+
+        # input, clamp gate and cross-coupled gate
+        Jog(-0.5, 2, t.NMOS_TOP, INPUT_JOG, half=JOG_HALF),
+        Pad(2, FEEDBACK_PAD, via=True),
+        Crossing(2, FEEDBACK_PAD, source),
+        Jog(-1.5, -2, t.NMOS_TOP, t.CHANNEL),
+        Pad(-2, t.CHANNEL, via=True),
+        Jog(-0.5, 1, pmos_top, above, half=75),
+        Pad(1, above, via=True),
+
+        # output over to the other side
+        Metal1(-1, nmos_middle, pmos_middle),
+        Via(-1, pmos_middle),
+        Crossing(-1, pmos_middle, output),
+
+        # power clock and ground
+        Via(0, nmos_middle),
+        Via(0, pmos_middle),
+        Crossing(0, nmos_middle, "PCz"),
+        Strap(-2),
+    ]
+
+
+FEEDBACK_LOWER = ("NZ1", "NZ3", "PZ1")
+FEEDBACK_UPPER = ("NZ2", "NZ4", "PZ2")
+
+
+def mux_f_lower(sizes):
+    """Y half: the multiplexer's Y side, the Z side of the feedback stage and N5.
+
+    Columns are counted from the cell centre, so the multiplexer sits at
+    +BLOCK_OFFSET and the feedback stage at -BLOCK_OFFSET. N5 sits between
+    them, with PCy from a strip of its own that a bar above the PMOS joins
+    to the PCy strip.
+    """
+    mux, stage = BLOCK_OFFSET, -BLOCK_OFFSET
+    feedback = feedback_half(sizes, "Z", "ZB", "Y", "YB", FEEDBACK_LOWER)
+    n5_middle = t.NMOS_TOP - sizes["N5"].finger // 2
+    fb_middle = t.PMOS_BOTTOM + sizes["PZ1"].finger // 2
+    return shifted(mux_lower(sizes), mux) + shifted(feedback, stage) + shifted([
+        Stack("n", 3, ("Y", ("N5", "Z"), "PCy")),
+
+        # Y from the output bar to N5 and to the feedback stage's input pad
+        Bar(2, BLOCK_OFFSET * 2 - 2.5, OUTPUT_BAR),
+        Metal1(3, n5_middle, OUTPUT_BAR),
+
+        # gate of N5 from Z over the PMOS
+        Metal1(-1, fb_middle, LOWER_TOP),
+        Bar(-1, 3, LOWER_TOP),
+        Jog(3.5, 3, t.NMOS_TOP, LOWER_TOP, half=PAD // 2),
+        Pad(3, LOWER_TOP),
+
+        # PCy of N5 and N6
+        Via(4, n5_middle),
+        Crossing(4, n5_middle, "PCy"),
+        Via(4, LOWER_TOP),
+        Bar(4, BLOCK_OFFSET * 2, LOWER_TOP),
+        Via(BLOCK_OFFSET * 2, LOWER_TOP),
+
+        Pin("PCz", "m2", 0, t.VDD_RAIL),
+    ], stage)
+
+
+def mux_f_upper(sizes):
+    """YB half, in the turned frame: the multiplexer at -BLOCK_OFFSET, the
+    feedback stage at +BLOCK_OFFSET, and N6 at the feedback stage's columns
+    -3 to -4, which are the same places in the cell as N5's.
+    """
+    mux, stage = -BLOCK_OFFSET, BLOCK_OFFSET
+    feedback = feedback_half(sizes, "ZB", "Z", "YB", "Y", FEEDBACK_UPPER)
+    n6_middle = t.NMOS_TOP - sizes["N6"].finger // 2
+    fb_middle = t.PMOS_BOTTOM + sizes["PZ2"].finger // 2
+    return shifted(mux_upper(sizes), mux) + shifted(feedback, stage) + shifted([
+        Stack("n", -4, ("PCy", ("N6", "ZB"), "YB")),
+        Via(-4, n6_middle),
+
+        # YB from the output bar to N6
+        Metal1(-3, n6_middle, OUTPUT_BAR),
+        Bar(-3, -BLOCK_OFFSET * 2 + 2, OUTPUT_BAR),
+
+        # gate of N6 from ZB over the PMOS
+        Metal1(-1, fb_middle, FEEDBACK_TOP),
+        Bar(-1, -3.5, FEEDBACK_TOP),
+        SharedGate(-3.5, t.NMOS_TOP, FEEDBACK_TOP),
+        Pad(-3.5, FEEDBACK_TOP),
+
+        # YB over both blocks to the far input, at column 2 of the stage
+        Metal1(-BLOCK_OFFSET * 2 - 2.5, OUTPUT_BAR, UPPER_TOP),
+        Bar(-BLOCK_OFFSET * 2 - 2.5, 2, UPPER_TOP),
+        Via(2, UPPER_TOP),
+    ], stage)
+
+
+def mux_f(name, summary, sites, width, pmos_width, feedback_width):
+    main = mux(name, summary, sites, width, pmos_width)
+    small = Device(feedback_width)
+    table = dict(main.sizes)
+    table.update({device: small for device in ("N5", "N6") + FEEDBACK_LOWER + FEEDBACK_UPPER})
+    return Cell(name=name, summary=summary, sites=sites, pins=MUX_F_PINS, sizes=table,
+                half=mux_f_lower, upper=mux_f_upper, model=MUX_F_MODEL)
+
+
+# ------------------------------------------------------------------------
 # library
 # ------------------------------------------------------------------------
 
@@ -344,6 +636,9 @@ CELLS = {cell.name: cell for cell in (
     # 40 nm from the feedback gate's end cap where the kit asks 70 nm.
     buffer("wa_pal2nf_buf_1", "PAL-2NF buffer", "pal2nf", sites=6,
            input_width=500, pmos_width=500, feedback_width=500),
+    mux("wa_pal2n_mux2", "PAL-2N 2:1 multiplexer", sites=8, width=500, pmos_width=500),
+    mux_f("wa_pal2nf_mux2", "PAL-2NF 2:1 multiplexer", sites=17, width=500, pmos_width=500,
+          feedback_width=300),
 )}
 
 

@@ -43,6 +43,11 @@ FIRST_BRACKET = 0.25
 SEARCH_ROUNDS = 8
 WIDER_ROUNDS = 2
 
+# A condition that fails at the value of the first is searched within a
+# sixteenth of the reach above it, in rounds that end at the same step.
+NEAR_BRACKET = 1 / 16
+NEAR_ROUNDS = 5
+
 # an output that should stand may move by less than this share of vdd in a
 # setup or hold search, a margin under the half that sign-off allows
 DISTURBED = 0.45
@@ -506,7 +511,9 @@ def conditions(model, pin):
             sides.append(tuple((name, level) for name, level in levels.items() if name != pin))
     if not sides:
         raise CharacteriseError(f"{pin} decides no state of '{model.function}'")
-    return [Condition(side, history) for history in reversed(HISTORIES) for side in sides]
+    # The search starts with the condition that most often set the value in
+    # the runs of the PAL-2N mux: the same state earlier, the other pins high.
+    return [Condition(side, history) for history in HISTORIES for side in reversed(sides)]
 
 
 def constraint_run(job, kind, point, condition, value):
@@ -667,21 +674,27 @@ def constraint_tables(job, kind):
                                                          if p.pin in pair)][1:]]
     results = outcomes([(p, c, found[p]) for p, c in others])
     failing = [(p, c) for (p, c), passed in zip(others, results) if not passed]
-    import os
-    if os.environ.get("WALC_DEBUG"):
-        for p, c in failing:
-            print("retry", kind, p, c, found[p], flush=True)
-    if failing:
-        tops = outcomes([(p, c, search_range(p.pair_slew, p.clock_slew)[1]) for p, c in failing])
-        for (p, c), passed in zip(failing, tops):
-            if not passed:
-                raise CharacteriseError(f"{describe(p, c)}: fails at the whole reach, "
-                                        f"{search_range(p.pair_slew, p.clock_slew)[1] * 1e9:.2f} ns")
-        again = bisect({(p, c): (p, c, found[p], search_range(p.pair_slew, p.clock_slew)[1])
-                        for p, c in failing},
-                       {(p, c): SEARCH_ROUNDS + WIDER_ROUNDS for p, c in failing})
-        for (p, c), value in again.items():
-            found[p] = max(found[p], value)
+
+    # a failing condition is searched just above the value, then up to the whole reach
+    near = {(p, c): found[p] + search_range(p.pair_slew, p.clock_slew, NEAR_BRACKET)[1]
+            for p, c in failing}
+    tops = outcomes([(p, c, near[(p, c)]) for p, c in failing])
+    far = [(p, c) for (p, c), passed in zip(failing, tops) if not passed]
+    for (p, c), passed in zip(far, outcomes([(p, c, search_range(p.pair_slew, p.clock_slew)[1])
+                                             for p, c in far])):
+        if not passed:
+            raise CharacteriseError(f"{describe(p, c)}: fails at the whole reach, "
+                                    f"{search_range(p.pair_slew, p.clock_slew)[1] * 1e9:.2f} ns")
+    searches, rounds = {}, {}
+    for p, c in failing:
+        if (p, c) in far:
+            searches[(p, c)] = (p, c, near[(p, c)], search_range(p.pair_slew, p.clock_slew)[1])
+            rounds[(p, c)] = SEARCH_ROUNDS + WIDER_ROUNDS
+        else:
+            searches[(p, c)] = (p, c, found[p], near[(p, c)])
+            rounds[(p, c)] = NEAR_ROUNDS
+    for (p, c), value in bisect(searches, rounds).items():
+        found[p] = max(found[p], value)
 
     # the partner of a pair swaps the other way in the same run
     tables = {}
