@@ -174,16 +174,28 @@ def reach(point):
     return -characterise.search_range(point.pair_slew, point.clock_slew)[0]
 
 
-def search(monkeypatch, tmp_path, model, share):
-    """Tables from a stand-in cell that works once the value passes share(condition) of the reach."""
+def search(monkeypatch, tmp_path, model, share, listed=None):
+    """Tables from a stand-in cell that works once the value passes share(condition) of the reach.
+
+    share may also take the point, as share(condition, point).
+    """
+    def threshold(point, condition):
+        try:
+            return share(condition, point)
+        except TypeError:
+            return share(condition)
+
     monkeypatch.setattr(characterise, "constraint_run",
                         lambda job, kind, point, condition, value: ((point, condition, value), 0.0))
     monkeypatch.setattr(characterise, "simulate", lambda job, runs: list(runs))
     monkeypatch.setattr(characterise, "works",
                         lambda job, kind, point, condition, trial, judged:
-                        trial[2] >= share(condition) * reach(point))
+                        trial[2] >= threshold(point, condition) * reach(point))
     job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), "setup", tmp_path)
-    return characterise.constraint_tables(job, "setup")
+    tables, unstored = characterise.constraint_tables(job, "setup")
+    if listed is not None:
+        listed.extend(unstored)
+    return tables
 
 
 def step(point, share):
@@ -211,15 +223,34 @@ def test_search_takes_the_later_history_in_both_orders(monkeypatch, tmp_path, sh
 
 def test_search_past_the_whole_reach_fails(monkeypatch, tmp_path):
     model = CELLS["wa_pal2n_buf"].model
-    with pytest.raises(CharacteriseError, match="no change of outcome"):
+    with pytest.raises(CharacteriseError, match="no clock slew of its row works"):
         search(monkeypatch, tmp_path, model, lambda condition: 1.01)
 
 
 def test_other_condition_past_the_whole_reach_fails(monkeypatch, tmp_path):
     model = CELLS["wa_pal2n_buf"].model
     share = lambda condition: 1.01 if condition.history == "other" else 0.1
-    with pytest.raises(CharacteriseError, match="fails at the whole reach"):
+    with pytest.raises(CharacteriseError, match="after a pulse of the other state"):
         search(monkeypatch, tmp_path, model, share)
+
+
+@pytest.mark.parametrize("history", characterise.HISTORIES)
+def test_unstored_point_takes_the_slower_clock(monkeypatch, tmp_path, history):
+    """Just past the whole reach at the fastest clock, in either condition."""
+    model = CELLS["wa_pal2n_buf"].model
+    fastest = characterise.CONSTRAINT_CLOCK_SLEWS[0]
+
+    def share(condition, point):
+        if condition.history == history and point.clock_slew == fastest:
+            return 1.01
+        return 0.1
+
+    listed = []
+    tables = search(monkeypatch, tmp_path, model, share, listed)
+    assert len(listed) == len(characterise.PAIR_SLEWS)
+    assert {entry[4] for entry in listed} == {fastest}
+    for row in tables["A"]["rise"]:
+        assert row[0] == row[1]
 
 
 @pytest.mark.parametrize("later", [0, 1])

@@ -36,17 +36,15 @@ CONSTRAINT_CLOCK_SLEWS = (0.51, 8.2, 205.0)
 # Setup and hold searches start within a quarter of the reach of the two
 # edges, where every value of the first two cells lay, and widen to the
 # whole reach only where that bracket holds no change of outcome. The step
-# of the last round is reach/512, 41 ps at a 8.2 ns clock edge and a
-# 0.51 ns pair edge, where sign-off's arcs check takes its disturbed point
-# 1 ns short of the table value.
+# of the last round is reach/2048, as 12 rounds over the whole reach gave.
 FIRST_BRACKET = 0.25
-SEARCH_ROUNDS = 8
+SEARCH_ROUNDS = 10
 WIDER_ROUNDS = 2
 
 # A condition that fails at the value of the first is searched within a
 # sixteenth of the reach above it, in rounds that end at the same step.
 NEAR_BRACKET = 1 / 16
-NEAR_ROUNDS = 5
+NEAR_ROUNDS = 7
 
 # an output that should stand may move by less than this share of vdd in a
 # setup or hold search, a margin under the half that sign-off allows
@@ -648,6 +646,7 @@ def constraint_tables(job, kind):
         return {key: high for key, (_, high) in bounds.items()}
 
     # first condition: a quarter of the reach, then the whole reach where needed
+    failed = {}
     first = {p: lists[next(pair[0] for pair in model.pairs if p.pin in pair)][0] for p in points}
     brackets = {p: search_range(p.pair_slew, p.clock_slew, FIRST_BRACKET) for p in points}
     rounds = {p: SEARCH_ROUNDS for p in points}
@@ -662,16 +661,15 @@ def constraint_tables(job, kind):
             early, late = results[index], results[index + len(pending)]
             if early or not late:
                 if attempt == "wide":
-                    low, high = brackets[p]
-                    raise CharacteriseError(f"{describe(p, first[p])}: no change of outcome "
-                                            f"within {high * 1e9:.2f} ns of the clock edge")
+                    failed[p] = first[p]
+                    continue
                 brackets[p] = search_range(p.pair_slew, p.clock_slew)
                 rounds[p] = SEARCH_ROUNDS + WIDER_ROUNDS
-    found = bisect({p: (p, first[p], *brackets[p]) for p in points}, rounds)
+    found = bisect({p: (p, first[p], *brackets[p]) for p in points if p not in failed}, rounds)
 
     # every other condition at the value found
-    others = [(p, c) for p in points for c in lists[next(pair[0] for pair in model.pairs
-                                                         if p.pin in pair)][1:]]
+    others = [(p, c) for p in found for c in lists[next(pair[0] for pair in model.pairs
+                                                        if p.pin in pair)][1:]]
     results = outcomes([(p, c, found[p]) for p, c in others])
     failing = [(p, c) for (p, c), passed in zip(others, results) if not passed]
 
@@ -683,10 +681,11 @@ def constraint_tables(job, kind):
     for (p, c), passed in zip(far, outcomes([(p, c, search_range(p.pair_slew, p.clock_slew)[1])
                                              for p, c in far])):
         if not passed:
-            raise CharacteriseError(f"{describe(p, c)}: fails at the whole reach, "
-                                    f"{search_range(p.pair_slew, p.clock_slew)[1] * 1e9:.2f} ns")
+            failed[p] = c
     searches, rounds = {}, {}
     for p, c in failing:
+        if p in failed:
+            continue
         if (p, c) in far:
             searches[(p, c)] = (p, c, near[(p, c)], search_range(p.pair_slew, p.clock_slew)[1])
             rounds[(p, c)] = SEARCH_ROUNDS + WIDER_ROUNDS
@@ -695,6 +694,20 @@ def constraint_tables(job, kind):
             rounds[(p, c)] = NEAR_ROUNDS
     for (p, c), value in bisect(searches, rounds).items():
         found[p] = max(found[p], value)
+
+    # a point where the cell stores no state takes the entry of a slower clock
+    listed = []
+    for p, condition in failed.items():
+        row = [q for q in found if (q.pin, q.sense, q.pair_slew) == (p.pin, p.sense, p.pair_slew)
+               and q not in failed]
+        row.sort(key=lambda q: (q.clock_slew < p.clock_slew, abs(q.clock_slew - p.clock_slew)))
+        if not row:
+            raise CharacteriseError(f"{describe(p, condition)}: no change of outcome within the "
+                                    f"reach of the edges, and no clock slew of its row works")
+        found[p] = found[row[0]]
+        listed.append([kind, p.pin, p.sense, p.pair_slew, p.clock_slew, row[0].clock_slew,
+                       describe(p, condition)])
+    found = {p: found[p] for p in points}
 
     # the partner of a pair swaps the other way in the same run
     tables = {}
@@ -708,8 +721,8 @@ def constraint_tables(job, kind):
         if model.mirrored:
             tables[p.pin].setdefault(other, {})[grid] = value * 1e9
             tables[partner].setdefault(p.sense, {})[grid] = value * 1e9
-    return {pin: {sense: [[values[(a, c)] for c in CONSTRAINT_CLOCK_SLEWS] for a in PAIR_SLEWS]
-                  for sense, values in senses.items()} for pin, senses in tables.items()}
+    return ({pin: {sense: [[values[(a, c)] for c in CONSTRAINT_CLOCK_SLEWS] for a in PAIR_SLEWS]
+                   for sense, values in senses.items()} for pin, senses in tables.items()}, listed)
 
 
 # ------------------------------------------------------------------------
@@ -732,19 +745,21 @@ def run_job(job):
         capacitance, leakage = measure_pins(job, keys, simulate(job, runs))
         result = {"capacitance": capacitance, "leakage": leakage}
     else:
-        result = {"constraints": {job.kind: constraint_tables(job, job.kind)}}
+        tables, failed = constraint_tables(job, job.kind)
+        result = {"constraints": {job.kind: tables}, "unstored": failed}
     result["runs"] = job.runs
     (job.folder / "result.json").write_text(json.dumps(result, indent=1))
     return result, clock.monotonic() - began
 
 
 def merge(results):
-    merged = {"arcs": {}, "capacitance": {}, "leakage": [], "constraints": {}, "failed": []}
+    merged = {"arcs": {}, "capacitance": {}, "leakage": [], "constraints": {}, "failed": [],
+              "unstored": []}
     for result in results:
         for key, value in result.items():
             if key == "runs":
                 continue
-            if key in ("leakage", "failed"):
+            if key in ("leakage", "failed", "unstored"):
                 merged[key] += value
             else:
                 merged[key].update(value)
@@ -793,5 +808,8 @@ def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=pr
             result, seconds = future.result()
             failed = "".join(f", {output} does not switch at {slew} ns and {load} pF"
                              for output, slew, load in result.get("failed", []))
+            failed += "".join(f", no state is stored at pair and clock slews {a} and {c} ns "
+                              f"({pin} {sense}), the entry of {taken} ns is taken"
+                              for _, pin, sense, a, c, taken, _ in result.get("unstored", []))
             report(f"[{number}/{len(work)}] {job.cell} {job.corner} {job.kind}: "
                    f"{result['runs']} runs, {seconds:.1f} s{failed}")
