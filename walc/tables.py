@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 from walc import cells, spice
@@ -75,8 +76,10 @@ def text(cell, folder):
     names = [f"walc_{corner}.lib" for corner in corners]
     libraries = [read_library(Path(folder) / name) for name in names]
     delays, items = rows_of(cell, libraries)
-    source = (f"From {', '.join('lib/' + name for name in names[:-1])} and lib/{names[-1]}, "
-              f"made by walc characterise (ngspice on build/extracted/{cell.name}.spice).")
+    source = textwrap.fill(
+        f"From {', '.join('lib/' + name for name in names[:-1])} and lib/{names[-1]}, made by "
+        f"walc characterise (ngspice on build/extracted/{cell.name}.spice) and printed by "
+        f"python -m walc.tables.", 78)
     lines = list_table(["Arc", "PCy slew"] + corners, [16, 15, 23, 23, 23],
                        [[table, slew] + [number(v) for v in values]
                         for table, slew, values in delays])

@@ -1,0 +1,236 @@
+wa_pal2nf_buf_1
+===============
+
+wa_pal2nf_buf_1 is a dual-rail PAL-2NF buffer stage for the IHP SG13G2
+process. It is the PAL-2N stage of wa_pal2n_buf with two feedback NMOS,
+which return the charge of the high output to PCy while the clock falls.
+The stage is two kit rows high and six WalcSite sites wide.
+
+
+1. Function
+-----------
+
+The input NMOS MN1 and MN2, the cross-coupled PMOS MP1 and MP2 and the
+clamps MN3 and MN4 work as in wa_pal2n_buf. While PCy is high, Y carries
+the value of A and YB that of AB, as taken while PCy rose. The feedback NMOS
+MN5 (PCy to Y, gate Z) and MN6 (PCy to YB, gate ZB) take their gates from
+the outputs of the next stage, which must be a buffer of Y on the next
+clock phase. That stage holds while this one recovers, so the high output
+follows PCy down through MN5 or MN6 to 0 V instead of stopping near the PMOS
+threshold, as it does in wa_pal2n_buf. Z and ZB are low while PCy rises.
+
+
+2. Pins and devices
+-------------------
+
+The pins are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - A
+     - input
+     - true rail of the input pair, from the previous stage
+   * - AB
+     - input
+     - complement rail of the input pair
+   * - Z
+     - input
+     - feedback, the true output of the next stage, low while PCy rises
+   * - ZB
+     - input
+     - feedback, the complement output of the next stage
+   * - Y
+     - output
+     - true rail of the output pair
+   * - YB
+     - output
+     - complement rail of the output pair
+   * - PCy
+     - input
+     - power clock, sinusoidal, and the only supply of the outputs
+   * - VDD
+     - supply
+     - 1.2 V, biases the NWell of MP1 and MP2
+   * - VSS
+     - supply
+     - ground, sources of the clamps and body of the NMOS
+
+The devices are listed in the following table. Every device is an
+sg13_lv_nmos or sg13_lv_pmos of one finger, W = 0.50 um and L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 17 17 17 17
+
+   * - Device
+     - Type
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - MN1, MN2
+     - sg13_lv_nmos
+     - Y, YB
+     - A, AB
+     - PCy
+     - VSS
+   * - MP1, MP2
+     - sg13_lv_pmos
+     - Y, YB
+     - YB, Y
+     - PCy
+     - VDD
+   * - MN3, MN4
+     - sg13_lv_nmos
+     - Y, YB
+     - YB, Y
+     - VSS
+     - VSS
+   * - MN5, MN6
+     - sg13_lv_nmos
+     - Y, YB
+     - Z, ZB
+     - PCy
+     - VSS
+
+Both tables are read from cdl/wa_pal2nf_buf_1.cdl. The feedback NMOS carry
+only the residual charge of their node and could be narrower. They share the
+diffusion of MN1 and MN2 and therefore its 0.50 um finger, because a narrower
+finger would step the diffusion beside the shared PCy contact, closer to the
+feedback gate than the kit allows (the cell template, Section 3).
+
+
+3. Area
+-------
+
+The cell measures 2.88 um by 7.56 um (21.7728 um²), the size of
+wa_pal2n_buf, from the SIZE statement of lef/wa_pal2nf_buf_1.lef. The kit's
+sg13g2_buf_1 measures 1.92 um by 3.78 um (7.2576 um²).
+
+
+4. Timing model
+---------------
+
+The Liberty models the stage as a flip-flop clocked by PCy whose outputs are
+gated by the clock, as wa_pal2n_buf (next_state "A", Y = IQ & PCy,
+YB = IQN & PCy). Z and ZB are inputs with a capacitance and no arc. In a
+pipeline they are low while PCy rises and follow Y while PCy falls, so the
+signoff configuration holds them low (legal = "(A ^ AB) & !Z & !ZB"). Driven
+high while Y holds 0, the feedback NMOS would fight the clamp and leave Y
+near 0.2 V, which a pipeline never does. The feedback itself is judged by
+the chain bench.
+
+The arcs are rising_edge and combinational_fall from PCy to Y and YB, and
+setup_rising and hold_rising of A and AB against PCy. The cell is its own
+image under the turn that exchanges A with AB, Y with YB and Z with ZB, so
+the arcs of YB and AB are those of Y and A, and a fall of A has the
+constraints of a rise.
+
+
+5. Characterised values
+-----------------------
+
+The delays of Y into 5 fF are given in the following table, in ns, for three
+PCy slews (20 % to 80 %). The setup and hold entries that follow are those
+of an 8.2 ns edge on both A and PCy (a 25 MHz clock).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 15 23 23 23
+
+   * - Arc
+     - PCy slew
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+   * - cell_rise
+     - 0.51 ns
+     - 0.14032
+     - 0.23449
+     - 0.42153
+   * - cell_rise
+     - 8.2 ns
+     - 0.12945
+     - 0.31561
+     - 2.462
+   * - cell_rise
+     - 205 ns
+     - 0.13165
+     - 0.30608
+     - 3.4043
+   * - cell_fall
+     - 0.51 ns
+     - 0.097382
+     - 0.1512
+     - 0.21204
+   * - cell_fall
+     - 8.2 ns
+     - 0.13265
+     - 0.29405
+     - 1.1795
+   * - cell_fall
+     - 205 ns
+     - 0.13179
+     - 0.30646
+     - 3.609
+
+From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
+lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
+build/extracted/wa_pal2nf_buf_1.spice) and printed by python -m walc.tables.
+
+The constraints, the pin capacitances and the leakage are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Item
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+   * - Setup of A (ns)
+     - 0.79809
+     - 0.76856
+     - 0.60292
+   * - Hold of A (ns)
+     - -0.64419
+     - -0.58563
+     - -0.15617
+   * - Capacitance of A (fF)
+     - 0.83085
+     - 0.79913
+     - 0.79658
+   * - Capacitance of AB (fF)
+     - 0.82661
+     - 0.78804
+     - 0.79062
+   * - Capacitance of Z (fF)
+     - 0.89565
+     - 0.8643
+     - 0.86047
+   * - Capacitance of ZB (fF)
+     - 0.90025
+     - 0.86397
+     - 0.86626
+   * - Capacitance of PCy (fF)
+     - 6.8726
+     - 6.952
+     - 6.8143
+   * - cell_leakage_power (pW)
+     - 49.429
+     - 320.88
+     - 1.6122
+   * - max_capacitance of Y, YB (fF)
+     - 20
+     - 20
+     - 20
+
+From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
+lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
+build/extracted/wa_pal2nf_buf_1.spice) and printed by python -m walc.tables.
