@@ -223,20 +223,23 @@ def test_search_takes_the_later_history_in_both_orders(monkeypatch, tmp_path, sh
 
 def test_search_past_the_whole_reach_fails(monkeypatch, tmp_path):
     model = CELLS["wa_pal2n_buf"].model
-    with pytest.raises(CharacteriseError, match="no clock slew of its row works"):
+    with pytest.raises(CharacteriseError, match="at any clock slew of its row"):
         search(monkeypatch, tmp_path, model, lambda condition: 1.01)
 
 
-def test_other_condition_past_the_whole_reach_fails(monkeypatch, tmp_path):
+def test_other_condition_past_the_whole_reach_is_listed(monkeypatch, tmp_path):
     model = CELLS["wa_pal2n_buf"].model
     share = lambda condition: 1.01 if condition.history == "other" else 0.1
-    with pytest.raises(CharacteriseError, match="after a pulse of the other state"):
-        search(monkeypatch, tmp_path, model, share)
+    listed = []
+    search(monkeypatch, tmp_path, model, share, listed)
+    assert len(listed) == len(characterise.PAIR_SLEWS) * len(characterise.CONSTRAINT_CLOCK_SLEWS)
+    assert all("other state" in entry[6] for entry in listed)
 
 
 @pytest.mark.parametrize("history", characterise.HISTORIES)
-def test_unstored_point_takes_the_slower_clock(monkeypatch, tmp_path, history):
-    """Just past the whole reach at the fastest clock, in either condition."""
+def test_broken_condition_is_listed_and_the_other_one_sets_the_value(monkeypatch, tmp_path,
+                                                                     history):
+    """Just past the whole reach in one condition at the fastest clock."""
     model = CELLS["wa_pal2n_buf"].model
     fastest = characterise.CONSTRAINT_CLOCK_SLEWS[0]
 
@@ -248,7 +251,22 @@ def test_unstored_point_takes_the_slower_clock(monkeypatch, tmp_path, history):
     listed = []
     tables = search(monkeypatch, tmp_path, model, share, listed)
     assert len(listed) == len(characterise.PAIR_SLEWS)
-    assert {entry[4] for entry in listed} == {fastest}
+    assert {(entry[4], entry[5]) for entry in listed} == {(fastest, None)}
+    for a_index, a in enumerate(characterise.PAIR_SLEWS):
+        point = characterise.Point("A", "rise", a, fastest)
+        value = tables["A"]["rise"][a_index][0]
+        assert 0.1 * reach(point) * 1e9 <= value <= (0.1 * reach(point) + step(point, 0.1)) * 1e9
+
+
+def test_point_with_no_working_condition_takes_the_slower_clock(monkeypatch, tmp_path):
+    model = CELLS["wa_pal2n_buf"].model
+    fastest = characterise.CONSTRAINT_CLOCK_SLEWS[0]
+    share = lambda condition, point: 1.01 if point.clock_slew == fastest else 0.1
+    listed = []
+    tables = search(monkeypatch, tmp_path, model, share, listed)
+    filled = [entry for entry in listed if entry[5] is not None]
+    assert len(filled) == len(characterise.PAIR_SLEWS)
+    assert {entry[5] for entry in filled} == {characterise.CONSTRAINT_CLOCK_SLEWS[1]}
     for row in tables["A"]["rise"]:
         assert row[0] == row[1]
 

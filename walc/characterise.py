@@ -624,6 +624,8 @@ def constraint_tables(job, kind):
 
     def outcomes(trials):
         """trials: (point, condition, value) each; returns whether each works."""
+        if not trials:
+            return []
         made = [constraint_run(job, kind, p, c, v) for p, c, v in trials]
         waves = simulate(job, [run for run, _ in made])
         return [works(job, kind, p, c, wave, judged)
@@ -645,31 +647,44 @@ def constraint_tables(job, kind):
                 bounds[key][1 if passed else 0] = middle
         return {key: high for key, (_, high) in bounds.items()}
 
-    # first condition: a quarter of the reach, then the whole reach where needed
-    failed = {}
-    first = {p: lists[next(pair[0] for pair in model.pairs if p.pin in pair)][0] for p in points}
-    brackets = {p: search_range(p.pair_slew, p.clock_slew, FIRST_BRACKET) for p in points}
-    rounds = {p: SEARCH_ROUNDS for p in points}
-    for attempt in ("narrow", "wide"):
-        pending = [p for p in points if attempt == "narrow" or rounds[p] > SEARCH_ROUNDS]
-        if not pending:
-            break
-        trials = [(p, first[p], brackets[p][0]) for p in pending]
-        trials += [(p, first[p], brackets[p][1]) for p in pending]
-        results = outcomes(trials)
-        for index, p in enumerate(pending):
-            early, late = results[index], results[index + len(pending)]
-            if early or not late:
-                if attempt == "wide":
-                    failed[p] = first[p]
-                    continue
-                brackets[p] = search_range(p.pair_slew, p.clock_slew)
-                rounds[p] = SEARCH_ROUNDS + WIDER_ROUNDS
-    found = bisect({p: (p, first[p], *brackets[p]) for p in points if p not in failed}, rounds)
+    def conditions_of(point):
+        return lists[next(pair[0] for pair in model.pairs if point.pin in pair)]
 
-    # every other condition at the value found
-    others = [(p, c) for p in found for c in lists[next(pair[0] for pair in model.pairs
-                                                        if p.pin in pair)][1:]]
+    # The first condition is searched within a quarter of the reach, then the
+    # whole reach. A condition whose outcome does not change within the whole
+    # reach stores a wrong state whenever the swap comes; it is listed and the
+    # next condition leads instead.
+    broken = []
+    lead = {p: 0 for p in points}
+    brackets, rounds = {}, {}
+    waiting = list(points)
+    while waiting:
+        advanced = []
+        for p in waiting:
+            brackets[p] = search_range(p.pair_slew, p.clock_slew, FIRST_BRACKET)
+            rounds[p] = SEARCH_ROUNDS
+        for attempt in ("narrow", "wide"):
+            pending = [p for p in waiting if attempt == "narrow" or rounds[p] > SEARCH_ROUNDS]
+            trials = [(p, conditions_of(p)[lead[p]], brackets[p][0]) for p in pending]
+            trials += [(p, conditions_of(p)[lead[p]], brackets[p][1]) for p in pending]
+            results = outcomes(trials)
+            for index, p in enumerate(pending):
+                early, late = results[index], results[index + len(pending)]
+                if not (early or not late):
+                    continue
+                if attempt == "narrow":
+                    brackets[p] = search_range(p.pair_slew, p.clock_slew)
+                    rounds[p] = SEARCH_ROUNDS + WIDER_ROUNDS
+                else:
+                    broken.append((p, conditions_of(p)[lead[p]]))
+                    lead[p] += 1
+                    advanced.append(p)
+        waiting = [p for p in advanced if lead[p] < len(conditions_of(p))]
+    working = [p for p in points if lead[p] < len(conditions_of(p))]
+    found = bisect({p: (p, conditions_of(p)[lead[p]], *brackets[p]) for p in working}, rounds)
+
+    # every later condition at the value found
+    others = [(p, c) for p in found for c in conditions_of(p)[lead[p] + 1:]]
     results = outcomes([(p, c, found[p]) for p, c in others])
     failing = [(p, c) for (p, c), passed in zip(others, results) if not passed]
 
@@ -678,13 +693,11 @@ def constraint_tables(job, kind):
             for p, c in failing}
     tops = outcomes([(p, c, near[(p, c)]) for p, c in failing])
     far = [(p, c) for (p, c), passed in zip(failing, tops) if not passed]
-    for (p, c), passed in zip(far, outcomes([(p, c, search_range(p.pair_slew, p.clock_slew)[1])
-                                             for p, c in far])):
-        if not passed:
-            failed[p] = c
+    ends = outcomes([(p, c, search_range(p.pair_slew, p.clock_slew)[1]) for p, c in far])
+    broken += [(p, c) for (p, c), passed in zip(far, ends) if not passed]
     searches, rounds = {}, {}
     for p, c in failing:
-        if p in failed:
+        if (p, c) in broken:
             continue
         if (p, c) in far:
             searches[(p, c)] = (p, c, near[(p, c)], search_range(p.pair_slew, p.clock_slew)[1])
@@ -695,18 +708,20 @@ def constraint_tables(job, kind):
     for (p, c), value in bisect(searches, rounds).items():
         found[p] = max(found[p], value)
 
-    # a point where the cell stores no state takes the entry of a slower clock
-    listed = []
-    for p, condition in failed.items():
-        row = [q for q in found if (q.pin, q.sense, q.pair_slew) == (p.pin, p.sense, p.pair_slew)
-               and q not in failed]
+    # a point with no working condition takes the entry of a slower clock
+    listed = [[kind, p.pin, p.sense, p.pair_slew, p.clock_slew, None, describe(p, c)]
+              for p, c in broken]
+    for p in points:
+        if p in found:
+            continue
+        row = [q for q in found if (q.pin, q.sense, q.pair_slew) == (p.pin, p.sense, p.pair_slew)]
         row.sort(key=lambda q: (q.clock_slew < p.clock_slew, abs(q.clock_slew - p.clock_slew)))
         if not row:
-            raise CharacteriseError(f"{describe(p, condition)}: no change of outcome within the "
-                                    f"reach of the edges, and no clock slew of its row works")
+            raise CharacteriseError(f"{describe(p, conditions_of(p)[0])}: no condition stores "
+                                    f"the right state at any clock slew of its row")
         found[p] = found[row[0]]
         listed.append([kind, p.pin, p.sense, p.pair_slew, p.clock_slew, row[0].clock_slew,
-                       describe(p, condition)])
+                       "no condition stores the right state"])
     found = {p: found[p] for p in points}
 
     # the partner of a pair swaps the other way in the same run
@@ -808,8 +823,8 @@ def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=pr
             result, seconds = future.result()
             failed = "".join(f", {output} does not switch at {slew} ns and {load} pF"
                              for output, slew, load in result.get("failed", []))
-            failed += "".join(f", no state is stored at pair and clock slews {a} and {c} ns "
-                              f"({pin} {sense}), the entry of {taken} ns is taken"
-                              for _, pin, sense, a, c, taken, _ in result.get("unstored", []))
+            failed += "".join(f", {text}: the wrong state is stored at any swap time"
+                              + (f", the entry of {taken} ns is taken" if taken else "")
+                              for _, pin, sense, a, c, taken, text in result.get("unstored", []))
             report(f"[{number}/{len(work)}] {job.cell} {job.corner} {job.kind}: "
                    f"{result['runs']} runs, {seconds:.1f} s{failed}")
