@@ -163,6 +163,13 @@ def test_failed_loads_are_extended_from_lighter_ones():
         extend([1.0, None, None, None], loads, job, "Y", 0.51)
 
 
+def test_missing_rows_take_the_next_slower_slew():
+    rows = [None, None, [3.0, 4.0], [5.0, 6.0]]
+    assert characterise.slower_rows(rows, "Y") == [[3.0, 4.0], [3.0, 4.0], [3.0, 4.0], [5.0, 6.0]]
+    with pytest.raises(CharacteriseError, match="slowest clock slew"):
+        characterise.slower_rows([[1.0], None], "Y")
+
+
 # ------------------------------------------------------------------------
 # setup and hold search
 # ------------------------------------------------------------------------

@@ -351,7 +351,9 @@ def measure_delays(job, keys, waves):
             current = wave[f"i(v{job.model.clock.lower()})"]
             clock_charge.append(charge(time, current, start - 1e-9, start + length + 1e-9) / vdd)
 
-    arcs = {}
+    # A clock slew at which too few loads switch to extend its row repeats
+    # the row of the next slower slew, and is listed.
+    arcs, copied = {}, set()
     for output in measured_outputs(job.model):
         arcs[output] = {}
         for sense in ("rise", "fall"):
@@ -366,17 +368,36 @@ def measure_delays(job, keys, waves):
                     values = found[(output, slew, load)][sense]
                     delays.append(worst(v[0] for v in values) * 1e9)
                     slews.append(worst(v[1] for v in values) * 1e9)
-                tables["delay"].append(extend(delays, LOADS, job, output, slew))
-                tables["slew"].append(extend(slews, LOADS, job, output, slew))
-            arcs[output][sense] = tables
+                try:
+                    tables["delay"].append(extend(delays, LOADS, job, output, slew))
+                    tables["slew"].append(extend(slews, LOADS, job, output, slew))
+                except CharacteriseError:
+                    tables["delay"].append(None)
+                    tables["slew"].append(None)
+                    copied.add((output, slew))
+            arcs[output][sense] = {name: slower_rows(rows, f"{job.cell} {job.corner}: {output}")
+                                   for name, rows in tables.items()}
     if not clock_charge:
         raise CharacteriseError(f"{job.cell} {job.corner}: no run for the clock capacitance")
     if job.model.mirrored:
         first, second = job.model.outputs
         arcs[second] = arcs[first]
         failed |= {(second, slew, load) for output, slew, load in failed if output == first}
-    listed = sorted([output, slew, load] for output, slew, load in failed)
-    return arcs, sum(clock_charge) / len(clock_charge), listed
+        copied |= {(second, slew) for output, slew in copied if output == first}
+    listed = sorted([output, slew, load] for output, slew, load in failed
+                    if (output, slew) not in copied)
+    return arcs, sum(clock_charge) / len(clock_charge), listed, sorted(map(list, copied))
+
+
+def slower_rows(rows, what):
+    """Rows of a table with each missing row taken from the next slower slew."""
+    filled = list(rows)
+    for index in reversed(range(len(filled))):
+        if filled[index] is None:
+            if index + 1 == len(filled):
+                raise CharacteriseError(f"{what} does not switch at the slowest clock slew")
+            filled[index] = list(filled[index + 1])
+    return filled
 
 
 def extend(row, loads, job, output, slew):
@@ -752,9 +773,9 @@ def run_job(job):
     job.folder.mkdir(parents=True, exist_ok=True)
     if job.kind == "delay":
         runs, keys = delay_runs(job)
-        arcs, clock_capacitance, failed = measure_delays(job, keys, simulate(job, runs))
+        arcs, clock_capacitance, failed, copied = measure_delays(job, keys, simulate(job, runs))
         result = {"arcs": arcs, "capacitance": {job.model.clock: clock_capacitance},
-                  "failed": failed}
+                  "failed": failed, "copied": copied}
     elif job.kind == "pins":
         runs, keys = pin_runs(job)
         capacitance, leakage = measure_pins(job, keys, simulate(job, runs))
@@ -769,12 +790,12 @@ def run_job(job):
 
 def merge(results):
     merged = {"arcs": {}, "capacitance": {}, "leakage": [], "constraints": {}, "failed": [],
-              "unstored": []}
+              "unstored": [], "copied": []}
     for result in results:
         for key, value in result.items():
             if key == "runs":
                 continue
-            if key in ("leakage", "failed", "unstored"):
+            if key in ("leakage", "failed", "unstored", "copied"):
                 merged[key] += value
             else:
                 merged[key].update(value)
@@ -823,6 +844,9 @@ def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=pr
             result, seconds = future.result()
             failed = "".join(f", {output} does not switch at {slew} ns and {load} pF"
                              for output, slew, load in result.get("failed", []))
+            failed += "".join(f", {output} does not switch at {slew} ns with any load, the row "
+                              f"of the next slower slew is taken"
+                              for output, slew in result.get("copied", []))
             failed += "".join(f", {text}: the wrong state is stored at any swap time"
                               + (f", the entry of {taken} ns is taken" if taken else "")
                               for _, pin, sense, a, c, taken, text in result.get("unstored", []))
