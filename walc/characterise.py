@@ -53,9 +53,12 @@ DISTURBED = 0.45
 # share of vdd above which the clock counts as high
 CLOCK_TOP = 0.95
 
-# clock edge and high and low time of the leakage runs, ns
+# Clock edge and high time of the leakage runs, ns. The inner nodes of a
+# mux settle for microseconds after the edge, and only the end is read, so
+# the time step is a fifth of the edge.
 LEAKAGE_SLEW = 8.2
-LEAKAGE_HOLD = 200.0
+LEAKAGE_HOLD = 10000.0
+LEAKAGE_STEPS = 5
 
 # edge of the input pins while the pin capacitance is measured, ns
 PIN_SLEW = 0.51
@@ -218,9 +221,9 @@ def least_loads(model):
     return {output: LOADS[0] * 1e-12 for output in model.outputs}
 
 
-def step_for(*slews):
+def step_for(*slews, steps=STEPS_PER_EDGE):
     """Largest time step: a share of the slowest edge, as ngspice stops at every corner of a PWL."""
-    return max(edge.duration(slew * 1e-9) for slew in slews) / STEPS_PER_EDGE
+    return max(edge.duration(slew * 1e-9) for slew in slews) / steps
 
 
 @dataclass
@@ -451,7 +454,7 @@ def pin_runs(job):
         sources = pin_levels(model, levels, vdd)
         sources[model.clock] = clock_pulse(LEAD * 1e-9, LEAKAGE_SLEW * 1e-9, hold, vdd)
         stop = LEAD * 1e-9 + length + hold + 1e-9
-        runs.append(Run(sources, least_loads(model), stop, step_for(LEAKAGE_SLEW)))
+        runs.append(Run(sources, least_loads(model), stop, step_for(LEAKAGE_SLEW, steps=LEAKAGE_STEPS)))
         keys.append(("leakage", levels, LEAD * 1e-9 + length + hold))
     return runs, keys
 
