@@ -49,8 +49,11 @@ WALC architecture.
        is judged by the chain benches. The feedback stage of the mux on PCz
        gets ``legal`` or a four-phase ``vectors`` list (the WALC
        architecture, Section 7).
-     - pending, issue 4 (logic of wa_pal2nf_buf_1 and wa_pal2nf_mux2) and
-       issue 12 (PAL-2NF rows of the chain bench)
+     - signoff logic of wa_pal2nf_buf_1 passes at the three corners with Z
+       and ZB held low, and of wa_pal2nf_mux2 at typ_1p20V_25C and
+       slow_1p08V_125C with PCz held low (signoff run of issue 4). The cold
+       corner of the mux is open (Section 6, finding X4), and the PAL-2NF
+       rows of the chain bench are pending, issue 12.
    * - 2
      - The clamp of a PAL-2N stage discharges its 0 output well before the
        hold window opens. In the design review of the WALC plan (finding 2)
@@ -146,8 +149,9 @@ WALC architecture.
        which gives F = IN1 S + IN2 IN1B. The vector IN1 = 1, S = 0, IN2 = 1
        then gives Y = 0 where the cell gives 1 (the WALC architecture,
        Section 9).
-     - pending, issue 4 (the fault entry, which must fail logic of
-       wa_pal2nf_mux2)
+     - the fault mux_select_swapped of the signoff configuration, which the
+       faults check caught by logic of wa_pal2nf_mux2 at typ_1p20V_25C, with
+       Y at 0 V after IN1 = 1, S = 0, IN2 = 1 (signoff run of issue 4)
    * - 9
      - A half-cosine edge takes 0.205/f between 20% and 80%, not 0.25/f. The
        planned slew index missed 400 MHz and all clocks of 10 MHz and below
@@ -166,7 +170,8 @@ WALC architecture.
      - The cell table gives 12 devices. The count of ten covers the cells
        that the specification names, and wa_pal2n_mux2 is reported beside
        them (the WALC architecture, Section 3).
-     - pending, issue 4 (lvs of wa_pal2n_mux2)
+     - signoff lvs of wa_pal2n_mux2, which matches its 12 devices (signoff
+       run of issue 4), and the device table of its datasheet
 
 
 2. Cases of the second review
@@ -393,8 +398,10 @@ each fix, and M7 is open.
        inside its own earlier clock pulse, and reads the held output of that
        pulse as a disturbance (a replay of its deck gave 44.7% of the swing
        after the pulse, where it reported 100%).
-     - The setup items at that slew stand as a tool row.
-     - test_constraint_point (one point)
+     - The setup items at that slew stood as a tool row. The constraint
+       grid now has clock slews of 0.51, 8.2 and 205 ns (Section 6, finding
+       X1), where every setup item of the buffers passes, so the row is gone.
+     - test_constraint_point (one setup point, kept as a second simulation)
    * - M5
      - Near a setup or hold limit the output that should stand peaks close
        to half the swing over a wide range of swap times, so two runs that
@@ -420,7 +427,79 @@ each fix, and M7 is open.
      - pending (models:pipeline_fall_delay)
 
 
-6. Open rows
+6. Findings of the feedback buffer and the multiplexers
+-------------------------------------------------------
+
+Drawing wa_pal2nf_buf_1, wa_pal2n_mux2 and wa_pal2nf_mux2 and characterising
+them gave the findings in the following table. The last column names the
+run or test that covers each, and X4 and X5 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - X1
+     - The characterisation of the two buffers took about 17 core-minutes,
+       and a multiplexer has three pairs, two outputs of different paths and
+       twice the devices. A first run of wa_pal2n_mux2 on its schematic took
+       850 s of job time at one corner.
+     - A mirrored cell searches one sense and takes its complement's arcs
+       by the turn. A search bisects one condition within a quarter of the
+       reach, tries the others at its value and searches only those that
+       fail, near the value first. The constraint grid is three pair slews
+       by three clock slews. A mux takes one delay state for each path.
+     - test_search_takes_the_later_history_in_both_orders,
+       test_mux_select_takes_the_later_side_in_both_orders, the CI time
+       budget (Section 2)
+   * - X2
+     - The simulator's usual tolerances (reltol 1e-3), tried to speed up the
+       searches, made the outcome of a setup run of wa_pal2n_buf at a 205 ns
+       pair edge and an 8.2 ns clock edge flip back and forth over 4 ns of
+       swap times, where the tight tolerances gave one edge at 2.8 ns.
+     - Every characterisation run keeps reltol 1e-4.
+     - a sweep of 17 swap times with each tolerance
+   * - X3
+     - The leakage of a mux with PCy high had not settled 200 ns after the
+       edge and read 423 pW where the arcs check read 83 pW (typ_1p20V_25C).
+     - The leakage runs hold PCy high for 10 us.
+     - signoff arcs (leakage within a factor of 1.35)
+   * - X4
+     - At slow_1p08V_m40C both multiplexers store the other state after a
+       clock pulse with fast edges in the same state, whatever the swap
+       time, do not switch heavier loads at a 0.51 ns edge, and float Y at
+       0.238 V from power-up.
+     - Open. The characteriser lists such conditions and leaves them out of
+       the tables, and the mux bench sets the sizes again (datasheets of the
+       two multiplexers, Section 6).
+     - pending (logic and arcs of both muxes at slow_1p08V_m40C)
+   * - X5
+     - PCy of the seven-site wa_pal2nb_buf lies on its centre line at
+       1.68 um, half a track off the 0.48 um Metal2 grid of the cell
+       template.
+     - Open, to be settled with the routed block.
+     - test_power_clocks_sit_on_metal2_tracks, a listed miss (xfail) for
+       that cell
+   * - X6
+     - The feedback NMOS of wa_pal2nf_buf_1 cannot be 0.3 um in the input
+       NMOS diffusion, because the step would sit 40 nm from the feedback
+       gate's end cap where 70 nm is required.
+     - They are drawn at 0.5 um, the width of the input NMOS. The chain
+       bench sets the sizes again.
+     - test_layout (a 0.3 um feedback finger fails)
+   * - X7
+     - The select swap of the fault patch moves the S and IN1 labels, and
+       those of SB and IN1B, because each input pin is the pad on its own
+       gate.
+     - Kept. The pins keep their names and port order, and lvs of the
+       patched copy matched.
+     - the faults check
+
+
+7. Open rows
 ------------
 
 Each row that no test or run covers yet stands on the project's pending list

@@ -147,8 +147,8 @@ MUX_FUNCTION = "(IN1 & S) | (IN2 & !S)"
 
 # One delay state for each path of the networks. A pin that does not decide
 # the state is high, so its complement is low and the fewest parallel FB
-# devices are on. A survey of all eight states found these the slowest of
-# their paths within 0.2% (datasheet of wa_pal2n_mux2, Section 5).
+# devices are on. Over all eight states these came within 2.5% of the
+# slowest at every grid point (datasheet of wa_pal2n_mux2, Section 4).
 MUX_TIMING = ("IN1 & IN2 & S", "IN1 & IN2 & !S", "!IN1 & IN2 & S", "IN1 & !IN2 & !S")
 MUX_MODEL = Model(clock="PCy", pairs=MUX_PAIRS, outputs=("Y", "YB"), function=MUX_FUNCTION,
                   timing_states=MUX_TIMING)

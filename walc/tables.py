@@ -53,9 +53,13 @@ def rows_of(cell, libraries):
         items.append((f"Capacitance of {pin} (fF)", values))
     items.append(("cell_leakage_power (pW)",
                   [float(c.attributes["cell_leakage_power"]) for c in found]))
-    items.append((f"max_capacitance of {', '.join(model.outputs)} (fF)",
-                  [float(c.one("pin", output).attributes["max_capacitance"]) * 1e3
-                   for c in found]))
+    limits = {name: [float(c.one("pin", name).attributes["max_capacitance"]) * 1e3 for c in found]
+              for name in model.outputs}
+    if limits[model.outputs[0]] == limits[model.outputs[1]]:
+        items.append((f"max_capacitance of {', '.join(model.outputs)} (fF)",
+                      limits[model.outputs[0]]))
+    else:
+        items += [(f"max_capacitance of {name} (fF)", values) for name, values in limits.items()]
     return delays, items
 
 

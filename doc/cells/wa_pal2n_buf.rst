@@ -247,10 +247,12 @@ PCy slews (20 % to 80 %).
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
-build/extracted/wa_pal2n_buf.spice).
+build/extracted/wa_pal2n_buf.spice) and printed by python -m walc.tables.
 
-The constraints of a rising A at an A slew of 8.2 ns, the pin capacitances
-and the leakage are given in the following table.
+The constraints of A at an 8.2 ns edge on both A and PCy (a 25 MHz clock),
+the pin capacitances and the leakage are given in the following table. The
+cell is its own image under the turn that exchanges A with AB and Y with YB,
+so a fall of A has the constraints of a rise.
 
 .. list-table::
    :header-rows: 1
@@ -260,26 +262,22 @@ and the leakage are given in the following table.
      - typ_1p20V_25C
      - slow_1p08V_125C
      - slow_1p08V_m40C
-   * - Setup, PCy slew 3.2 ns (ns)
-     - 0.89558
-     - 0.92272
-     - 1.4248
-   * - Setup, PCy slew 20.5 ns (ns)
-     - 1.2298
-     - 0.99068
-     - 0.68323
-   * - Hold, PCy slew 3.2 ns (ns)
-     - -0.86844
-     - -0.85487
-     - -0.99057
-   * - Hold, PCy slew 20.5 ns (ns)
-     - -0.54658
-     - 0
-     - 3.9969
+   * - Setup of A (ns)
+     - 0.82714
+     - 0.81705
+     - 0.66119
+   * - Hold of A (ns)
+     - -0.66371
+     - -0.62467
+     - -0.15617
    * - Capacitance of A (fF)
      - 0.87848
      - 0.85076
      - 0.84441
+   * - Capacitance of AB (fF)
+     - 0.87383
+     - 0.83283
+     - 0.83746
    * - Capacitance of PCy (fF)
      - 5.7613
      - 5.8183
@@ -295,7 +293,7 @@ and the leakage are given in the following table.
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
-build/extracted/wa_pal2n_buf.spice).
+build/extracted/wa_pal2n_buf.spice) and printed by python -m walc.tables.
 
 The max_capacitance at slow_1p08V_m40C is 10 fF. At that corner the output
 did not switch at the fastest clock (0.51 ns slew) with 20 fF on it and

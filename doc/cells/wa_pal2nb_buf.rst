@@ -257,11 +257,12 @@ PCy slews (20 % to 80 %).
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
-build/extracted/wa_pal2nb_buf.spice).
+build/extracted/wa_pal2nb_buf.spice) and printed by python -m walc.tables.
 
-The constraints of a rising A at an A slew of 8.2 ns, the pin capacitances
-and the leakage are given in the following table. The hold is measured to
-the falling edge of PCy.
+The constraints of A at an 8.2 ns edge on both A and PCy (a 25 MHz clock),
+the pin capacitances and the leakage are given in the following table. The
+cell is its own image under the turn that exchanges A with AB and Y with YB,
+so a fall of A has the constraints of a rise.
 
 .. list-table::
    :header-rows: 1
@@ -271,26 +272,22 @@ the falling edge of PCy.
      - typ_1p20V_25C
      - slow_1p08V_125C
      - slow_1p08V_m40C
-   * - Setup, PCy slew 3.2 ns (ns)
-     - -0.70561
-     - -0.69204
-     - -0.25782
-   * - Setup, PCy slew 20.5 ns (ns)
-     - -1.1273
-     - -1.264
-     - -1.7764
-   * - Hold, PCy slew 3.2 ns (ns)
-     - -1.4112
-     - -1.8861
-     - -3.0531
-   * - Hold, PCy slew 20.5 ns (ns)
-     - -1.6398
-     - -2.2547
-     - -5.3292
+   * - Setup of A (ns)
+     - -1.5226
+     - -1.5421
+     - -1.4836
+   * - Hold of A (ns)
+     - -1.6788
+     - -2.0692
+     - -3.6699
    * - Capacitance of A (fF)
      - 2.5514
      - 2.4796
      - 2.4839
+   * - Capacitance of AB (fF)
+     - 2.5514
+     - 2.4796
+     - 2.484
    * - Capacitance of PCy (fF)
      - 5.6402
      - 5.7227
@@ -306,7 +303,7 @@ the falling edge of PCy.
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
-build/extracted/wa_pal2nb_buf.spice).
+build/extracted/wa_pal2nb_buf.spice) and printed by python -m walc.tables.
 
 
 6. One cycle

@@ -1,0 +1,333 @@
+wa_pal2n_mux2
+=============
+
+wa_pal2n_mux2 is a dual-rail PAL-2N 2:1 multiplexer stage for the IHP SG13G2
+process. It is the multiplexer of Section 4 of "Pass-Transistor Adiabatic
+Logic Circuits with NMOS Pull-Down Configuration and Feedback Structure"
+(Xie and Ruan) with PAL-2N clamps and no feedback, the baseline against
+which wa_pal2nf_mux2 is compared. The stage is two kit rows high and eight
+WalcSite sites wide.
+
+
+1. Function
+-----------
+
+The F network of NMOS passes PCy to Y when IN1 and S, or IN2 and SB, are
+high, and the FB network passes PCy to YB when (IN1B or SB) and (IN2B or S)
+are high. Exactly one network conducts for a legal input, so while PCy is
+high Y = IN1 S + IN2 SB and YB is its complement, as taken while PCy rose.
+The cross-coupled PMOS MP1 and MP2 hold the high output at PCy, and the
+clamps MN3 and MN4, gated by the outputs, hold the low output at VSS. Both
+outputs follow PCy down and read 0 while it is low.
+
+
+2. Pins and devices
+-------------------
+
+The pins are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - IN1
+     - input
+     - true rail of the first data pair
+   * - IN1B
+     - input
+     - complement rail of the first data pair
+   * - IN2
+     - input
+     - true rail of the second data pair
+   * - IN2B
+     - input
+     - complement rail of the second data pair
+   * - S
+     - input
+     - true rail of the select pair, which selects IN1 when high
+   * - SB
+     - input
+     - complement rail of the select pair
+   * - Y
+     - output
+     - true rail of the output pair, IN1 S + IN2 SB
+   * - YB
+     - output
+     - complement rail of the output pair, (IN1B + SB)(IN2B + S)
+   * - PCy
+     - input
+     - power clock, sinusoidal, and the only supply of the outputs
+   * - VDD
+     - supply
+     - 1.2 V, biases the NWell of MP1 and MP2
+   * - VSS
+     - supply
+     - ground, sources of the clamps and body of the NMOS
+
+The twelve devices are listed in the following table. Every device has one
+finger and L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 10 56
+
+   * - Device
+     - Type
+     - W (um)
+     - Place
+   * - MNF1, MNF2
+     - sg13_lv_nmos
+     - 0.50
+     - F network, IN1 then S in series from PCy to Y
+   * - MNF3, MNF4
+     - sg13_lv_nmos
+     - 0.50
+     - F network, IN2 then SB in series from PCy to Y
+   * - MNB1, MNB2
+     - sg13_lv_nmos
+     - 0.50
+     - FB network, IN1B and SB in parallel from PCy to node c
+   * - MNB3, MNB4
+     - sg13_lv_nmos
+     - 0.50
+     - FB network, IN2B and S in parallel from node c to YB
+   * - MP1, MP2
+     - sg13_lv_pmos
+     - 0.50
+     - cross-coupled, PCy to Y (gate YB) and PCy to YB (gate Y), body VDD
+   * - MN3, MN4
+     - sg13_lv_nmos
+     - 0.50
+     - clamps, Y to VSS (gate YB) and YB to VSS (gate Y)
+
+Both tables are read from cdl/wa_pal2n_mux2.cdl.
+
+
+3. Area
+-------
+
+The cell measures 3.84 um by 7.56 um (29.0304 um²), from the SIZE statement
+of lef/wa_pal2n_mux2.lef. The kit's sg13g2_mux2_1 measures 4.8 um by
+3.78 um (18.144 um²), so the stage takes 1.6 times its area and carries both
+rails of its signal.
+
+
+4. Timing model
+---------------
+
+The Liberty models the stage as a flip-flop clocked by PCy whose outputs are
+gated by the clock.
+
+.. code-block:: text
+
+   ff (IQ, IQN) {
+     clocked_on : "PCy";
+     next_state : "(IN1 & S) | (IN2 & !S)";
+   }
+   Y  = IQ & PCy
+   YB = IQN & PCy
+
+The arcs are rising_edge and combinational_fall from PCy to Y and YB, and
+setup_rising and hold_rising of each input against PCy. A complement pin
+swaps with its true pin, so the rise constraints of IN1B are the fall
+constraints of IN1. The signoff configuration states the legal inputs as
+"(IN1 ^ IN1B) & (IN2 ^ IN2B) & (S ^ SB)" with precharge "!PCy".
+
+The delays are taken in one input state for each path of the networks, with
+the pin that does not decide the output high: IN1 & IN2 & S and
+IN1 & IN2 & !S for Y, !IN1 & IN2 & S and IN1 & !IN2 & !S for YB. In that
+state the complement of the deciding pin is low, so the fewest parallel FB
+devices are on. A run of the delay runs of walc characterise in all eight
+states, on the extracted netlist at typ_1p20V_25C, found these states within
+2.5% of the slowest state at every slew and load, where the arcs check allows
+5%.
+The setup and hold of S are searched with IN1 and IN2 unequal in both ways,
+and those of IN1 and IN2 with S selecting them and the other data pair
+either way, each after an earlier pulse of either state. The tables take the
+largest value.
+
+
+5. Characterised values
+-----------------------
+
+The delays of Y into 5 fF are given in the following table, in ns, for three
+PCy slews (20 % to 80 %). The setup and hold entries that follow are those
+of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 15 23 23 23
+
+   * - Arc
+     - PCy slew
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+   * - cell_rise
+     - 0.51 ns
+     - 0.19637
+     - 0.29109
+     - 0.39792
+   * - cell_rise
+     - 8.2 ns
+     - 0.2154
+     - 0.50608
+     - 2.8002
+   * - cell_rise
+     - 205 ns
+     - 0.2141
+     - 0.48178
+     - 5.5908
+   * - cell_fall
+     - 0.51 ns
+     - 0.1358
+     - 0.20604
+     - 0.27406
+   * - cell_fall
+     - 8.2 ns
+     - 0.20646
+     - 0.43111
+     - 1.5441
+   * - cell_fall
+     - 205 ns
+     - 0.21362
+     - 0.47826
+     - 5.4631
+
+From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
+lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
+build/extracted/wa_pal2n_mux2.spice) and printed by python -m walc.tables.
+
+The constraints, the pin capacitances and the leakage are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Item
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+   * - Setup of IN1 rise (ns)
+     - 0.44898
+     - 0.44898
+     - 0.078084
+   * - Setup of IN1 fall (ns)
+     - 0.54658
+     - 0.58563
+     - 0.25377
+   * - Hold of IN1 rise (ns)
+     - -0.33185
+     - -0.31233
+     - 0.039042
+   * - Hold of IN1 fall (ns)
+     - -0.42946
+     - -0.42946
+     - -0.078084
+   * - Setup of IN2 rise (ns)
+     - 0.72227
+     - 0.74179
+     - 0.3709
+   * - Setup of IN2 fall (ns)
+     - 0.54658
+     - 0.54658
+     - 0.31233
+   * - Hold of IN2 rise (ns)
+     - -0.60515
+     - -0.60515
+     - -0.17569
+   * - Hold of IN2 fall (ns)
+     - -0.3709
+     - -0.35138
+     - -0.078084
+   * - Setup of S rise (ns)
+     - 1.0736
+     - 1.1713
+     - 1.3274
+   * - Setup of S fall (ns)
+     - 1.1127
+     - 1.2103
+     - 0.76131
+   * - Hold of S rise (ns)
+     - -0.3709
+     - -0.33185
+     - -0.11713
+   * - Hold of S fall (ns)
+     - -0.33185
+     - -0.35138
+     - -0.21473
+   * - Capacitance of IN1 (fF)
+     - 0.91737
+     - 0.88139
+     - 0.88004
+   * - Capacitance of IN1B (fF)
+     - 0.89728
+     - 0.86107
+     - 0.86342
+   * - Capacitance of IN2 (fF)
+     - 0.93614
+     - 0.89676
+     - 0.92104
+   * - Capacitance of IN2B (fF)
+     - 0.81614
+     - 0.77965
+     - 0.77313
+   * - Capacitance of S (fF)
+     - 2.8279
+     - 2.7686
+     - 2.7074
+   * - Capacitance of SB (fF)
+     - 2.8237
+     - 2.7602
+     - 2.7013
+   * - Capacitance of PCy (fF)
+     - 9.825
+     - 9.842
+     - 9.4869
+   * - cell_leakage_power (pW)
+     - 73.283
+     - 316.99
+     - 4.5236
+   * - max_capacitance of Y (fF)
+     - 20
+     - 20
+     - 5
+   * - max_capacitance of YB (fF)
+     - 20
+     - 20
+     - 2
+
+From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
+lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
+build/extracted/wa_pal2n_mux2.spice) and printed by python -m walc.tables.
+
+
+6. Cold corner
+--------------
+
+At slow_1p08V_m40C (mos_ss, 1.08 V, -40 C) the NMOS threshold is about
+half the supply, and each network passes PCy through two NMOS in series.
+walc characterise found the limits below at that corner, and the items of
+the logic and arcs checks at that corner stand open on the project's pending
+list until the mux bench sets the sizes again.
+
+1. After a clock pulse with fast edges (0.07 ns) in the same state, the
+   cell stores the other state in the next cycle whatever the time of the
+   input swap. This was found at 20 of the 54 setup points and 45 of
+   the 54 hold points of IN1, IN2 and S, at every clock slew in the hold
+   runs and up to 8.2 ns in the setup runs. The setup and hold tables of
+   that corner are taken from the conditions that work, which include every
+   condition after a pulse of the other state, so the arcs check, which also
+   starts from a fast pulse, finds the cell failing 5% above some hold
+   entries.
+2. At a 0.51 ns clock edge Y does not switch with 10 fF or more and YB with
+   5 fF or more, so max_capacitance is 5 fF on Y and 2 fF on YB at that
+   corner, and the heavier entries of the 0.51 ns and 1.28 ns rows are
+   extended from the two lighter loads.
+3. From power-up with PCy low, Y floats at 0.238 V, where the logic check
+   allows 0.108 V. No device holds Y low while YB is low, so leakage alone
+   sets its level.

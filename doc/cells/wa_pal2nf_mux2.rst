@@ -1,0 +1,343 @@
+wa_pal2nf_mux2
+==============
+
+wa_pal2nf_mux2 is a dual-rail PAL-2NF 2:1 multiplexer stage for the IHP
+SG13G2 process. It is the multiplexer of Figure 4(a) of "Pass-Transistor
+Adiabatic Logic Circuits with NMOS Pull-Down Configuration and Feedback
+Structure" (Xie and Ruan): the networks of wa_pal2n_mux2 with two feedback
+NMOS and its own PAL-2NB feedback stage on the next clock phase PCz, as in
+the basic structure of Figure 3 of that paper. The stage is two kit rows
+high and 17 WalcSite sites wide.
+
+
+1. Function
+-----------
+
+The F and FB networks, the cross-coupled PMOS and the clamps work as in
+wa_pal2n_mux2, so while PCy is high Y = IN1 S + IN2 SB and YB is its
+complement, as taken while PCy rose. The feedback stage is a PAL-2NB buffer
+of Y and YB clocked by PCz, a quarter period after PCy. Its outputs Z and
+ZB are internal and drive only the feedback NMOS MN5 (PCy to Y, gate Z) and
+MN6 (PCy to YB, gate ZB). While PCy falls, PCz is high and Z equals Y, so
+the high output follows PCy down to 0 V through MN5 or MN6 instead of
+stopping near the PMOS threshold.
+
+
+2. Pins and devices
+-------------------
+
+The pins are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - IN1
+     - input
+     - true rail of the first data pair
+   * - IN1B
+     - input
+     - complement rail of the first data pair
+   * - IN2
+     - input
+     - true rail of the second data pair
+   * - IN2B
+     - input
+     - complement rail of the second data pair
+   * - S
+     - input
+     - true rail of the select pair, which selects IN1 when high
+   * - SB
+     - input
+     - complement rail of the select pair
+   * - Y
+     - output
+     - true rail of the output pair, IN1 S + IN2 SB
+   * - YB
+     - output
+     - complement rail of the output pair, (IN1B + SB)(IN2B + S)
+   * - PCy
+     - input
+     - power clock, sinusoidal, and the only supply of the outputs
+   * - PCz
+     - input
+     - power clock of the feedback stage, the phase after PCy
+   * - VDD
+     - supply
+     - 1.2 V, biases the NWell of the PMOS
+   * - VSS
+     - supply
+     - ground, sources of the clamps and body of the NMOS
+
+The twenty devices are listed in the following table. Every device has one
+finger and L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 10 56
+
+   * - Device
+     - Type
+     - W (um)
+     - Place
+   * - MNF1, MNF2
+     - sg13_lv_nmos
+     - 0.50
+     - F network, IN1 then S in series from PCy to Y
+   * - MNF3, MNF4
+     - sg13_lv_nmos
+     - 0.50
+     - F network, IN2 then SB in series from PCy to Y
+   * - MNB1, MNB2
+     - sg13_lv_nmos
+     - 0.50
+     - FB network, IN1B and SB in parallel from PCy to node c
+   * - MNB3, MNB4
+     - sg13_lv_nmos
+     - 0.50
+     - FB network, IN2B and S in parallel from node c to YB
+   * - MP1, MP2
+     - sg13_lv_pmos
+     - 0.50
+     - cross-coupled, PCy to Y (gate YB) and PCy to YB (gate Y), body VDD
+   * - MN3, MN4
+     - sg13_lv_nmos
+     - 0.50
+     - clamps, Y to VSS (gate YB) and YB to VSS (gate Y)
+   * - MN5, MN6
+     - sg13_lv_nmos
+     - 0.30
+     - feedback, PCy to Y (gate Z) and PCy to YB (gate ZB)
+   * - MNZ1, MNZ2
+     - sg13_lv_nmos
+     - 0.30
+     - feedback stage inputs, PCz to Z (gate Y) and PCz to ZB (gate YB)
+   * - MPZ1, MPZ2
+     - sg13_lv_pmos
+     - 0.30
+     - feedback stage, cross-coupled, PCz to Z (gate ZB) and to ZB (gate Z)
+   * - MNZ3, MNZ4
+     - sg13_lv_nmos
+     - 0.30
+     - feedback stage clamps, Z to VSS (gate YB) and ZB to VSS (gate Y)
+
+Both tables are read from cdl/wa_pal2nf_mux2.cdl. The feedback NMOS and the
+feedback stage carry only the residual charge of their nodes and are drawn
+at 0.30 um, the least width that holds a contact in this generator.
+
+
+3. Area
+-------
+
+The cell measures 8.16 um by 7.56 um (61.6896 um²), from the SIZE statement
+of lef/wa_pal2nf_mux2.lef, 3.4 times the 18.144 um² of the kit's
+sg13g2_mux2_1. The feedback stage stands left of the multiplexer on its
+own PCz track, and the width is set by the diffusion space between MN6 and
+the upper clamp's VSS contact (the cell template, Section 6).
+
+
+4. Timing model
+---------------
+
+The Liberty models the stage as wa_pal2n_mux2 (next_state
+"(IN1 & S) | (IN2 & !S)", Y = IQ & PCy, YB = IQN & PCy) with PCz as an
+input that has a capacitance and no arc. The signoff configuration holds
+PCz low in its legal states,
+"(IN1 ^ IN1B) & (IN2 ^ IN2B) & (S ^ SB) & !PCz", as it holds Z and ZB of
+wa_pal2nf_buf_1 low. Raised while PCy is high and the output holds 0, the
+feedback stage would drive the feedback NMOS against the clamp, which a
+four-phase pipeline never does. With PCz low the stage is characterised as
+the PAL-2N multiplexer it contains, and the feedback is judged by the mux
+bench. The arcs, the legal inputs and the delay states are those of
+wa_pal2n_mux2.
+
+
+5. Characterised values
+-----------------------
+
+The delays of Y into 5 fF are given in the following table, in ns, for three
+PCy slews (20 % to 80 %). The setup and hold entries that follow are those
+of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 15 23 23 23
+
+   * - Arc
+     - PCy slew
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+   * - cell_rise
+     - 0.51 ns
+     - 0.20833
+     - 0.29689
+     - 0.3877
+   * - cell_rise
+     - 8.2 ns
+     - 0.27734
+     - 0.66766
+     - 2.7682
+   * - cell_rise
+     - 205 ns
+     - 0.26927
+     - 0.60398
+     - 7.095
+   * - cell_fall
+     - 0.51 ns
+     - 0.15579
+     - 0.23001
+     - 0.2948
+   * - cell_fall
+     - 8.2 ns
+     - 0.25664
+     - 0.52183
+     - 1.6648
+   * - cell_fall
+     - 205 ns
+     - 0.26859
+     - 0.59866
+     - 6.5342
+
+From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
+lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
+build/extracted/wa_pal2nf_mux2.spice) and printed by python -m walc.tables.
+
+The constraints, the pin capacitances and the leakage are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Item
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - slow_1p08V_m40C
+   * - Setup of IN1 rise (ns)
+     - 0.33185
+     - 0.29281
+     - -0.13665
+   * - Setup of IN1 fall (ns)
+     - 0.74179
+     - 0.81988
+     - 0.64419
+   * - Hold of IN1 rise (ns)
+     - -0.19521
+     - -0.11713
+     - 0.19521
+   * - Hold of IN1 fall (ns)
+     - -0.58563
+     - -0.64419
+     - -0.44898
+   * - Setup of IN2 rise (ns)
+     - 0.50754
+     - 0.50754
+     - 0.039042
+   * - Setup of IN2 fall (ns)
+     - 0.76131
+     - 0.85892
+     - 0.78084
+   * - Hold of IN2 rise (ns)
+     - -0.35138
+     - -0.29281
+     - 0.039042
+   * - Hold of IN2 fall (ns)
+     - -0.60515
+     - -0.66371
+     - -0.60515
+   * - Setup of S rise (ns)
+     - 1.1517
+     - 1.3274
+     - 1.7178
+   * - Setup of S fall (ns)
+     - 0.78084
+     - 0.85892
+     - 0.68323
+   * - Hold of S rise (ns)
+     - -0.21473
+     - -0.13665
+     - 0.13665
+   * - Hold of S fall (ns)
+     - -0.54658
+     - -0.58563
+     - -0.35138
+   * - Capacitance of IN1 (fF)
+     - 0.91762
+     - 0.88086
+     - 0.88025
+   * - Capacitance of IN1B (fF)
+     - 0.89752
+     - 0.86113
+     - 0.86344
+   * - Capacitance of IN2 (fF)
+     - 0.93534
+     - 0.89421
+     - 0.92192
+   * - Capacitance of IN2B (fF)
+     - 0.81895
+     - 0.78294
+     - 0.77753
+   * - Capacitance of S (fF)
+     - 2.8989
+     - 2.8422
+     - 2.7705
+   * - Capacitance of SB (fF)
+     - 2.8653
+     - 2.8051
+     - 2.7372
+   * - Capacitance of PCz (fF)
+     - 3.7118
+     - 3.0154
+     - 2.796
+   * - Capacitance of PCy (fF)
+     - 14.21
+     - 14.227
+     - 13.802
+   * - cell_leakage_power (pW)
+     - 82.986
+     - 456.67
+     - 5.0078
+   * - max_capacitance of Y (fF)
+     - 20
+     - 20
+     - 10
+   * - max_capacitance of YB (fF)
+     - 20
+     - 20
+     - 2
+
+From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
+lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
+build/extracted/wa_pal2nf_mux2.spice) and printed by python -m walc.tables.
+
+
+6. Cold corner
+--------------
+
+At slow_1p08V_m40C (mos_ss, 1.08 V, -40 C) the NMOS threshold is about
+half the supply, and each network passes PCy through two NMOS in series.
+walc characterise found the limits below at that corner, and the items of
+the logic and arcs checks at that corner stand open on the project's pending
+list until the mux bench sets the sizes again.
+
+1. After a clock pulse with fast edges (0.07 ns) in the same state, the
+   cell stores the other state in the next cycle whatever the time of the
+   input swap. This was found at 18 of the 54 setup points and 36 of
+   the 54 hold points of IN1, IN2 and S, at every clock slew in the hold
+   runs and up to 8.2 ns in the setup runs. The setup and hold tables of
+   that corner are taken from the conditions that work, which include every
+   condition after a pulse of the other state, so the arcs check, which also
+   starts from a fast pulse, finds the cell failing 5% above some hold
+   entries.
+2. At a 0.51 ns clock edge YB does not switch with any load, so that row of
+   its tables repeats the 1.28 ns row, and at 1.28 ns YB does not switch
+   with 5 fF or more. The feedback stage is idle under the model (PCz low),
+   so the cell behaves here as wa_pal2n_mux2 with the extra load of the
+   feedback devices on Y and YB.
+3. From power-up with PCy low, Y floats at 0.238 V, where the logic check
+   allows 0.108 V. No device holds Y low while YB is low, so leakage alone
+   sets its level.
