@@ -459,9 +459,11 @@ run or test that covers each, and X4 and X5 are open.
      - The simulator's usual tolerances (reltol 1e-3), tried to speed up the
        searches, made the outcome of a setup run of wa_pal2n_buf at a 205 ns
        pair edge and an 8.2 ns clock edge flip back and forth over 4 ns of
-       swap times, where the tight tolerances gave one edge at 2.8 ns.
+       swap times, where the tight tolerances gave one edge, between 2.5 ns
+       and 3 ns.
      - Every characterisation run keeps reltol 1e-4.
-     - a sweep of 17 swap times with each tolerance
+     - a sweep run of 17 swap times with each tolerance, not kept as a
+       test
    * - X3
      - The leakage of a mux with PCy high had not settled 200 ns after the
        edge and read 423 pW where the arcs check read 83 pW (typ_1p20V_25C).
