@@ -448,9 +448,9 @@ run or test that covers each, and X4 and X5 are open.
        twice the devices. A first run of wa_pal2n_mux2 on its schematic took
        850 s of job time at one corner.
      - A mirrored cell searches one sense and takes its complement's arcs
-       by the turn. A search bisects one condition within a quarter of the
-       reach, tries the others at its value and searches only those that
-       fail, near the value first. The constraint grid is three pair slews
+       by the turn. A search bisects one condition within a sixteenth of
+       the reach, widening only where needed, tries the others at its value
+       and searches only those that fail, near the value first. The constraint grid is three pair slews
        by three clock slews. A mux takes one delay state for each path.
      - test_search_takes_the_later_history_in_both_orders,
        test_mux_select_takes_the_later_side_in_both_orders, the CI time

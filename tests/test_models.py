@@ -206,13 +206,21 @@ def search(monkeypatch, tmp_path, model, share, listed=None):
 
 
 def step(point, share):
-    wide = abs(share) > characterise.FIRST_BRACKET
-    bracket = 2 * reach(point) * (1 if wide else characterise.FIRST_BRACKET)
-    return bracket / 2 ** (characterise.SEARCH_ROUNDS + (characterise.WIDER_ROUNDS if wide else 0))
+    """Last step of the search of a value at share of the reach."""
+    width, count = next((width, count) for width, count in characterise.BRACKETS
+                        if abs(share) < width)
+    return 2 * reach(point) * width / 2 ** count
+
+
+def test_every_bracket_ends_at_the_same_step():
+    steps = {width / 2 ** count for width, count in characterise.BRACKETS}
+    assert steps == {1 / 4096}
+    assert characterise.NEAR_BRACKET / 2 ** characterise.NEAR_ROUNDS == 1 / 2048
 
 
 @pytest.mark.parametrize("shares", [(0.1, 0.2), (0.2, 0.1), (0.1, 0.13), (0.13, 0.1),
-                                    (-0.05, 0.3), (0.3, -0.05)])
+                                    (-0.05, 0.3), (0.3, -0.05), (0.05, 0.07), (0.07, 0.05),
+                                    (0.062, 0.063), (0.063, 0.062)])
 def test_search_takes_the_later_history_in_both_orders(monkeypatch, tmp_path, shares):
     model = CELLS["wa_pal2n_buf"].model
     share = lambda condition: shares[characterise.HISTORIES.index(condition.history)]

@@ -33,13 +33,12 @@ LOADS = (0.001, 0.002, 0.005, 0.01, 0.02)
 PAIR_SLEWS = (0.51, 8.2, 205.0)
 CONSTRAINT_CLOCK_SLEWS = (0.51, 8.2, 205.0)
 
-# Setup and hold searches start within a quarter of the reach of the two
-# edges, where every value of the first two cells lay, and widen to the
-# whole reach only where that bracket holds no change of outcome. The step
-# of the last round is reach/2048, as 12 rounds over the whole reach gave.
-FIRST_BRACKET = 0.25
-SEARCH_ROUNDS = 10
-WIDER_ROUNDS = 2
+# Setup and hold searches start within a sixteenth of the reach of the two
+# edges, where most values of the multiplexers lay, and widen to a quarter,
+# then to the whole reach, only where a bracket holds no change of outcome.
+# Each bracket has its own count of rounds, so the last step is always
+# reach/2048, as 12 rounds over the whole reach gave.
+BRACKETS = ((1 / 16, 8), (1 / 4, 10), (1.0, 12))
 
 # A condition that fails at the value of the first is searched within a
 # sixteenth of the reach above it, in rounds that end at the same step.
@@ -684,25 +683,26 @@ def constraint_tables(job, kind):
     waiting = list(points)
     while waiting:
         advanced = []
-        for p in waiting:
-            brackets[p] = search_range(p.pair_slew, p.clock_slew, FIRST_BRACKET)
-            rounds[p] = SEARCH_ROUNDS
-        for attempt in ("narrow", "wide"):
-            pending = [p for p in waiting if attempt == "narrow" or rounds[p] > SEARCH_ROUNDS]
+        pending = list(waiting)
+        for number, (share, count) in enumerate(BRACKETS):
+            for p in pending:
+                brackets[p] = search_range(p.pair_slew, p.clock_slew, share)
+                rounds[p] = count
             trials = [(p, conditions_of(p)[lead[p]], brackets[p][0]) for p in pending]
             trials += [(p, conditions_of(p)[lead[p]], brackets[p][1]) for p in pending]
             results = outcomes(trials)
+            wider = []
             for index, p in enumerate(pending):
                 early, late = results[index], results[index + len(pending)]
                 if not (early or not late):
                     continue
-                if attempt == "narrow":
-                    brackets[p] = search_range(p.pair_slew, p.clock_slew)
-                    rounds[p] = SEARCH_ROUNDS + WIDER_ROUNDS
+                if number + 1 < len(BRACKETS):
+                    wider.append(p)
                 else:
                     broken.append((p, conditions_of(p)[lead[p]]))
                     lead[p] += 1
                     advanced.append(p)
+            pending = wider
         waiting = [p for p in advanced if lead[p] < len(conditions_of(p))]
     working = [p for p in points if lead[p] < len(conditions_of(p))]
     found = bisect({p: (p, conditions_of(p)[lead[p]], *brackets[p]) for p in working}, rounds)
@@ -725,7 +725,7 @@ def constraint_tables(job, kind):
             continue
         if (p, c) in far:
             searches[(p, c)] = (p, c, near[(p, c)], search_range(p.pair_slew, p.clock_slew)[1])
-            rounds[(p, c)] = SEARCH_ROUNDS + WIDER_ROUNDS
+            rounds[(p, c)] = BRACKETS[-1][1]
         else:
             searches[(p, c)] = (p, c, found[p], near[(p, c)])
             rounds[(p, c)] = NEAR_ROUNDS

@@ -56,11 +56,12 @@ kit rows high (7.56 um) on the site WalcSite of lef/walc_site.lef.
 | wa_pal2nf_mux2 | PAL-2NF 2:1 multiplexer with its own feedback stage on PCz | 8.16 um (17 sites) | 20 |
 
 The layout rules of the cells, their pins and their use of Metal2 are given
-in the cell template (doc/). wa_pal2nf_buf_1 is drawn and passes the layout
-checks, but has no model yet. Each characterised cell has a datasheet in
-doc/cells/, with its model and its arcs at the three corners of
+in the cell template (doc/). Every drawn cell is characterised and has a
+datasheet in doc/cells/, with its model and its arcs at the three corners of
 lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
-lib/walc_slow_1p08V_m40C.lib.
+lib/walc_slow_1p08V_m40C.lib. The tables of values in the datasheets are
+printed from those files by `python -m walc.tables CELL`. The two
+multiplexers are open at slow_1p08V_m40C (their datasheets, Section 6).
 
 The other cells of release 1 and 2 are listed in signoff/walc.toml and stand
 in signoff/pending until they are drawn.
