@@ -23,10 +23,10 @@ module wa_pal2n_buf (Y, YB, A, AB, PCy);
     (negedge PCy => (Y +: 1'b0)) = 0.1238;
     (posedge PCy => (YB +: AB)) = 0.1209;
     (negedge PCy => (YB +: 1'b0)) = 0.1238;
-    $setuphold (posedge PCy, posedge A, 0.8271, -0.6637);
-    $setuphold (posedge PCy, negedge A, 0.8271, -0.6637);
-    $setuphold (posedge PCy, posedge AB, 0.8271, -0.6637);
-    $setuphold (posedge PCy, negedge AB, 0.8271, -0.6637);
+    $setuphold (posedge PCy, posedge A, 0.8394, -0.6637);
+    $setuphold (posedge PCy, negedge A, 0.8394, -0.6637);
+    $setuphold (posedge PCy, posedge AB, 0.8394, -0.6637);
+    $setuphold (posedge PCy, negedge AB, 0.8394, -0.6637);
   endspecify
 endmodule
 `endcelldefine

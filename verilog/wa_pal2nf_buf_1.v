@@ -23,10 +23,10 @@ module wa_pal2nf_buf_1 (Y, YB, A, AB, Z, ZB, PCy);
     (negedge PCy => (Y +: 1'b0)) = 0.1326;
     (posedge PCy => (YB +: AB)) = 0.1295;
     (negedge PCy => (YB +: 1'b0)) = 0.1326;
-    $setuphold (posedge PCy, posedge A, 0.7981, -0.6442);
-    $setuphold (posedge PCy, negedge A, 0.7981, -0.6442);
-    $setuphold (posedge PCy, posedge AB, 0.7981, -0.6442);
-    $setuphold (posedge PCy, negedge AB, 0.7981, -0.6442);
+    $setuphold (posedge PCy, posedge A, 0.8004, -0.6442);
+    $setuphold (posedge PCy, negedge A, 0.8004, -0.6442);
+    $setuphold (posedge PCy, posedge AB, 0.8004, -0.6442);
+    $setuphold (posedge PCy, negedge AB, 0.8004, -0.6442);
   endspecify
 endmodule
 `endcelldefine

@@ -673,10 +673,9 @@ def constraint_tables(job, kind):
     def conditions_of(point):
         return lists[next(pair[0] for pair in model.pairs if point.pin in pair)]
 
-    # The first condition is searched within a quarter of the reach, then the
-    # whole reach. A condition whose outcome does not change within the whole
-    # reach stores a wrong state whenever the swap comes; it is listed and the
-    # next condition leads instead.
+    # The first condition is searched in the brackets in turn. A condition
+    # whose outcome does not change within the whole reach stores a wrong
+    # state whenever the swap comes; it is listed and the next one leads.
     broken = []
     lead = {p: 0 for p in points}
     brackets, rounds = {}, {}

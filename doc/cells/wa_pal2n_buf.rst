@@ -263,9 +263,9 @@ so a fall of A has the constraints of a rise.
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - Setup of A (ns)
-     - 0.82714
-     - 0.81705
-     - 0.66119
+     - 0.8394
+     - 0.81988
+     - 0.66371
    * - Hold of A (ns)
      - -0.66371
      - -0.62467

@@ -195,9 +195,9 @@ following table.
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - Setup of A (ns)
-     - 0.79809
-     - 0.76856
-     - 0.60292
+     - 0.80036
+     - 0.78084
+     - 0.60515
    * - Hold of A (ns)
      - -0.64419
      - -0.58563
