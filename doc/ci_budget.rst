@@ -94,6 +94,17 @@ pinned to two cores of the same machine with taskset.
      - 532 s
      - 36 s
      - 568 s
+   * - commit 3436943, wa_pal2nf_buf_1, wa_pal2n_mux2 and wa_pal2nf_mux2
+       added and characterised, 199 unit tests
+     - 8
+     - 934 s
+     - 53 s
+     - 987 s
+   * - the same, pinned to 2 cores
+     - 2
+     - 2571 s
+     - 141 s
+     - 2712 s
 
 In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
 ``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
@@ -108,3 +119,46 @@ The characterisation of the two buffers is most of the build of commit
 bisection at 24 grid points after an earlier pulse of each state. The
 search is cut before the next cells are characterised (issue 4), by fewer
 rounds around a first estimate and a smaller grid of pair slews.
+
+The characterisation of the two buffers was cut to about a fifth before the
+next cells were added: a mirrored cell searches one sense, one condition is
+bisected within a sixteenth of the reach and the others are only tried at
+its value, and the constraint grid has three pair slews by three clock
+slews. In the 8-core run of commit 3436943 the 60 jobs of the five drawn
+cells took 5440 s of job time (91 core-minutes) with eight jobs at a time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Cell
+     - Runs
+     - Job time
+   * - wa_pal2n_buf
+     - 1129
+     - 135 s
+   * - wa_pal2nb_buf
+     - 1067
+     - 120 s
+   * - wa_pal2nf_buf_1
+     - 1117
+     - 174 s
+   * - wa_pal2n_mux2
+     - 9595
+     - 1968 s
+   * - wa_pal2nf_mux2
+     - 9521
+     - 3043 s
+
+The table above gives the runs and job time of each cell over its three
+corners. A multiplexer has three pairs, searched in both senses and in up to
+four conditions, and twice the devices of a buffer, and the two multiplexers
+take 92% of the characterisation. The whole 8-core run used 94 core-minutes
+(5636 s of user and system time), against the 100 that the budget of Section 1
+gives both releases, so the characterisation is over its share by a factor of
+four. Pinned to 2 cores the run took 2712 s (45 minutes) of the 60 that CI may
+take, and 86 core-minutes. The benches, the routed block and the converter
+cell still have to fit, so the characterisation of the multiplexers must be
+cut again before the benches are added (issues 12 and 13). The unit tests and
+the signoff run took 53 s together in the 8-core run, and the faults check,
+which plants the two faults, took 11 s of it (24 s in the 2-core run).
