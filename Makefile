@@ -7,13 +7,13 @@ VENV   := .venv
 WALC   := $(VENV)/bin/walc
 CONFIG := signoff/walc.toml
 
-.PHONY: all cells extract lib verilog update unit signoff test clean
+.PHONY: all cells extract lib verilog benches update unit signoff test clean
 
-all: verilog
+all: verilog benches
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test,doc]'
 	touch $@
 
 # views
@@ -29,7 +29,10 @@ lib: extract
 verilog: lib
 	$(WALC) verilog
 
-update: verilog
+benches: $(VENV)/installed
+	$(WALC) benches
+
+update: verilog benches
 	$(WALC) update
 
 # checks

@@ -10,8 +10,8 @@ MN1 Y A PCy VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MN2 YB AB PCy VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 
 * cross-coupled pair from the power clock
-MP1 Y YB PCy VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MP2 YB Y PCy VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MP1 Y YB PCy VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MP2 YB Y PCy VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
 
 * clamps gated by the inputs
 MN3 Y AB VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1

@@ -64,9 +64,12 @@ WALC architecture.
      - The logic-0 level is read from the PCy minimum that starts the cycle
        to the end of the hold window. The hold-window level and the idle
        residual are printed beside it (the WALC architecture, Section 8).
-     - pending, issue 12 (the chain bench with PAL-2N above and PAL-2NF
-       below the limit, and a unit test of its level reader with a 0.3 V
-       third state)
+     - test_third_state_decays_before_the_hold (a 0.3 V third state reads
+       0.3 V and a hold-window level of 0 V), and the chain bench, whose
+       PAL-2N fifth stage read 0.44 V to 0.50 V at typ_1p20V_25C from
+       10 MHz to 50 MHz while the PAL-2NF2 fifth stage read 0.040 V to
+       0.044 V (signoff run of issue 12, the bench report of the WALC
+       cells, Section 3)
    * - 3
      - The clock is at 0.854 vdd at the edges of the hold window. A lossless
        held 1 then fell below 90% of vdd and Works read 0 at all
@@ -77,8 +80,8 @@ WALC architecture.
      - A held 1 is judged against the instantaneous PCy, and the idle
        residual is read at the PCy minimum (the WALC architecture, Sections
        5 and 8).
-     - pending, issue 12 (unit tests with an ideal stage waveform and with
-       a 1 that droops by 0.15 vdd, with the chain bench)
+     - test_lossless_stage_works (Works 1) and test_drooping_one (a droop of
+       0.15 vdd gives Works 0, and 0.05 vdd gives 1)
    * - 4
      - Energy moves between clocks through the gates of the next stage, and
        the net energy of one clock source is not the dissipation of its
@@ -91,8 +94,11 @@ WALC architecture.
        input drivers) and divided by the stages. The 2% agreement applies to
        drawn and returned energy per source and to the total, and net energy
        is printed for information (the WALC architecture, Section 8).
-     - pending, issue 12 (energy integrator test against the series RC,
-       and the agreement rows of the chain bench)
+     - test_sine_rc_energy_matches_closed_form (drawn, returned and
+       dissipated energy of a sine into a series RC, within 0.1%), and the
+       rows chain_agreement_typ and chain_agreement_slow, met with at most
+       0.058% (signoff run of issue 12). The chain bench sums every
+       clock, well bias and input source (Section 8, B1 and B2).
    * - 5
      - The mos_ss threshold rises from 0.466 V at 125 C to 0.564 V at -40 C
        (the design review of the WALC plan, finding 5). In the sizing study
@@ -104,8 +110,11 @@ WALC architecture.
      - Sizing runs and benches cover mos_ss at -40 C and 125 C, and the
        datasheets give the measured frequency range at each (the WALC
        architecture, Sections 4 and 8).
-     - pending, issues 12 and 13 (chain and mux bench rows at both
-       temperatures)
+     - The chain bench rows at both temperatures (signoff run of issue 12).
+       PAL-2NF2 works up to 100 MHz at mos_ss and 125 C but only up to
+       50 MHz at -40 C, and five wa_pal2n_buf fail at -40 C at every
+       clock (the bench report of the WALC cells, Section 3). The mux bench
+       rows are pending, issue 13.
    * - 6
      - The planned anchor of W = 1.0 um already breaks the 0.12 V row (the
        design review of the WALC plan, finding 6). In the sizing study, with
@@ -124,8 +133,10 @@ WALC architecture.
        widths are set against the logic-0 level, and the PAL-2N baseline
        forms are printed without limit rows (the WALC architecture, Sections
        4 and 8).
-     - pending, issue 12 (logic-0 rows of the chain bench on the PAL-2NF
-       forms at both slow temperatures)
+     - The logic-0 rows of the chain bench on the PAL-2NF forms at both slow
+       temperatures (signoff run of issue 12). PAL-2NF2 meets 0.12 V wherever
+       it works. PAL-2NF1 does not, because its PAL-2NB output stage floats
+       (Section 2, case 2), and the PAL-2N form is printed without a row.
    * - 7
      - About 280 core-minutes of the planned CI work were parallel and fitted
        the 60-minute limit only on 8 cores. Faults rebuilt the library in
@@ -137,9 +148,11 @@ WALC architecture.
        spec/values.csv, CI prints the time of each step and the budget is
        set from measured 2-core times (the WALC architecture, Sections 9 and
        12).
-     - Partly covered in issue 2, where CI prints the time of each step and
-       the measured times are recorded (the CI time budget, Section 2). The
-       rest is pending, issues 3, 12 and 13.
+     - Partly covered. CI prints the time of each step and the measured
+       times are recorded (the CI time budget, Section 2). The chain bench
+       runs once, under signoff run, and the fault returned_charge_counted
+       simulates only the row chain_agreement_typ. The mux bench is pending,
+       issue 13.
    * - 8
      - F = IN1 S + IN2 SB is symmetric in IN1 and S, and a swap inside the F
        branch changes nothing. A swap of the pins alone changes YB in only
@@ -218,11 +231,14 @@ buffer stages added in commit 9b0cb4f, at the three corners of that study
        w05_o16 its hold-window level stayed near 0 V, so only the window
        that opens at the PCy minimum shows the fault, and the PAL-2NF2 form
        stayed below 0.12 V at 10 MHz and 100 MHz (Section 7 of the study).
-     - Not built yet. The chain bench ends PAL-2NF1 in a stage with its own
-       feedback stage on PCz, keeps the 0.12 V limit, and prints the
-       paper's PAL-2NB ending beside it as a baseline without a limit row
-       (issue 12). The rows chain_nf1_logic0_typ and chain_nf1_logic0_slow
-       stand on the pending list.
+     - Held on extracted cells. The chain bench keeps PAL-2NF1 as the paper
+       defines it, with a wa_pal2nb_buf output stage, and the form with a
+       feedback output stage is PAL-2NF2. Its fifth stage read 0.02 V to
+       0.53 V at typ_1p20V_25C and 0.17 V to 0.60 V at mos_ss (signoff run
+       of issue 12), and the rows chain_nf1_logic0_typ and
+       chain_nf1_logic0_slow stand on the pending list with their values.
+       Each attempt on them is recorded in the bench report of the WALC
+       cells, Section 5.
    * - 3
      - The only slow Liberty corner is hot (slow_1p08V_125C), while the
        cells are slowest cold, where the threshold is highest (Section 1,
@@ -489,8 +505,8 @@ run or test that covers each, and X4 and X5 are open.
      - The feedback NMOS of wa_pal2nf_buf_1 cannot be 0.3 um in the input
        NMOS diffusion, because the step would sit 40 nm from the feedback
        gate's end cap where 70 nm is required.
-     - They are drawn at 0.5 um, the width of the input NMOS. The chain
-       bench sets the sizes again.
+     - They are drawn as wide as the input NMOS, now 0.6 um, which the
+       chain bench set (Section 7, B3).
      - test_layout (a 0.3 um feedback finger fails)
    * - X7
      - The select swap of the fault patch moves the S and IN1 labels, and
@@ -501,7 +517,71 @@ run or test that covers each, and X4 and X5 are open.
      - the faults check
 
 
-7. Open rows
+7. Findings of the chain bench
+------------------------------
+
+Building the chain bench on the extracted cells gave the findings in the
+following table. The last column names the run or test that covers each,
+and B3 and B4 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - B1
+     - ngspice's .meas integ applies Simpson's rules wherever three or two
+       time steps in a row are equal, and the trapezoid rule elsewhere. On
+       the current spikes of the CMOS chain, sampled at the largest step,
+       the .meas integral and a trapezoid integral of the same points
+       differed by up to 0.9% in drawn energy and 7% in the small returned
+       energy of a VDD source (typ_1p20V_25C, 100 MHz).
+     - The numpy integration applies the same composite rule, so that the
+       2% agreement judges the two paths and not two quadratures. The
+       difference between the trapezoid rule and the composite rule on the
+       dissipation of each chain is printed as energy_quadrature_pct, an
+       estimate of the integration error of the reported energies.
+     - test_composite_against_trapezoid_and_exact,
+       test_equal_widths_within_100_ulps, and energy_quadrature_pct of
+       every run (at most 0.18%, signoff run of issue 12)
+   * - B2
+     - With the trapezoidal integration method the capacitor currents of
+       the CMOS edges rang, and the returned energy of a VDD source of the
+       CMOS chain read 2.2 fJ against 9.7 fJ drawn, where gear integration
+       gave 0.42 fJ against 7.8 fJ (typ_1p20V_25C, 100 MHz). The
+       dissipation of the chain agreed within 0.04% under both.
+     - The bench runs with method=gear, as the characterisation does.
+     - one pair of runs, not kept as a test
+   * - B3
+     - With 0.5 um devices the loaded fifth stage of PAL-2NF2 did not hold
+       its 1 on 20 fF within 0.1 vdd of PCy at 100 MHz and mos_ss, 125 C
+       (0.132 V below the clock), and PAL-2NF1 failed in the same way in
+       its wa_pal2nb_buf output stage at 200 MHz, typ_1p20V_25C.
+     - wa_pal2nf_buf_1 takes 0.6 um NMOS and 0.9 um PMOS, and wa_pal2nb_buf
+       0.9 um PMOS, the largest widths their sites draw in one finger. Both
+       keep their area. PAL-2NF2 then works at 100 MHz at 125 C. At -40 C
+       and 100 MHz it still fails, also with an eight-site cell of 1.6 um
+       PMOS in two fingers, so that row stays open (the bench report of the
+       WALC cells, Section 4).
+     - the chain bench rows (signoff run of issue 12), and pending rows of
+       chain_nf2_works_slow and chain_nf2_logic0_slow
+   * - B4
+     - The PAL-2NF1 output stage floats in a logic 0 (Section 2, case 2).
+     - Open. The form is kept as the paper defines it, and its logic-0 rows
+       stand on the pending list with their values.
+     - pending rows of chain_nf1_logic0_typ and chain_nf1_logic0_slow
+   * - B5
+     - The energy window opened at a minimum of PC0, where the CMOS input
+       edges and the first current spike of the CMOS chain lie.
+     - Energy is taken over eight cycles from the peak of PC0 (4.5 periods
+       after the start), where no edge lies.
+     - read, no test
+
+
+8. Open rows
 ------------
 
 Each row that no test or run covers yet stands on the project's pending list

@@ -134,12 +134,13 @@ crossings.
 
 wa_pal2nf_buf_1 is the PAL-2N stage with the feedback NMOS N5 (PCy to Y,
 gate Z) and N6 (PCy to YB, gate ZB), six sites wide. N5 shares the input
-NMOS diffusion and therefore its 0.5 um finger, because a narrower feedback
+NMOS diffusion and therefore its 0.6 um finger, because a narrower feedback
 finger would step the diffusion next to the shared PCy contact, 40 nm from the
 gate's end cap where 70 nm is required. N5 has its own Y drain at column +1,
 which joins the first one over the channel on Metal1. The feedback gate takes
 the channel pad at column 2, so the gate of N1 turns down to a pad between the
-NMOS and the VSS rail. The pins of wa_pal2nf_buf_1 are given in the following
+NMOS and the VSS rail. That pad limits the input NMOS of this cell to 0.6 um a
+finger. The pins of wa_pal2nf_buf_1 are given in the following
 table, in the same form.
 
 .. list-table::

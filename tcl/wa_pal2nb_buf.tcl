@@ -27,9 +27,9 @@ box values 1.530um 6.120um 2.850um 6.620um
 paint ndiff
 
 # pdiff
-box values 1.020um 2.060um 1.830um 2.560um
+box values 1.020um 2.060um 1.830um 2.960um
 paint pdiff
-box values 1.530um 5.000um 2.340um 5.500um
+box values 1.530um 4.600um 2.340um 5.500um
 paint pdiff
 
 # poly
@@ -45,9 +45,9 @@ box values 0.850um 0.760um 0.980um 1.620um
 paint poly
 box values 0.850um 1.440um 0.980um 1.900um
 paint poly
-box values 1.020um 4.620um 1.320um 4.920um
+box values 1.020um 4.220um 1.320um 4.520um
 paint poly
-box values 1.105um 4.695um 2.000um 4.845um
+box values 1.105um 4.295um 2.000um 4.445um
 paint poly
 box values 1.360um 0.760um 1.490um 1.620um
 paint poly
@@ -55,21 +55,21 @@ box values 1.360um 1.440um 1.490um 1.640um
 paint poly
 box values 1.360um 1.510um 2.765um 1.640um
 paint poly
-box values 1.360um 1.880um 1.490um 2.740um
+box values 1.360um 1.880um 1.490um 3.140um
 paint poly
-box values 1.360um 2.560um 1.490um 2.865um
+box values 1.360um 2.960um 1.490um 3.265um
 paint poly
-box values 1.360um 2.715um 2.255um 2.865um
+box values 1.360um 3.115um 2.255um 3.265um
 paint poly
-box values 1.870um 4.695um 2.000um 5.000um
+box values 1.870um 4.295um 2.000um 4.600um
 paint poly
-box values 1.870um 4.820um 2.000um 5.680um
+box values 1.870um 4.420um 2.000um 5.680um
 paint poly
 box values 1.870um 5.920um 2.000um 6.120um
 paint poly
 box values 1.870um 5.940um 2.000um 6.800um
 paint poly
-box values 2.040um 2.640um 2.340um 2.940um
+box values 2.040um 3.040um 2.340um 3.340um
 paint poly
 box values 2.380um 5.660um 2.510um 6.120um
 paint poly
@@ -143,13 +143,21 @@ box values 2.620um 6.290um 2.780um 6.450um
 paint ndc
 
 # pdc
-box values 1.090um 2.230um 1.250um 2.390um
+box values 1.090um 2.260um 1.250um 2.420um
 paint pdc
-box values 1.600um 2.230um 1.760um 2.390um
+box values 1.090um 2.600um 1.250um 2.760um
 paint pdc
-box values 1.600um 5.170um 1.760um 5.330um
+box values 1.600um 2.260um 1.760um 2.420um
 paint pdc
-box values 2.110um 5.170um 2.270um 5.330um
+box values 1.600um 2.600um 1.760um 2.760um
+paint pdc
+box values 1.600um 4.800um 1.760um 4.960um
+paint pdc
+box values 1.600um 5.140um 1.760um 5.300um
+paint pdc
+box values 2.110um 4.800um 2.270um 4.960um
+paint pdc
+box values 2.110um 5.140um 2.270um 5.300um
 paint pdc
 
 # pc
@@ -157,9 +165,9 @@ box values 0.580um 1.670um 0.740um 1.830um
 paint pc
 box values 0.580um 5.905um 0.740um 6.065um
 paint pc
-box values 1.090um 4.690um 1.250um 4.850um
+box values 1.090um 4.290um 1.250um 4.450um
 paint pc
-box values 2.110um 2.710um 2.270um 2.870um
+box values 2.110um 3.110um 2.270um 3.270um
 paint pc
 box values 2.620um 1.495um 2.780um 1.655um
 paint pc
@@ -181,39 +189,39 @@ box values 0.580um 0.000um 0.740um 1.240um
 paint m1
 box values 0.580um 1.060um 0.740um 1.320um
 paint m1
-box values 1.020um 4.620um 1.320um 4.920um
+box values 1.020um 4.220um 1.320um 4.520um
 paint m1
-box values 1.065um 2.165um 1.275um 2.455um
+box values 1.065um 2.365um 1.275um 2.655um
 paint m1
 box values 1.090um 1.060um 1.250um 1.320um
 paint m1
-box values 1.090um 1.190um 1.250um 2.310um
+box values 1.090um 1.190um 1.250um 2.510um
 paint m1
-box values 1.090um 2.180um 1.250um 2.440um
+box values 1.090um 2.210um 1.250um 2.810um
 paint m1
 box values 1.575um 1.045um 1.785um 1.335um
 paint m1
-box values 1.575um 2.165um 1.785um 2.455um
+box values 1.575um 2.365um 1.785um 2.655um
 paint m1
-box values 1.575um 5.105um 1.785um 5.395um
+box values 1.575um 4.905um 1.785um 5.195um
 paint m1
 box values 1.575um 6.225um 1.785um 6.515um
 paint m1
 box values 1.600um 0.860um 1.760um 1.320um
 paint m1
-box values 1.600um 2.180um 1.760um 2.640um
+box values 1.600um 2.210um 1.760um 2.810um
 paint m1
-box values 1.600um 4.920um 1.760um 5.380um
+box values 1.600um 4.750um 1.760um 5.350um
 paint m1
 box values 1.600um 6.240um 1.760um 6.700um
 paint m1
-box values 2.040um 2.640um 2.340um 2.940um
+box values 2.040um 3.040um 2.340um 3.340um
 paint m1
-box values 2.085um 5.105um 2.295um 5.395um
+box values 2.085um 4.905um 2.295um 5.195um
 paint m1
-box values 2.110um 5.120um 2.270um 5.380um
+box values 2.110um 4.750um 2.270um 5.350um
 paint m1
-box values 2.110um 5.250um 2.270um 6.370um
+box values 2.110um 5.050um 2.270um 6.370um
 paint m1
 box values 2.110um 6.240um 2.270um 6.500um
 paint m1
@@ -231,21 +239,21 @@ box values 0.560um 1.650um 0.760um 1.850um
 paint via1
 box values 0.560um 5.885um 0.760um 6.085um
 paint via1
-box values 1.070um 2.210um 1.270um 2.410um
+box values 1.070um 2.410um 1.270um 2.610um
 paint via1
-box values 1.070um 4.670um 1.270um 4.870um
+box values 1.070um 4.270um 1.270um 4.470um
 paint via1
 box values 1.580um 1.090um 1.780um 1.290um
 paint via1
-box values 1.580um 2.210um 1.780um 2.410um
+box values 1.580um 2.410um 1.780um 2.610um
 paint via1
-box values 1.580um 5.150um 1.780um 5.350um
+box values 1.580um 4.950um 1.780um 5.150um
 paint via1
 box values 1.580um 6.270um 1.780um 6.470um
 paint via1
-box values 2.090um 2.690um 2.290um 2.890um
+box values 2.090um 3.090um 2.290um 3.290um
 paint via1
-box values 2.090um 5.150um 2.290um 5.350um
+box values 2.090um 4.950um 2.290um 5.150um
 paint via1
 box values 2.600um 1.475um 2.800um 1.675um
 paint via1
@@ -255,13 +263,13 @@ paint via1
 # m2
 box values 0.560um 1.605um 0.760um 6.130um
 paint m2
-box values 1.070um 2.165um 1.270um 4.915um
+box values 1.070um 2.365um 1.270um 4.515um
 paint m2
-box values 1.580um 1.045um 1.780um 5.395um
+box values 1.580um 1.045um 1.780um 5.195um
 paint m2
-box values 1.580um 2.165um 1.780um 6.515um
+box values 1.580um 2.365um 1.780um 6.515um
 paint m2
-box values 2.090um 2.645um 2.290um 5.395um
+box values 2.090um 3.045um 2.290um 5.195um
 paint m2
 box values 2.600um 1.430um 2.800um 5.955um
 paint m2

@@ -21,15 +21,15 @@ box values 0.000um 3.630um 2.880um 3.930um
 paint nsd
 
 # ndiff
-box values 0.270um 0.940um 2.100um 1.440um
+box values 0.270um 0.840um 2.100um 1.440um
 paint ndiff
-box values 0.780um 6.120um 2.610um 6.620um
+box values 0.780um 6.120um 2.610um 6.720um
 paint ndiff
 
 # pdiff
-box values 0.780um 2.060um 1.590um 2.560um
+box values 0.780um 2.060um 1.590um 2.960um
 paint pdiff
-box values 1.290um 5.000um 2.100um 5.500um
+box values 1.290um 4.600um 2.100um 5.500um
 paint pdiff
 
 # poly
@@ -37,55 +37,55 @@ box values 0.270um 5.835um 0.570um 6.135um
 paint poly
 box values 0.355um 5.920um 1.250um 6.050um
 paint poly
-box values 0.610um 0.760um 0.740um 1.620um
+box values 0.610um 0.660um 0.740um 1.620um
 paint poly
 box values 0.610um 1.440um 0.740um 1.950um
 paint poly
 box values 0.610um 1.820um 1.250um 1.950um
 paint poly
-box values 0.780um 4.620um 1.080um 4.920um
+box values 0.780um 4.220um 1.080um 4.520um
 paint poly
-box values 0.865um 4.695um 1.760um 4.845um
+box values 0.865um 4.295um 1.760um 4.445um
 paint poly
-box values 1.035um 0.565um 1.335um 0.865um
+box values 1.035um 0.470um 1.335um 0.770um
 paint poly
-box values 1.120um 0.565um 1.250um 0.940um
+box values 1.120um 0.470um 1.250um 0.840um
 paint poly
-box values 1.120um 0.760um 1.250um 1.620um
+box values 1.120um 0.660um 1.250um 1.620um
 paint poly
-box values 1.120um 1.880um 1.250um 2.740um
+box values 1.120um 1.880um 1.250um 3.140um
 paint poly
-box values 1.120um 2.560um 1.250um 2.865um
+box values 1.120um 2.960um 1.250um 3.265um
 paint poly
-box values 1.120um 2.715um 2.015um 2.865um
+box values 1.120um 3.115um 2.015um 3.265um
 paint poly
 box values 1.120um 5.920um 1.250um 6.120um
 paint poly
-box values 1.120um 5.940um 1.250um 6.800um
+box values 1.120um 5.940um 1.250um 6.900um
 paint poly
-box values 1.545um 6.695um 1.845um 6.995um
+box values 1.545um 6.790um 1.845um 7.090um
 paint poly
-box values 1.630um 0.760um 1.760um 1.620um
+box values 1.630um 0.660um 1.760um 1.620um
 paint poly
 box values 1.630um 1.440um 1.760um 1.640um
 paint poly
 box values 1.630um 1.510um 2.525um 1.640um
 paint poly
-box values 1.630um 4.695um 1.760um 5.000um
+box values 1.630um 4.295um 1.760um 4.600um
 paint poly
-box values 1.630um 4.820um 1.760um 5.680um
+box values 1.630um 4.420um 1.760um 5.680um
 paint poly
 box values 1.630um 5.610um 2.270um 5.740um
 paint poly
-box values 1.630um 5.940um 1.760um 6.800um
+box values 1.630um 5.940um 1.760um 6.900um
 paint poly
-box values 1.630um 6.620um 1.760um 6.995um
+box values 1.630um 6.720um 1.760um 7.090um
 paint poly
-box values 1.800um 2.640um 2.100um 2.940um
+box values 1.800um 3.040um 2.100um 3.340um
 paint poly
 box values 2.140um 5.610um 2.270um 6.120um
 paint poly
-box values 2.140um 5.940um 2.270um 6.800um
+box values 2.140um 5.940um 2.270um 6.900um
 paint poly
 box values 2.310um 1.425um 2.610um 1.725um
 paint poly
@@ -131,43 +131,51 @@ box values 2.560um 3.700um 2.720um 3.860um
 paint nsc
 
 # ndc
-box values 0.340um 1.110um 0.500um 1.270um
+box values 0.340um 1.060um 0.500um 1.220um
 paint ndc
-box values 0.850um 1.110um 1.010um 1.270um
+box values 0.850um 1.060um 1.010um 1.220um
 paint ndc
-box values 0.850um 6.290um 1.010um 6.450um
+box values 0.850um 6.340um 1.010um 6.500um
 paint ndc
-box values 1.360um 1.110um 1.520um 1.270um
+box values 1.360um 1.060um 1.520um 1.220um
 paint ndc
-box values 1.360um 6.290um 1.520um 6.450um
+box values 1.360um 6.340um 1.520um 6.500um
 paint ndc
-box values 1.870um 1.110um 2.030um 1.270um
+box values 1.870um 1.060um 2.030um 1.220um
 paint ndc
-box values 1.870um 6.290um 2.030um 6.450um
+box values 1.870um 6.340um 2.030um 6.500um
 paint ndc
-box values 2.380um 6.290um 2.540um 6.450um
+box values 2.380um 6.340um 2.540um 6.500um
 paint ndc
 
 # pdc
-box values 0.850um 2.230um 1.010um 2.390um
+box values 0.850um 2.260um 1.010um 2.420um
 paint pdc
-box values 1.360um 2.230um 1.520um 2.390um
+box values 0.850um 2.600um 1.010um 2.760um
 paint pdc
-box values 1.360um 5.170um 1.520um 5.330um
+box values 1.360um 2.260um 1.520um 2.420um
 paint pdc
-box values 1.870um 5.170um 2.030um 5.330um
+box values 1.360um 2.600um 1.520um 2.760um
+paint pdc
+box values 1.360um 4.800um 1.520um 4.960um
+paint pdc
+box values 1.360um 5.140um 1.520um 5.300um
+paint pdc
+box values 1.870um 4.800um 2.030um 4.960um
+paint pdc
+box values 1.870um 5.140um 2.030um 5.300um
 paint pdc
 
 # pc
 box values 0.340um 5.905um 0.500um 6.065um
 paint pc
-box values 0.850um 4.690um 1.010um 4.850um
+box values 0.850um 4.290um 1.010um 4.450um
 paint pc
-box values 1.105um 0.635um 1.265um 0.795um
+box values 1.105um 0.540um 1.265um 0.700um
 paint pc
-box values 1.615um 6.765um 1.775um 6.925um
+box values 1.615um 6.860um 1.775um 7.020um
 paint pc
-box values 1.870um 2.710um 2.030um 2.870um
+box values 1.870um 3.110um 2.030um 3.270um
 paint pc
 box values 2.380um 1.495um 2.540um 1.655um
 paint pc
@@ -183,106 +191,106 @@ box values 0.270um 5.835um 0.570um 6.135um
 paint m1
 box values 0.340um 0.000um 0.500um 1.240um
 paint m1
-box values 0.340um 1.060um 0.500um 1.320um
+box values 0.340um 1.010um 0.500um 1.270um
 paint m1
-box values 0.780um 4.620um 1.080um 4.920um
+box values 0.780um 4.220um 1.080um 4.520um
 paint m1
-box values 0.825um 2.165um 1.035um 2.455um
+box values 0.825um 2.365um 1.035um 2.655um
 paint m1
-box values 0.850um 1.060um 1.010um 1.320um
+box values 0.850um 1.010um 1.010um 1.270um
 paint m1
-box values 0.850um 1.190um 1.010um 2.310um
+box values 0.850um 1.140um 1.010um 2.510um
 paint m1
-box values 0.850um 1.700um 2.030um 1.860um
+box values 0.850um 1.650um 2.030um 1.810um
 paint m1
-box values 0.850um 2.180um 1.010um 2.440um
+box values 0.850um 2.210um 1.010um 2.810um
 paint m1
-box values 0.850um 5.700um 2.030um 5.860um
+box values 0.850um 5.750um 2.030um 5.910um
 paint m1
-box values 0.850um 5.780um 1.010um 6.370um
+box values 0.850um 5.830um 1.010um 6.420um
 paint m1
-box values 0.850um 6.240um 1.010um 6.500um
+box values 0.850um 6.290um 1.010um 6.550um
 paint m1
-box values 1.035um 0.565um 1.335um 0.865um
+box values 1.035um 0.470um 1.335um 0.770um
 paint m1
-box values 1.335um 1.045um 1.545um 1.335um
+box values 1.335um 0.995um 1.545um 1.285um
 paint m1
-box values 1.335um 2.165um 1.545um 2.455um
+box values 1.335um 2.365um 1.545um 2.655um
 paint m1
-box values 1.335um 5.105um 1.545um 5.395um
+box values 1.335um 4.905um 1.545um 5.195um
 paint m1
-box values 1.335um 6.225um 1.545um 6.515um
+box values 1.335um 6.275um 1.545um 6.565um
 paint m1
-box values 1.360um 1.060um 1.520um 1.320um
+box values 1.360um 1.010um 1.520um 1.270um
 paint m1
-box values 1.360um 1.190um 1.520um 1.520um
+box values 1.360um 1.140um 1.520um 1.470um
 paint m1
-box values 1.360um 2.180um 1.520um 2.640um
+box values 1.360um 2.210um 1.520um 2.810um
 paint m1
-box values 1.360um 4.920um 1.520um 5.380um
+box values 1.360um 4.750um 1.520um 5.350um
 paint m1
-box values 1.360um 6.040um 1.520um 6.370um
+box values 1.360um 6.090um 1.520um 6.420um
 paint m1
-box values 1.360um 6.240um 1.520um 6.500um
+box values 1.360um 6.290um 1.520um 6.550um
 paint m1
-box values 1.545um 6.695um 1.845um 6.995um
+box values 1.545um 6.790um 1.845um 7.090um
 paint m1
-box values 1.800um 2.640um 2.100um 2.940um
+box values 1.800um 3.040um 2.100um 3.340um
 paint m1
-box values 1.845um 5.105um 2.055um 5.395um
+box values 1.845um 4.905um 2.055um 5.195um
 paint m1
-box values 1.870um 1.060um 2.030um 1.320um
+box values 1.870um 1.010um 2.030um 1.270um
 paint m1
-box values 1.870um 1.190um 2.030um 1.780um
+box values 1.870um 1.140um 2.030um 1.730um
 paint m1
-box values 1.870um 5.120um 2.030um 5.380um
+box values 1.870um 4.750um 2.030um 5.350um
 paint m1
-box values 1.870um 5.250um 2.030um 6.370um
+box values 1.870um 5.050um 2.030um 6.420um
 paint m1
-box values 1.870um 6.240um 2.030um 6.500um
+box values 1.870um 6.290um 2.030um 6.550um
 paint m1
 box values 2.310um 1.425um 2.610um 1.725um
 paint m1
-box values 2.380um 6.240um 2.540um 6.500um
+box values 2.380um 6.290um 2.540um 6.550um
 paint m1
 box values 2.380um 6.320um 2.540um 7.560um
 paint m1
 
 # via1
-box values 0.830um 2.210um 1.030um 2.410um
+box values 0.830um 2.410um 1.030um 2.610um
 paint via1
-box values 0.830um 4.670um 1.030um 4.870um
+box values 0.830um 4.270um 1.030um 4.470um
 paint via1
-box values 1.340um 1.090um 1.540um 1.290um
+box values 1.340um 1.040um 1.540um 1.240um
 paint via1
-box values 1.340um 2.210um 1.540um 2.410um
+box values 1.340um 2.410um 1.540um 2.610um
 paint via1
-box values 1.340um 5.150um 1.540um 5.350um
+box values 1.340um 4.950um 1.540um 5.150um
 paint via1
-box values 1.340um 6.270um 1.540um 6.470um
+box values 1.340um 6.320um 1.540um 6.520um
 paint via1
-box values 1.850um 2.690um 2.050um 2.890um
+box values 1.850um 3.090um 2.050um 3.290um
 paint via1
-box values 1.850um 5.150um 2.050um 5.350um
+box values 1.850um 4.950um 2.050um 5.150um
 paint via1
 
 # m2
-box values 0.830um 2.165um 1.030um 4.915um
+box values 0.830um 2.365um 1.030um 4.515um
 paint m2
-box values 1.340um 1.045um 1.540um 5.395um
+box values 1.340um 0.995um 1.540um 5.195um
 paint m2
-box values 1.340um 2.165um 1.540um 6.515um
+box values 1.340um 2.365um 1.540um 6.565um
 paint m2
-box values 1.850um 2.645um 2.050um 5.395um
+box values 1.850um 3.045um 2.050um 5.195um
 paint m2
 
 # ports
-box values 1.105um 0.635um 1.265um 0.795um
+box values 1.105um 0.540um 1.265um 0.700um
 label A FreeSans 0.1um 0 0 0 c metal1
 port make 1
 port use signal
 port class input
-box values 1.615um 6.765um 1.775um 6.925um
+box values 1.615um 6.860um 1.775um 7.020um
 label AB FreeSans 0.1um 0 0 0 c metal1
 port make 2
 port use signal

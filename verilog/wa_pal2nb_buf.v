@@ -19,18 +19,18 @@ module wa_pal2nb_buf (Y, YB, A, AB, PCy);
   assign YB = ~IQ & PCy;
 
   specify
-    (posedge PCy => (Y +: A)) = 0.1121;
-    (negedge PCy => (Y +: 1'b0)) = 0.1168;
-    (posedge PCy => (YB +: AB)) = 0.1121;
-    (negedge PCy => (YB +: 1'b0)) = 0.1168;
-    $setup (posedge A, posedge PCy, -1.5226);
-    $hold (negedge PCy, posedge A, -1.6788);
-    $setup (negedge A, posedge PCy, -1.5226);
-    $hold (negedge PCy, negedge A, -1.6788);
-    $setup (posedge AB, posedge PCy, -1.5226);
-    $hold (negedge PCy, posedge AB, -1.6788);
-    $setup (negedge AB, posedge PCy, -1.5226);
-    $hold (negedge PCy, negedge AB, -1.6788);
+    (posedge PCy => (Y +: A)) = 0.0898;
+    (negedge PCy => (Y +: 1'b0)) = 0.0895;
+    (posedge PCy => (YB +: AB)) = 0.0898;
+    (negedge PCy => (YB +: 1'b0)) = 0.0895;
+    $setup (posedge A, posedge PCy, -1.1322);
+    $hold (negedge PCy, posedge A, -1.3469);
+    $setup (negedge A, posedge PCy, -1.1322);
+    $hold (negedge PCy, negedge A, -1.3469);
+    $setup (posedge AB, posedge PCy, -1.1322);
+    $hold (negedge PCy, posedge AB, -1.3469);
+    $setup (negedge AB, posedge PCy, -1.1322);
+    $hold (negedge PCy, negedge AB, -1.3469);
   endspecify
 endmodule
 `endcelldefine

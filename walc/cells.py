@@ -628,14 +628,20 @@ CELLS = {cell.name: cell for cell in (
     buffer("wa_pal2n_buf", "PAL-2N buffer", "pal2n", sites=6,
            input_width=500, pmos_width=500),
     # Two more Metal2 crossings (A and AB) take one more site, so that the
-    # cell keeps Metal2 clear of its sides.
+    # cell keeps Metal2 clear of its sides. The 0.9 um PMOS hold a 1 on
+    # 20 fF within 0.1 vdd of PCy up to 200 MHz at typ_1p20V_25C as the
+    # output stage of the PAL-2NF1 chain, where 0.5 um failed (the bench
+    # report of the WALC cells, Section 3).
     buffer("wa_pal2nb_buf", "PAL-2NB buffer", "pal2nb", sites=7,
-           input_width=500, pmos_width=500),
-    # N5 and N6 share the input NMOS diffusion and so its 0.5 um finger. A
-    # 0.3 um finger there would step the diffusion beside a shared contact,
-    # 40 nm from the feedback gate's end cap where the kit asks 70 nm.
+           input_width=500, pmos_width=900),
+    # N5 and N6 share the input NMOS diffusion and so its finger. A 0.3 um
+    # finger there would step the diffusion beside a shared contact, 40 nm
+    # from the feedback gate's end cap where the kit asks 70 nm. The widths
+    # are the largest that six sites draw in one finger, 0.6 um NMOS and
+    # 0.9 um PMOS, which the loaded fifth stage of the PAL-2NF2 chain needs
+    # at 100 MHz and mos_ss 125 C (the bench report, Section 3).
     buffer("wa_pal2nf_buf_1", "PAL-2NF buffer", "pal2nf", sites=6,
-           input_width=500, pmos_width=500, feedback_width=500),
+           input_width=600, pmos_width=900, feedback_width=600),
     mux("wa_pal2n_mux2", "PAL-2N 2:1 multiplexer", sites=8, width=500, pmos_width=500),
     mux_f("wa_pal2nf_mux2", "PAL-2NF 2:1 multiplexer", sites=17, width=500, pmos_width=500,
           feedback_width=300),

@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from walc import cells, characterise, kit, layout, lef, liberty, magic, spice, verilog
+from walc import cells, chain, characterise, kit, layout, lef, liberty, magic, spice, verilog
 from walc.raw import RawError
 
 
@@ -26,7 +26,8 @@ CELL_ERRORS = (cells.CellError, layout.LayoutError, magic.MagicError, lef.LefErr
                kit.KitError)
 
 # errors of characterisation and models
-MODEL_ERRORS = (characterise.CharacteriseError, spice.SpiceError, liberty.LibertyError, RawError)
+MODEL_ERRORS = (characterise.CharacteriseError, spice.SpiceError, liberty.LibertyError, RawError,
+                chain.ChainError)
 
 
 def cores():
@@ -68,6 +69,10 @@ def command_cells(arguments):
                 failed.append(name)
     if failed:
         raise BuildError(f"{len(failed)} of {len(selected)} cells failed: {' '.join(failed)}")
+
+
+def command_benches(arguments):
+    print(chain.write_deck(Path(arguments.build) / "benches", arguments.kit))
 
 
 def command_tcl(arguments):
@@ -114,12 +119,13 @@ VERILOG_CORNER = "typ_1p20V_25C"
 VIEWS = (("tcl", "{cell}.tcl"), ("lef", "{cell}.lef"))
 MODEL_VIEWS = (("verilog", "{cell}.v"),)
 SITE  = Path("lef") / "walc_site.lef"
+BENCHES = (Path("benches") / "chain.sp",)
 
 
 def command_update(arguments):
     """Copy the built views of the library's cells over the committed ones."""
     build = Path(arguments.build)
-    copies = [(build / SITE, SITE)]
+    copies = [(build / SITE, SITE)] + [(build / deck, deck) for deck in BENCHES]
     for cell in cells.CELLS.values():
         for folder, pattern in VIEWS + (MODEL_VIEWS if cell.model else ()):
             name = pattern.format(cell=cell.name)
@@ -129,7 +135,7 @@ def command_update(arguments):
         copies.append((build / name, name))
     missing = [str(source) for source, _ in copies if not source.is_file()]
     if missing:
-        raise UsageError(f"not built: {', '.join(missing)}; run 'walc cells' first")
+        raise UsageError(f"not built: {', '.join(missing)}; run 'make' first")
     for source, committed in copies:
         committed.parent.mkdir(exist_ok=True)
         shutil.copyfile(source, committed)
@@ -169,6 +175,9 @@ def parser():
     sub = commands.add_parser("verilog", help="Verilog models from the typical Liberty")
     sub.add_argument("cells", nargs="*")
     sub.set_defaults(run=command_verilog)
+
+    sub = commands.add_parser("benches", help="write the bench decks")
+    sub.set_defaults(run=command_benches)
 
     sub = commands.add_parser("update", help="copy built views to the committed folders")
     sub.set_defaults(run=command_update)

@@ -87,7 +87,7 @@ The devices are listed in the following table. Every device has one finger.
      - VSS
    * - MP1
      - sg13_lv_pmos
-     - 0.50
+     - 0.90
      - 0.13
      - Y
      - YB
@@ -95,7 +95,7 @@ The devices are listed in the following table. Every device has one finger.
      - VDD
    * - MP2
      - sg13_lv_pmos
-     - 0.50
+     - 0.90
      - 0.13
      - YB
      - Y
@@ -118,7 +118,10 @@ The devices are listed in the following table. Every device has one finger.
      - VSS
      - VSS
 
-Both tables are read from cdl/wa_pal2nb_buf.cdl.
+Both tables are read from cdl/wa_pal2nb_buf.cdl. The PMOS are 0.9 um wide
+so that the cell can end a chain on 20 fF. With 0.5 um PMOS its held 1 lay
+more than 0.1 vdd below PCy at 200 MHz and typ_1p20V_25C as the output stage
+of the PAL-2NF1 chain (the bench report of the WALC cells, Section 4).
 
 
 3. Area
@@ -226,34 +229,34 @@ PCy slews (20 % to 80 %).
      - slow_1p08V_m40C
    * - cell_rise
      - 0.51 ns
-     - 0.086526
-     - 0.14514
-     - 0.22123
+     - 0.073787
+     - 0.12347
+     - 0.19104
    * - cell_rise
      - 8.2 ns
-     - 0.1121
-     - 0.25091
-     - 1.1797
+     - 0.08983
+     - 0.19752
+     - 0.99237
    * - cell_rise
      - 205 ns
-     - 0.11496
-     - 0.2684
-     - 2.9844
+     - 0.090242
+     - 0.20143
+     - 2.3341
    * - cell_fall
      - 0.51 ns
-     - 0.091159
-     - 0.14443
-     - 0.20681
+     - 0.07255
+     - 0.12113
+     - 0.19302
    * - cell_fall
      - 8.2 ns
-     - 0.11681
-     - 0.2647
-     - 1.1333
+     - 0.089512
+     - 0.19318
+     - 0.9993
    * - cell_fall
      - 205 ns
-     - 0.11513
-     - 0.269
-     - 3.2183
+     - 0.090171
+     - 0.20118
+     - 2.311
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -273,29 +276,29 @@ so a fall of A has the constraints of a rise.
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - Setup of A (ns)
-     - -1.5226
-     - -1.5421
-     - -1.4836
+     - -1.1322
+     - -1.1322
+     - -1.2298
    * - Hold of A (ns)
-     - -1.6788
-     - -2.0692
-     - -3.6699
+     - -1.3469
+     - -1.7764
+     - -3.4747
    * - Capacitance of A (fF)
-     - 2.5514
-     - 2.4796
-     - 2.4839
+     - 2.5007
+     - 2.4274
+     - 2.4321
    * - Capacitance of AB (fF)
-     - 2.5514
-     - 2.4796
-     - 2.484
+     - 2.5006
+     - 2.4274
+     - 2.4321
    * - Capacitance of PCy (fF)
-     - 5.6402
-     - 5.7227
-     - 5.6526
+     - 6.4865
+     - 6.6
+     - 6.4994
    * - cell_leakage_power (pW)
-     - 50.149
-     - 285.64
-     - 2.07
+     - 62.678
+     - 463.52
+     - 2.5781
    * - max_capacitance of Y, YB (fF)
      - 20
      - 20
@@ -319,9 +322,9 @@ its top, AB stays low, and each output carries 5 fF.
 .. image:: img/wa_pal2nb_buf_cycle.png
    :alt: PCy, A and AB above, Y and YB below, against time in ns
 
-Y rises with PCy and holds while A falls. In this run Y crosses 50 % 0.11 ns
-after PCy on the rise and 0.10 ns after it on the fall, against 0.11 ns and
-0.12 ns in the cell_rise and cell_fall tables. With A low, only MP1
-discharges Y, so Y is left at 0.24 V at the end of the run, 10 ns after PCy
+Y rises with PCy and holds while A falls. In this run Y crosses 50 % 0.09 ns
+after PCy on the rise and 0.05 ns after it on the fall, against 0.09 ns and
+0.09 ns in the cell_rise and cell_fall tables. With A low, only MP1
+discharges Y, so Y is left at 0.19 V at the end of the run, 10 ns after PCy
 has reached 0 V. YB floats once A has turned MN4 off, and it is pulled to
--0.20 V as A and PCy fall.
+-0.23 V as A and PCy fall.

@@ -60,8 +60,8 @@ The pins are given in the following table.
      - supply
      - ground, sources of the clamps and body of the NMOS
 
-The devices are listed in the following table. Every device is an
-sg13_lv_nmos or sg13_lv_pmos of one finger, W = 0.50 um and L = 0.13 um.
+The devices are listed in the following table. Every device has one
+finger and L = 0.13 um. The NMOS are 0.60 um wide and the PMOS 0.90 um.
 
 .. list-table::
    :header-rows: 1
@@ -98,11 +98,15 @@ sg13_lv_nmos or sg13_lv_pmos of one finger, W = 0.50 um and L = 0.13 um.
      - PCy
      - VSS
 
-Both tables are read from cdl/wa_pal2nf_buf_1.cdl. The feedback NMOS carry
-only the residual charge of their node and could be narrower. They share the
-diffusion of MN1 and MN2 and therefore its 0.50 um finger, because a narrower
-finger would step the diffusion beside the shared PCy contact, closer to the
-feedback gate than the kit allows (the cell template, Section 3).
+Both tables are read from cdl/wa_pal2nf_buf_1.cdl. The feedback NMOS share
+the diffusion of MN1 and MN2 and therefore its 0.60 um finger, because a
+narrower finger would step the diffusion beside the shared PCy contact,
+closer to the feedback gate than the kit allows (the cell template,
+Section 3). The widths are the largest that six sites draw in one finger.
+They were set by the chain bench, where the stage drives 20 fF as the fifth
+stage of the PAL-2NF2 chain and, with 0.5 um devices, did not hold its 1
+within 0.1 vdd of PCy at 100 MHz and mos_ss, 125 C (the bench report of the
+WALC cells, Section 4).
 
 
 3. Area
@@ -150,34 +154,34 @@ of an 8.2 ns edge on both A and PCy (a 25 MHz clock).
      - slow_1p08V_m40C
    * - cell_rise
      - 0.51 ns
-     - 0.14032
-     - 0.23449
-     - 0.42153
+     - 0.12464
+     - 0.20581
+     - 0.37826
    * - cell_rise
      - 8.2 ns
-     - 0.12945
-     - 0.31561
-     - 2.462
+     - 0.097557
+     - 0.24125
+     - 2.2686
    * - cell_rise
      - 205 ns
-     - 0.13165
-     - 0.30608
-     - 3.4043
+     - 0.097076
+     - 0.21628
+     - 2.4316
    * - cell_fall
      - 0.51 ns
-     - 0.097382
-     - 0.1512
-     - 0.21204
+     - 0.074042
+     - 0.12016
+     - 0.18684
    * - cell_fall
      - 8.2 ns
-     - 0.13265
-     - 0.29405
-     - 1.1795
+     - 0.095782
+     - 0.20485
+     - 0.98111
    * - cell_fall
      - 205 ns
-     - 0.13179
-     - 0.30646
-     - 3.609
+     - 0.096965
+     - 0.21564
+     - 2.388
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -195,37 +199,37 @@ following table.
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - Setup of A (ns)
-     - 0.80036
-     - 0.78084
-     - 0.60515
+     - 0.97604
+     - 0.99556
+     - 0.89796
    * - Hold of A (ns)
-     - -0.64419
-     - -0.58563
-     - -0.15617
+     - -0.80036
+     - -0.80036
+     - -0.33185
    * - Capacitance of A (fF)
-     - 0.83085
-     - 0.79913
-     - 0.79658
+     - 0.97194
+     - 0.93876
+     - 0.93152
    * - Capacitance of AB (fF)
-     - 0.82661
-     - 0.78804
-     - 0.79062
+     - 0.9668
+     - 0.91897
+     - 0.92407
    * - Capacitance of Z (fF)
-     - 0.89565
-     - 0.8643
-     - 0.86047
+     - 1.0246
+     - 0.99195
+     - 0.98302
    * - Capacitance of ZB (fF)
-     - 0.90025
-     - 0.86397
-     - 0.86626
+     - 1.03
+     - 0.98676
+     - 0.9897
    * - Capacitance of PCy (fF)
-     - 6.8726
-     - 6.952
-     - 6.8143
+     - 8.2919
+     - 8.4147
+     - 8.1959
    * - cell_leakage_power (pW)
-     - 49.429
-     - 320.88
-     - 1.6122
+     - 70.704
+     - 529.12
+     - 2.4337
    * - max_capacitance of Y, YB (fF)
      - 20
      - 20

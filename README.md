@@ -19,15 +19,17 @@ drawn cell and runs Magic in batch to make its layout, GDS and LEF under
 build/. It then extracts each cell with `signoff extract`, characterises the
 extracted netlists with ngspice at the three corners (`walc characterise`,
 Liberty under build/lib/) and writes the Verilog models from the typical
-Liberty (`walc verilog`, under build/verilog/).
+Liberty (`walc verilog`, under build/verilog/), and writes the bench decks
+(`walc benches`, under build/benches/).
 `make test` runs the unit tests and then the whole sign-off run,
-`signoff run signoff/walc.toml`. A cell is signed off only when the last line
+`signoff run signoff/walc.toml`, which also runs the chain bench on the
+extracted netlists. A cell is signed off only when the last line
 of that run reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item
 stands in signoff/pending with its reason.
 
 After a change to a cell description, `make update` copies the built Tcl,
-LEF, Liberty and Verilog over the committed views, which sign-off compares
-with every build.
+LEF, Liberty, Verilog and bench decks over the committed views, which
+sign-off compares with every build.
 
 ## 2. Tools
 
@@ -36,9 +38,9 @@ $PDK_ROOT.
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 | the `walc` package, which draws and characterises the cells (numpy; matplotlib for the datasheet plots) |
+| Python 3.11 | the `walc` package, which draws and characterises the cells and reads the bench runs (numpy; matplotlib for the plots) |
 | Magic 8.3 | layout, GDS and LEF from the generated Tcl |
-| ngspice | characterisation, and simulation under sign-off |
+| ngspice | characterisation, and the benches under sign-off |
 | KLayout, Netgen | run by sign-off for DRC and LVS |
 | `signoff` | the project's sign-off command (`signoff help`) |
 
@@ -63,6 +65,13 @@ lib/walc_slow_1p08V_m40C.lib. The tables of values in the datasheets are
 printed from those files by `python -m walc.tables CELL`. The two
 multiplexers are open at slow_1p08V_m40C (their datasheets, Section 6).
 
+The chain bench runs the buffers in the paper's five-stage shift registers
+beside five sg13g2_buf_1 at the same data rate (the bench report of the
+WALC cells, in doc/). In the signoff run of issue 12 the PAL-2NF2
+chain worked up to 200 MHz at typ_1p20V_25C, 100 MHz at mos_ss and 125 C
+and 50 MHz at mos_ss and -40 C, and at 10 MHz it took 0.032 of the energy
+per cycle and stage of the CMOS chain.
+
 The other cells of release 1 and 2 are listed in signoff/walc.toml and stand
 in signoff/pending until they are drawn.
 
@@ -78,6 +87,7 @@ The source folders are given in the following table.
 | lef/ | generated LEF abstracts and the site |
 | lib/ | generated Liberty, one file for each corner |
 | verilog/ | generated behavioural Verilog, one for each cell |
+| benches/ | generated ngspice bench decks, run by sign-off |
 | signoff/ | sign-off configuration, the specification's limits and the open items |
 | doc/ | template, design review record, CI time budget and cell datasheets (doc/cells/) |
 | tests/ | unit tests, with their inputs in tests/cases |
@@ -93,4 +103,5 @@ The project keeps the following documents beside the code.
 | Design review record | doc/ | every finding against the plan, its fix and what covers it |
 | CI time budget | doc/ | core-minutes by step, and the measured CI runs |
 | Cell datasheets | doc/cells/ | function, pins, devices, model and arcs of each characterised cell |
+| Bench report of the WALC cells | doc/ | the chain bench, its figures at every clock and corner, and the sizing it set |
 | Schematic sizing study of the WALC buffer stages | study/sizing/ | widths of the buffer stages and the runs behind them |
