@@ -299,8 +299,8 @@ The first runs of the bench, with every device of the three buffers at
 0.5 um, found the fifth stage unable to hold its 1 on 20 fF. The stage of
 PAL-2NF2 failed at 100 MHz and mos_ss 125 C, with its held 1 0.132 V below
 the clock against the 0.108 V that Works allows, and at -40 C by 0.39 V.
-Every failing point from 100 MHz at 125 C and from 200 MHz at typ_1p20V_25C
-was in the fifth stage.
+At 100 MHz and 200 MHz at 125 C, at 100 MHz at -40 C and at 200 MHz and
+400 MHz at typ_1p20V_25C only the fifth stage failed.
 
 The widths were tried on scratch copies of the library at commit 2a948a8,
 each drawn, extracted by ``signoff extract`` and run through the chain
@@ -345,11 +345,12 @@ the following table, with the fifth stage of PAL-2NF2 at 100 MHz.
      - 1 / 0
 
 None of the widths that the cell template draws makes the loaded stage work
-at -40 C and 100 MHz, and the eight-site cell gained little over the
-six-site one at 4/3 of its area. wa_pal2nf_buf_1 therefore takes
-0.6 / 0.9 / 0.6 um in its six sites, and wa_pal2nb_buf takes 0.9 um PMOS in
-its seven sites, which made PAL-2NF1 work at 200 MHz at typ_1p20V_25C and at
-100 MHz at -40 C. Neither cell grew. The cost in energy is given in the
+at -40 C and 100 MHz. The eight-site cell lagged the clock less there, but
+still failed, with a higher logic-0 level, at 4/3 of the area.
+wa_pal2nf_buf_1 therefore takes 0.6 / 0.9 / 0.6 um in its six sites, and
+wa_pal2nb_buf takes 0.9 um PMOS in its seven sites. With both changes
+PAL-2NF1 works at 200 MHz at typ_1p20V_25C and at 100 MHz at -40 C, where it
+failed before. Neither cell grew. The cost in energy is given in the
 following table, from the run with 0.5 um everywhere (``signoff sim`` on
 commit 2a948a8 with the bench added) and the signoff run of issue 12.
 

@@ -105,6 +105,17 @@ pinned to two cores of the same machine with taskset.
      - 2571 s
      - 141 s
      - 2712 s
+   * - commit @COMMIT@, the chain bench added and two buffers resized,
+       @TESTS@ unit tests
+     - 6
+     - @B6@
+     - @T6@
+     - @TOT6@
+   * - the same, pinned to 2 cores
+     - 2
+     - @B2@
+     - @T2@
+     - @TOT2@
 
 In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
 ``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
@@ -162,3 +173,12 @@ cell still have to fit, so the characterisation of the multiplexers must be
 cut again before the benches are added (issues 12 and 13). The unit tests and
 the signoff run took 53 s together in the 8-core run, and the faults check,
 which plants the two faults, took 11 s of it (24 s in the 2-core run).
+
+The chain bench of issue 12 runs 18 times under ``signoff run``, once for
+each clock and condition, and each run of about 80 s simulates the three
+adiabatic chains and the CMOS chain together. In the 8-core signoff run of
+issue 12 the spec check took 287 s, the bench's 18 runs about 25
+core-minutes, and the faults check 282 s, most of it the six runs of
+chain_agreement_typ that the fault returned_charge_counted simulates again.
+@BENCH_RUNS@
+

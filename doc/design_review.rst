@@ -151,8 +151,8 @@ WALC architecture.
      - Partly covered. CI prints the time of each step and the measured
        times are recorded (the CI time budget, Section 2). The chain bench
        runs once, under signoff run, and the fault returned_charge_counted
-       simulates only the row chain_agreement_typ. The mux bench is pending,
-       issue 13.
+       simulates one run of it, the row chain_agreement_typ_100MHz. The mux
+       bench is pending, issue 13.
    * - 8
      - F = IN1 S + IN2 SB is symmetric in IN1 and S, and a swap inside the F
        branch changes nothing. A swap of the pins alone changes YB in only
