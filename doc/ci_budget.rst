@@ -105,17 +105,12 @@ pinned to two cores of the same machine with taskset.
      - 2571 s
      - 141 s
      - 2712 s
-   * - commit @COMMIT@, the chain bench added and two buffers resized,
-       @TESTS@ unit tests
+   * - commit 0404546, the chain bench added and two buffers resized,
+       287 unit tests, pinned to six cores
      - 6
-     - @B6@
-     - @T6@
-     - @TOT6@
-   * - the same, pinned to 2 cores
-     - 2
-     - @B2@
-     - @T2@
-     - @TOT2@
+     - 2253 s
+     - 620 s
+     - 2873 s
 
 In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
 ``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
@@ -175,10 +170,21 @@ the signoff run took 53 s together in the 8-core run, and the faults check,
 which plants the two faults, took 11 s of it (24 s in the 2-core run).
 
 The chain bench of issue 12 runs 18 times under ``signoff run``, once for
-each clock and condition, and each run of about 80 s simulates the three
-adiabatic chains and the CMOS chain together. In the 8-core signoff run of
-issue 12 the spec check took 287 s, the bench's 18 runs about 25
-core-minutes, and the faults check 282 s, most of it the six runs of
-chain_agreement_typ that the fault returned_charge_counted simulates again.
-@BENCH_RUNS@
+each clock and condition, and each run simulates the three adiabatic chains
+and the CMOS chain together. In the 6-core run of commit 0404546 the 18 runs
+took 1388 s of job time (77 s each, 23 core-minutes), the spec check 301 s
+and the faults check 252 s, most of it six runs of chain_agreement_typ that
+the fault returned_charge_counted simulated again. The fault now simulates
+one run (the row chain_agreement_typ_100MHz).
 
+The machine was slower in that run, in which a 2-core run of the same
+commit used the other two cores, than in the run of commit 3436943. The
+characterisation jobs of the same five cells took 10334 s of job time
+against 5440 s, although only the two resized buffers changed. The 2-core
+time is therefore estimated from the 2-core run of commit 3436943 (2712 s)
+with the new work added at the speed measured here: the bench's 1388 s of
+job time on two cores (694 s), one fault run (80 s) and the new unit tests
+(about 50 s). That gives about 3540 s, 59 minutes of the 60 that CI may
+take. The estimate leaves no room for the mux bench, the converter and the
+routed block, so the characterisation of the multiplexers must be cut
+before they are added (issue 20).
