@@ -111,6 +111,11 @@ pinned to two cores of the same machine with taskset.
      - 2253 s
      - 620 s
      - 2873 s
+   * - the same, pinned to the other 2 cores at the same time
+     - 2
+     - 5955 s
+     - 1298 s
+     - 7253 s
 
 In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
 ``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
@@ -177,11 +182,13 @@ and the faults check 252 s, most of it six runs of chain_agreement_typ that
 the fault returned_charge_counted simulated again. The fault now simulates
 one run (the row chain_agreement_typ_100MHz).
 
-The machine was slower in that run, in which a 2-core run of the same
-commit used the other two cores, than in the run of commit 3436943. The
-characterisation jobs of the same five cells took 10334 s of job time
-against 5440 s, although only the two resized buffers changed. The 2-core
-time is therefore estimated from the 2-core run of commit 3436943 (2712 s)
+The machine was slower in those two runs, which ran side by side on
+disjoint cores, than in the runs of commit 3436943. The characterisation
+jobs of the same five cells took 10334 s of job time against 5440 s in the
+6-core run, although only the two resized buffers changed, and the 2-core
+build took 5955 s against 2571 s. The 2-core run took 7253 s (121 minutes)
+in all, with 807 s in the spec check. The 2-core time at the speed of the
+recorded runs is therefore estimated from the 2-core run of commit 3436943 (2712 s)
 with the new work added at the speed measured here: the bench's 1388 s of
 job time on two cores (694 s), one fault run (80 s) and the new unit tests
 (about 50 s). That gives about 3540 s, 59 minutes of the 60 that CI may
