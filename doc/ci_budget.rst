@@ -195,3 +195,14 @@ job time on two cores (694 s), one fault run (80 s) and the new unit tests
 take. The estimate leaves no room for the mux bench, the converter and the
 routed block, so the characterisation of the multiplexers must be cut
 before they are added (issue 20).
+
+The pipeline screen of issue 18 runs 21 times under ``signoff run``, once for
+each corner and clock, and each run simulates the lanes of all five drawn
+cells together. In the signoff run of issue 18 on 8 cores the 21 runs took
+1525 s of job time (73 s each, 25 core-minutes) beside the 18 runs of the
+chain bench (1501 s), and the whole ``signoff run`` took 517 s. The screen
+adds no run to the characterisation, which keeps one history (the design
+review record, finding R3). On 2 cores the screen adds about 760 s to the
+estimate of 3540 s above, about 4300 s (72 minutes) in all, so the cut of
+the multiplexer characterisation (issue 20) must now also make room for the
+screen.

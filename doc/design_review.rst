@@ -581,7 +581,85 @@ and B3 and B4 are open.
      - read, no test
 
 
-8. Open rows
+8. Findings of the pipeline screen
+----------------------------------
+
+The review of the pipeline-history change to the WALC architecture, Section
+7, gave findings R1 to R5, and building the screen gave S1 and S2. They are
+listed in the following table with the run or test that covers each. R4 is
+open until wa_c2a_in is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - R1
+     - Tables taken after the slowest history of a pipeline would fail the
+       arcs check, which simulates every table point again after its own
+       fast earlier pulse and its own input ramps, within 5% or 2 ps.
+     - The characteriser keeps the arcs check's stimulus, and the pipeline
+       history is judged by a separate screen (Section 7 of the
+       architecture).
+     - arcs of every drawn cell and the screen rows (signoff run of issue
+       18)
+   * - R2
+     - Liberty has no form for "never enters a table". Removing failing
+       points would leave wa_pal2n_buf with no arc at slow_1p08V_m40C, a
+       hole in a grid cannot be written, and a trimmed index lets OpenSTA
+       extrapolate into the failing region.
+     - Tables keep their full grid. The highest working clock of each cell
+       and corner stands in its datasheet and every failing row on the
+       pending list. Every drawn cell works at 1 MHz at every corner, so no
+       cell lacks a working point and no PCy transition limit is needed
+       (S1 for the fast side).
+     - the screen rows and their pending rows (signoff run of issue 18)
+   * - R3
+     - A second history in the characteriser would double its time, and
+       release 2 would no longer fit the CI.
+     - The screen is one deck of every cell, 21 runs in all, and the
+       characteriser keeps one history.
+     - the screen's share of the CI run of issue 18 (the CI time budget,
+       Section 2)
+   * - R4
+     - A pipeline pulse on a CMOS input of wa_c2a_in makes its inverter
+       raise AB in the middle of the hold.
+     - CMOS inputs are driven by a kit-cell edge held from before PCy
+       rises to the end of the hold window.
+     - pending: the characterisation of wa_c2a_in (release 2)
+   * - R5
+     - A held 0 of 0.2 V passes the 30% end-level rule of the table
+       searches and fails Works (0.108 V at 1.08 V).
+     - The screen is judged by Works and the logic-0 level of Section 8
+       of the architecture, and the 30% rule stays with the table
+       searches, which the arcs check simulates again.
+     - test_held_zero_between_works_and_the_end_level_rule_fails
+   * - S1
+     - The highest clock cannot be carried as a Liberty limit that
+       OpenSTA checks. Liberty bounds a slew only from above, and a
+       minimum_period group on PCy is read but not checked, because PCy
+       also drives Y and YB by a combinational_fall arc (OpenSTA 3.1, the
+       same group checked on a copy without that arc).
+     - The highest working clock stands in each datasheet. The Liberty
+       carries no limit for it.
+     - test_highest_clock_is_checked_by_static_timing, a listed miss
+       (xfail)
+   * - S2
+     - Under the light load (the receiver and 1 fF) the output of a PAL-2NF
+       cell that holds 0 rises while PCy rises, before the other output
+       wins. Wherever the cells work it reached 0.085 V to 0.149 V in
+       wa_pal2nf_buf_1 and 0.095 V to 0.198 V in wa_pal2nf_mux2, where
+       20 fF kept it below 0.06 V and 0.09 V.
+     - Open. The logic-0 rows of both cells stand on the pending list
+       with their values.
+     - pending rows of screen_pal2nf_buf_1_logic0 and
+       screen_pal2nf_mux2_logic0 (signoff run of issue 18)
+
+
+9. Open rows
 ------------
 
 Each row that no test or run covers yet stands on the project's pending list

@@ -229,3 +229,55 @@ def test_spans_line_up_with_the_columns():
     assert {index for index, char in enumerate(underline) if char == " "} == {5, 6, 21, 22}
     assert {5, 6, 21, 22} < gaps
     assert spans.split("  ")[0] == "Clock"
+
+
+# ------------------------------------------------------------------------
+# screen tables
+# ------------------------------------------------------------------------
+
+SCREEN = Path(__file__).parent / "cases" / "benchdoc" / "screen"
+
+
+@pytest.fixture
+def screened(tmp_path):
+    for log in sorted(SCREEN.glob("*/post.txt")):
+        run = tmp_path / "screen" / log.parent.name
+        run.mkdir(parents=True)
+        shutil.copyfile(log, run / benchdoc.POST_LOG)
+    return Sweep(tmp_path / "screen")
+
+
+def rows(text, first):
+    return [line.split() for line in text.splitlines() if line.split()[:1] == [first]]
+
+
+def test_screen_working_clocks(screened):
+    """Both loads, the light load and the drivers each stop at their own first failure."""
+    text = benchdoc.screen_working(screened, "wa_pal2nf_buf_1")
+    assert rows(text, "typ_1p20V_25C") == [["typ_1p20V_25C", "25", "C", "50", "100", "100"]]
+    assert rows(text, "slow_1p08V_m40C") == [["slow_1p08V_m40C", "-40", "C", "none", "50", "50"]]
+
+
+def test_screen_table_gives_works_and_level(screened):
+    text = benchdoc.screen_table(screened, "wa_pal2nf_buf_1")
+    assert rows(text, "10") == [["10", "1", "0.060", "0", "0.160"]]
+    assert rows(text, "100") == [["100", "0", "0.150", "0", "0.250"]]
+
+
+def test_unscreened_cell_fails(screened):
+    with pytest.raises(BenchDocError, match="wa_unknown_buf"):
+        benchdoc.screen_tables(screened, "wa_unknown_buf")
+
+
+def test_screen_figure_missing_fails(screened, tmp_path):
+    log = tmp_path / "screen" / "typ_1p20V_25C_freq_50000000.0" / benchdoc.POST_LOG
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
+                           if not line.startswith("pal2nf_buf_1_light_works")))
+    with pytest.raises(BenchDocError, match="pal2nf_buf_1_light_works"):
+        benchdoc.screen_working(Sweep(tmp_path / "screen"), "wa_pal2nf_buf_1")
+
+
+def test_screen_command_prints_both_tables(screened, tmp_path, capsys):
+    assert benchdoc.main(["screen", str(tmp_path / "screen"), "wa_pal2nf_buf_1"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("\n=====") >= 4 and "Light load" in printed

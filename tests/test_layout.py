@@ -442,6 +442,7 @@ def built_views(build, names):
         (build / "lib" / f"walc_{corner}.lib").write_text(f"{corner}\n")
     (build / "benches").mkdir(exist_ok=True)
     (build / "benches" / "chain.sp").write_text("chain bench\n")
+    (build / "benches" / "screen.sp").write_text("pipeline screen\n")
 
 
 def test_update_copies_the_library_cells_only(tmp_path, monkeypatch):
@@ -454,6 +455,7 @@ def test_update_copies_the_library_cells_only(tmp_path, monkeypatch):
     assert sorted(p.stem for p in (tmp_path / "verilog").iterdir()) == modelled
     assert len(list((tmp_path / "lib").iterdir())) == len(spice.CORNERS)
     assert (tmp_path / "benches" / "chain.sp").read_text() == "chain bench\n"
+    assert (tmp_path / "benches" / "screen.sp").read_text() == "pipeline screen\n"
 
 
 def test_update_with_a_view_missing_fails(tmp_path, monkeypatch, capsys):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# benchdoc.py  Tables and plots of the chain bench sweep
+# benchdoc.py  Tables and plots of the bench sweeps
 # ------------------------------------------------------------------------
 
 import argparse
@@ -10,7 +10,7 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
-from walc import chain
+from walc import chain, screen
 from walc.raw import RawError, read_raw
 
 
@@ -323,6 +323,98 @@ def tables(sweep, stages=None):
 
 
 # ------------------------------------------------------------------------
+# screen tables
+# ------------------------------------------------------------------------
+
+def screen_key(cell):
+    if cell not in screen.SCREENED:
+        raise BenchDocError(f"{cell} is not screened; the screened cells are "
+                            f"{', '.join(screen.SCREENED)}")
+    return screen.key(cell)
+
+
+def screen_table(sweep, cell):
+    """Works and logic-0 level of a cell at each clock and condition."""
+    key = screen_key(cell)
+    conditions = sweep.conditions()
+    heads = ["MHz"] + ["Works", "Logic-0"] * len(conditions)
+    spans = [("Clock", 1)] + [(condition.title, 2) for condition in conditions]
+    rows = []
+    for freq in sorted({freq for _, freq in sweep.runs}):
+        row = [megahertz(freq)]
+        for condition in conditions:
+            run = sweep.runs[condition, freq]
+            row += [str(run.works(key)), fixed(run.figure(f"{key}_logic0_v"), 3)]
+        rows.append(row)
+    return rst_table(heads, rows, spans)
+
+
+def screen_working(sweep, cell):
+    """Highest working clock of a cell at each condition, under both loads and the light one."""
+    key = screen_key(cell)
+    heads = ["Corner", "Temperature", "Both loads", "Light load", "Drivers"]
+    rows = []
+    for condition in sweep.conditions():
+        runs = sweep.at(condition)
+        row = [condition.corner, f"{condition.temperature:g} C"]
+        for name in (key, f"{key}_light", f"{key}_drivers"):
+            best = highest_working(runs, name)
+            row.append("none" if best is None else megahertz(best))
+        rows.append(row)
+    return rst_table(heads, rows)
+
+
+def screen_overview(sweep, condition):
+    """Works and logic-0 level of every screened cell at each clock of one condition."""
+    heads = ["MHz"] + ["Works", "Logic-0"] * len(screen.SCREENED)
+    spans = [("Clock", 1)] + [(cell, 2) for cell in screen.SCREENED]
+    rows = []
+    for run in sweep.at(condition):
+        row = [megahertz(run.freq)]
+        for cell in screen.SCREENED:
+            key = screen.key(cell)
+            row += [str(run.works(key)), fixed(run.figure(f"{key}_logic0_v"), 3)]
+        rows.append(row)
+    return rst_table(heads, rows, spans)
+
+
+def screen_summary(sweep):
+    """Highest working clock of every screened cell at each condition, under both loads."""
+    heads = ["Corner", "Temperature"] + list(screen.SCREENED)
+    rows = []
+    for condition in sweep.conditions():
+        runs = sweep.at(condition)
+        row = [condition.corner, f"{condition.temperature:g} C"]
+        for cell in screen.SCREENED:
+            best = highest_working(runs, screen.key(cell))
+            row.append("none" if best is None else megahertz(best))
+        rows.append(row)
+    return rst_table(heads, rows)
+
+
+def screen_all(sweep):
+    parts = []
+    for condition in sweep.conditions():
+        parts += [f"The screened cells give the following Works and logic-0 level in V at "
+                  f"{condition.title}.", screen_overview(sweep, condition)]
+    parts += ["Each cell works with both loads up to the following clock in MHz, and at every "
+              "lower clock of the screen.", screen_summary(sweep)]
+    return "\n\n".join(part if part.startswith("=") else textwrap.fill(part, 79)
+                       for part in parts) + "\n"
+
+
+def screen_tables(sweep, cell):
+    parts = [f"{cell} gives the following Works and logic-0 level in V in the pipeline screen. "
+             f"Works is 1 where the cell holds every bit right with both loads, and the level "
+             f"is the higher of the two loads.", screen_table(sweep, cell),
+             f"{cell} works up to the following clock in MHz, and at every lower clock of the "
+             f"screen, with both loads and with the light load alone. The last column gives "
+             f"the same for the drivers of its inputs.", screen_working(sweep, cell)]
+    return "\n\n".join(part if part.startswith("=") else textwrap.fill(part, 79)
+                       for part in parts) + "\n"
+
+
+# ------------------------------------------------------------------------
 # plots
 # ------------------------------------------------------------------------
 
@@ -455,6 +547,12 @@ def command_tables(arguments):
     print(tables(Sweep(arguments.parent), arguments.stages), end="")
 
 
+def command_screen(arguments):
+    sweep = Sweep(arguments.parent)
+    print(screen_all(sweep) if arguments.cell is None else screen_tables(sweep, arguments.cell),
+          end="")
+
+
 def command_cycle(arguments):
     folder = Path(arguments.parent) / arguments.run
     if not folder.is_dir():
@@ -468,14 +566,19 @@ def command_energy(arguments):
 
 def parser():
     found = argparse.ArgumentParser(prog="python -m walc.benchdoc",
-                                    description="Tables and plots of a sign-off sweep of the "
-                                                "chain bench.")
+                                    description="Tables and plots of sign-off sweeps of the "
+                                                "chain bench and the pipeline screen.")
     commands = found.add_subparsers(dest="command", required=True)
 
     sub = commands.add_parser("tables", help="print the figures as reStructuredText tables")
     sub.add_argument("parent", metavar="PARENT", help="folder of the run folders")
     sub.add_argument("--stages", metavar="RUN", help="run folder of the per-stage table")
     sub.set_defaults(handler=command_tables)
+
+    sub = commands.add_parser("screen", help="print the screen's tables of every cell or of one")
+    sub.add_argument("parent", metavar="PARENT", help="folder of the screen's run folders")
+    sub.add_argument("cell", metavar="CELL", nargs="?", help="screened cell, as wa_pal2n_buf")
+    sub.set_defaults(handler=command_screen)
 
     sub = commands.add_parser("cycle", help="plot one cycle of stage 5 of each form")
     sub.add_argument("parent", metavar="PARENT", help="folder of the run folders")
@@ -494,7 +597,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.handler(arguments)
-    except (BenchDocError, RawError, chain.ChainError) as error:
+    except (BenchDocError, RawError, chain.ChainError, screen.ScreenError) as error:
         print(f"walc benchdoc: {error}", file=sys.stderr)
         return 1
     return 0

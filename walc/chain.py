@@ -11,6 +11,7 @@ from walc import kit, spice
 from walc.cells import CELLS
 from walc.energy import agreement, measures, source_energy, trapezoid
 from walc.levels import stage_levels
+from walc.raw import vector
 
 
 class ChainError(Exception):
@@ -221,18 +222,7 @@ def deck(kit_name=kit.KIT):
     for found in all_sources().values():
         for source in found:
             lines += meter_lines(source)
-    lines += [
-        "",
-        f".tran {{period/1000}} {{{PERIODS}*period}} 0 {{period/1000}}",
-        "",
-        ".control",
-        "run",
-        f"write {RAW} " + " ".join(saved()),
-        "quit",
-        ".endc",
-        "",
-        ".end",
-    ]
+    lines += [""] + spice.transient_lines(1000, PERIODS, RAW, saved())
     return "\n".join(lines) + "\n"
 
 
@@ -246,13 +236,6 @@ def write_deck(folder, kit_name=kit.KIT):
 # ------------------------------------------------------------------------
 # figures of one run
 # ------------------------------------------------------------------------
-
-def vector(waves, name):
-    try:
-        return waves[name.lower()]
-    except KeyError:
-        raise ChainError(f"the raw file has no vector {name}")
-
 
 def input_bits(waves, key, vdd, period):
     """Bit of each cycle, read from the input in the middle of PC0's rise."""

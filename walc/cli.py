@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from walc import cells, chain, characterise, kit, layout, lef, liberty, magic, spice, verilog
+from walc import cells, chain, characterise, kit, layout, lef, liberty, magic, screen, spice, verilog
 from walc.raw import RawError
 
 
@@ -73,6 +73,7 @@ def command_cells(arguments):
 
 def command_benches(arguments):
     print(chain.write_deck(Path(arguments.build) / "benches", arguments.kit))
+    print(screen.write_deck(Path(arguments.build) / "benches"))
 
 
 def command_tcl(arguments):
@@ -119,7 +120,7 @@ VERILOG_CORNER = "typ_1p20V_25C"
 VIEWS = (("tcl", "{cell}.tcl"), ("lef", "{cell}.lef"))
 MODEL_VIEWS = (("verilog", "{cell}.v"),)
 SITE  = Path("lef") / "walc_site.lef"
-BENCHES = (Path("benches") / "chain.sp",)
+BENCHES = (Path("benches") / "chain.sp", Path("benches") / "screen.sp")
 
 
 def command_update(arguments):

@@ -7,13 +7,13 @@ import os
 import sys
 from pathlib import Path
 
-from walc import chain
+from walc import chain, screen
 from walc.energy import EnergyError
 from walc.levels import LevelError
 from walc.raw import RawError, read_raw
 
-BENCHES = {"chain": (chain.RAW, chain.figures)}
-ERRORS = (RawError, EnergyError, LevelError, chain.ChainError)
+BENCHES = {"chain": (chain.RAW, chain.figures), "screen": (screen.RAW, screen.figures)}
+ERRORS = (RawError, EnergyError, LevelError, chain.ChainError, screen.ScreenError)
 
 
 class PostError(Exception):

@@ -74,3 +74,11 @@ def read_raw(path):
     if points < 2:
         raise RawError(f"{path.name}: {points} points")
     return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def vector(waves, name):
+    """One vector of a read raw file, by its name in any case."""
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise RawError(f"the raw file has no vector {name}")

@@ -76,6 +76,21 @@ def header(title, corner_name, netlist, kit_name=kit.KIT):
     ])
 
 
+def transient_lines(divisor, periods, raw, vectors):
+    """A transient of whole periods at a largest step of period/divisor, written to a raw file."""
+    return [
+        f".tran {{period/{divisor}}} {{{periods}*period}} 0 {{period/{divisor}}}",
+        "",
+        ".control",
+        "run",
+        f"write {raw} " + " ".join(vectors),
+        "quit",
+        ".endc",
+        "",
+        ".end",
+    ]
+
+
 def subckt_ports(netlist, cell):
     """Port order of a cell in a SPICE netlist."""
     lines = Path(netlist).read_text().splitlines()

@@ -320,3 +320,54 @@ gives 0.12 ns at this slew and load, as it was measured with the input pair
 held until PCy is low, when MN1 also discharges Y. With A low, only MP1
 discharges Y, so Y is left at 0.39 V at the end of the run, 10 ns after PCy
 has reached 0 V.
+
+7. Pipeline screen
+------------------
+
+The pipeline screen runs the cell between a driver and a receiver of the
+library, with the input pairs of the stage before and its own history at its
+own clock (the pipeline screen of the WALC cells). It is judged by Works and
+the logic-0 level of the WALC architecture, Section 8, under two loads: the
+receiver and 1 fF on each output (light), and the receiver and 20 fF (heavy).
+
+wa_pal2n_buf gives the following Works and logic-0 level in V in the pipeline
+screen. Works is 1 where the cell holds every bit right with both loads, and
+the level is the higher of the two loads.
+
+=====  =====  ============  =====  ===============  =====  ===============
+Clock  typ_1p20V_25C, 25 C  slow_1p08V_125C, 125 C  slow_1p08V_m40C, -40 C
+-----  -------------------  ----------------------  ----------------------
+MHz    Works  Logic-0       Works  Logic-0          Works  Logic-0
+=====  =====  ============  =====  ===============  =====  ===============
+1      1      0.353         1      0.312            1      0.475
+10     1      0.428         1      0.396            0      1.080
+25     1      0.461         1      0.435            0      1.080
+50     1      0.489         0      0.467            0      1.080
+100    0      0.520         0      0.993            0      1.081
+200    0      0.746         0      0.999            0      1.081
+400    0      1.079         0      1.060            0      1.076
+=====  =====  ============  =====  ===============  =====  ===============
+
+wa_pal2n_buf works up to the following clock in MHz, and at every lower clock
+of the screen, with both loads and with the light load alone. The last column
+gives the same for the drivers of its inputs.
+
+===============  ===========  ==========  ==========  =======
+Corner           Temperature  Both loads  Light load  Drivers
+===============  ===========  ==========  ==========  =======
+typ_1p20V_25C    25 C         50          200         400
+slow_1p08V_125C  125 C        25          100         400
+slow_1p08V_m40C  -40 C        1           10          100
+===============  ===========  ==========  ==========  =======
+
+From the run folders of the signoff run of issue 18
+(build/signoff/walc/spec/screen), printed by python -m walc.benchdoc screen.
+
+The stage works at every corner at 1 MHz, and its tables hold only up to the
+clocks of the table above. Beyond them it fails in two ways. With 20 fF the
+held 1 lags PCy by more than 0.1 vdd (0.350 V at 100 MHz at typ_1p20V_25C).
+At slow_1p08V_m40C the stage stores wrong bits, from 10 MHz with 20 fF and
+from 25 MHz with the light load, because the output that held the last 1 is
+left near the PMOS threshold (0.43 V to 0.52 V at 10 MHz) when the next
+evaluation begins (Section 1). The logic-0 level is the third state of
+PAL-2N and has no limit row.

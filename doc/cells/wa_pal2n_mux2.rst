@@ -331,3 +331,50 @@ list until the mux bench sets the sizes again.
 3. From power-up with PCy low, Y floats at 0.238 V, where the logic check
    allows 0.108 V. No device holds Y low while YB is low, so leakage alone
    sets its level.
+
+7. Pipeline screen
+------------------
+
+The pipeline screen runs the cell between a driver and a receiver of the
+library, with the input pairs of the stage before and its own history at its
+own clock (the pipeline screen of the WALC cells). It is judged by Works and
+the logic-0 level of the WALC architecture, Section 8, under two loads: the
+receiver and 1 fF on each output (light), and the receiver and 20 fF (heavy).
+
+wa_pal2n_mux2 gives the following Works and logic-0 level in V in the pipeline
+screen. Works is 1 where the cell holds every bit right with both loads, and
+the level is the higher of the two loads.
+
+=====  =====  ============  =====  ===============  =====  ===============
+Clock  typ_1p20V_25C, 25 C  slow_1p08V_125C, 125 C  slow_1p08V_m40C, -40 C
+-----  -------------------  ----------------------  ----------------------
+MHz    Works  Logic-0       Works  Logic-0          Works  Logic-0
+=====  =====  ============  =====  ===============  =====  ===============
+1      1      0.409         1      0.338            1      0.534
+10     1      0.492         1      0.442            0      1.080
+25     1      0.523         1      0.480            0      1.080
+50     1      0.548         0      0.509            0      1.080
+100    0      0.573         0      1.080            0      1.080
+200    0      1.200         0      1.080            0      1.081
+400    0      1.199         0      1.072            0      1.077
+=====  =====  ============  =====  ===============  =====  ===============
+
+wa_pal2n_mux2 works up to the following clock in MHz, and at every lower clock
+of the screen, with both loads and with the light load alone. The last column
+gives the same for the drivers of its inputs.
+
+===============  ===========  ==========  ==========  =======
+Corner           Temperature  Both loads  Light load  Drivers
+===============  ===========  ==========  ==========  =======
+typ_1p20V_25C    25 C         50          100         400
+slow_1p08V_125C  125 C        25          50          200
+slow_1p08V_m40C  -40 C        1           1           100
+===============  ===========  ==========  ==========  =======
+
+From the run folders of the signoff run of issue 18
+(build/signoff/walc/spec/screen), printed by python -m walc.benchdoc screen.
+
+The cell works at every corner at 1 MHz. At slow_1p08V_m40C it stores wrong
+bits under both loads from 10 MHz, and at the other corners it fails first by
+the lag of its held 1 on 20 fF and then by wrong bits. The logic-0 level is
+the third state of PAL-2N and has no limit row.

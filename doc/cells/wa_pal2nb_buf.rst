@@ -328,3 +328,51 @@ after PCy on the rise and 0.05 ns after it on the fall, against 0.09 ns and
 discharges Y, so Y is left at 0.19 V at the end of the run, 10 ns after PCy
 has reached 0 V. YB floats once A has turned MN4 off, and it is pulled to
 -0.23 V as A and PCy fall.
+
+7. Pipeline screen
+------------------
+
+The pipeline screen runs the cell between a driver and a receiver of the
+library, with the input pairs of the stage before and its own history at its
+own clock (the pipeline screen of the WALC cells). It is judged by Works and
+the logic-0 level of the WALC architecture, Section 8, under two loads: the
+receiver and 1 fF on each output (light), and the receiver and 20 fF (heavy).
+
+wa_pal2nb_buf gives the following Works and logic-0 level in V in the pipeline
+screen. Works is 1 where the cell holds every bit right with both loads, and
+the level is the higher of the two loads.
+
+=====  =====  ============  =====  ===============  =====  ===============
+Clock  typ_1p20V_25C, 25 C  slow_1p08V_125C, 125 C  slow_1p08V_m40C, -40 C
+-----  -------------------  ----------------------  ----------------------
+MHz    Works  Logic-0       Works  Logic-0          Works  Logic-0
+=====  =====  ============  =====  ===============  =====  ===============
+1      1      0.000         1      0.000            1      0.293
+10     1      0.030         1      0.180            1      0.463
+25     1      0.241         1      0.318            1      0.491
+50     1      0.352         1      0.380            1      0.511
+100    1      0.421         1      0.429            1      0.534
+200    1      0.473         0      0.477            0      0.562
+400    0      0.528         0      0.536            0      0.603
+=====  =====  ============  =====  ===============  =====  ===============
+
+wa_pal2nb_buf works up to the following clock in MHz, and at every lower clock
+of the screen, with both loads and with the light load alone. The last column
+gives the same for the drivers of its inputs.
+
+===============  ===========  ==========  ==========  =======
+Corner           Temperature  Both loads  Light load  Drivers
+===============  ===========  ==========  ==========  =======
+typ_1p20V_25C    25 C         200         400         400
+slow_1p08V_125C  125 C        100         400         200
+slow_1p08V_m40C  -40 C        100         400         100
+===============  ===========  ==========  ==========  =======
+
+From the run folders of the signoff run of issue 18
+(build/signoff/walc/spec/screen), printed by python -m walc.benchdoc screen.
+
+The stage held the right bit at every point of the screen, also where its
+drivers failed, and fails only by the lag of its held 1 on 20 fF (0.182 V at 400 MHz at
+typ_1p20V_25C, 0.215 V at 200 MHz at slow_1p08V_m40C). Its logic-0 level
+is the residual of an output that is discharged through its PMOS only once
+its input has fallen (Section 1), and has no limit row.

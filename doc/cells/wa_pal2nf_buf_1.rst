@@ -238,3 +238,52 @@ following table.
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
 build/extracted/wa_pal2nf_buf_1.spice) and printed by python -m walc.tables.
+
+6. Pipeline screen
+------------------
+
+The pipeline screen runs the cell between a driver and a receiver of the
+library, with the input pairs of the stage before and its own history at its
+own clock (the pipeline screen of the WALC cells). It is judged by Works and
+the logic-0 level of the WALC architecture, Section 8, under two loads: the
+receiver and 1 fF on each output (light), and the receiver and 20 fF (heavy).
+
+wa_pal2nf_buf_1 gives the following Works and logic-0 level in V in the
+pipeline screen. Works is 1 where the cell holds every bit right with both
+loads, and the level is the higher of the two loads.
+
+=====  =====  ============  =====  ===============  =====  ===============
+Clock  typ_1p20V_25C, 25 C  slow_1p08V_125C, 125 C  slow_1p08V_m40C, -40 C
+-----  -------------------  ----------------------  ----------------------
+MHz    Works  Logic-0       Works  Logic-0          Works  Logic-0
+=====  =====  ============  =====  ===============  =====  ===============
+1      1      0.098         1      0.085            1      0.109
+10     1      0.105         1      0.090            1      0.120
+25     1      0.109         1      0.095            1      0.131
+50     1      0.112         1      0.099            1      0.149
+100    1      0.116         1      0.107            0      0.179
+200    1      0.123         0      0.123            0      0.324
+400    0      0.140         0      0.321            0      0.624
+=====  =====  ============  =====  ===============  =====  ===============
+
+wa_pal2nf_buf_1 works up to the following clock in MHz, and at every lower
+clock of the screen, with both loads and with the light load alone. The last
+column gives the same for the drivers of its inputs.
+
+===============  ===========  ==========  ==========  =======
+Corner           Temperature  Both loads  Light load  Drivers
+===============  ===========  ==========  ==========  =======
+typ_1p20V_25C    25 C         200         400         400
+slow_1p08V_125C  125 C        100         200         400
+slow_1p08V_m40C  -40 C        50          100         200
+===============  ===========  ==========  ==========  =======
+
+From the run folders of the signoff run of issue 18
+(build/signoff/walc/spec/screen), printed by python -m walc.benchdoc screen.
+
+The stage fails beyond the clocks of the table above by the lag of its held
+1 on 20 fF (0.184 V at 100 MHz at slow_1p08V_m40C), and at the fastest
+clocks also under the light load. Its logic-0 level is set by the light
+load, under which the output that holds 0 rises while PCy rises, before the
+other output wins. With 20 fF it stays lower. The logic-0 rows stand open
+where the level is above 0.12 V.

@@ -341,3 +341,51 @@ list until the mux bench sets the sizes again.
 3. From power-up with PCy low, Y floats at 0.238 V, where the logic check
    allows 0.108 V. No device holds Y low while YB is low, so leakage alone
    sets its level.
+
+7. Pipeline screen
+------------------
+
+The pipeline screen runs the cell between a driver and a receiver of the
+library, with the input pairs of the stage before and its own history at its
+own clock (the pipeline screen of the WALC cells). It is judged by Works and
+the logic-0 level of the WALC architecture, Section 8, under two loads: the
+receiver and 1 fF on each output (light), and the receiver and 20 fF (heavy).
+
+wa_pal2nf_mux2 gives the following Works and logic-0 level in V in the pipeline
+screen. Works is 1 where the cell holds every bit right with both loads, and
+the level is the higher of the two loads.
+
+=====  =====  ============  =====  ===============  =====  ===============
+Clock  typ_1p20V_25C, 25 C  slow_1p08V_125C, 125 C  slow_1p08V_m40C, -40 C
+-----  -------------------  ----------------------  ----------------------
+MHz    Works  Logic-0       Works  Logic-0          Works  Logic-0
+=====  =====  ============  =====  ===============  =====  ===============
+1      1      0.114         1      0.095            1      0.138
+10     1      0.129         1      0.112            1      0.175
+25     1      0.137         1      0.124            1      0.198
+50     1      0.146         1      0.139            0      0.222
+100    1      0.160         0      0.167            0      1.051
+200    0      0.188         0      0.423            0      0.753
+400    0      0.468         0      0.788            0      0.623
+=====  =====  ============  =====  ===============  =====  ===============
+
+wa_pal2nf_mux2 works up to the following clock in MHz, and at every lower clock
+of the screen, with both loads and with the light load alone. The last column
+gives the same for the drivers of its inputs.
+
+===============  ===========  ==========  ==========  =======
+Corner           Temperature  Both loads  Light load  Drivers
+===============  ===========  ==========  ==========  =======
+typ_1p20V_25C    25 C         100         200         400
+slow_1p08V_125C  125 C        50          100         200
+slow_1p08V_m40C  -40 C        25          25          100
+===============  ===========  ==========  ==========  =======
+
+From the run folders of the signoff run of issue 18
+(build/signoff/walc/spec/screen), printed by python -m walc.benchdoc screen.
+
+The cell fails beyond the clocks of the table above by the lag of its held 1,
+first on 20 fF, and at slow_1p08V_m40C under both loads from 50 MHz. Its
+logic-0 level is above 0.12 V under the light load from 10 MHz at
+typ_1p20V_25C and at every clock at slow_1p08V_m40C, so the logic-0 rows
+stand open.
