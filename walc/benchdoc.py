@@ -240,6 +240,12 @@ def rst_table(heads, rows, spans=()):
     return "\n".join(lines)
 
 
+def paragraphs(parts):
+    """Sentences filled to 79 columns and tables as they are, a blank line apart."""
+    return "\n\n".join(part if part.startswith("=") else textwrap.fill(part, 79)
+                       for part in parts) + "\n"
+
+
 def level_table(runs):
     heads = ["MHz"]
     spans = [("Clock", 1)]
@@ -318,8 +324,7 @@ def tables(sweep, stages=None):
         run = sweep.run(stages)
         parts += [f"Each stage gives the following levels in V at {run.condition.title} and "
                   f"{megahertz(run.freq)} MHz.", stage_table(run)]
-    return "\n\n".join(part if part.startswith("=") else textwrap.fill(part, 79)
-                       for part in parts) + "\n"
+    return paragraphs(parts)
 
 
 # ------------------------------------------------------------------------
@@ -399,8 +404,7 @@ def screen_all(sweep):
                   f"{condition.title}.", screen_overview(sweep, condition)]
     parts += ["Each cell works with both loads up to the following clock in MHz, and at every "
               "lower clock of the screen.", screen_summary(sweep)]
-    return "\n\n".join(part if part.startswith("=") else textwrap.fill(part, 79)
-                       for part in parts) + "\n"
+    return paragraphs(parts)
 
 
 def screen_tables(sweep, cell):
@@ -410,8 +414,7 @@ def screen_tables(sweep, cell):
              f"{cell} works up to the following clock in MHz, and at every lower clock of the "
              f"screen, with both loads and with the light load alone. The last column gives "
              f"the same for the drivers of its inputs.", screen_working(sweep, cell)]
-    return "\n\n".join(part if part.startswith("=") else textwrap.fill(part, 79)
-                       for part in parts) + "\n"
+    return paragraphs(parts)
 
 
 # ------------------------------------------------------------------------
