@@ -406,9 +406,9 @@ each fix, and M7 is open.
        high, because its clamps are gated by the inputs. A hold against the
        rising edge does not exist.
      - Its hold is characterised against the falling edge of PCy
-       (hold_falling). The arcs check does not accept that arc, so its hold
-       items stand as a tool row.
-     - test_constraint_point (two points)
+       (hold_falling). The arcs check did not accept that arc of a
+       flip-flop, and the cell is now a latch (Section 9, finding C4).
+     - test_constraint_point (four points of the latch)
    * - M4
      - At a 20.5 ns clock slew the arcs check judges a setup from a time
        inside its own earlier clock pulse, and reads the held output of that
@@ -422,9 +422,10 @@ each fix, and M7 is open.
      - Near a setup or hold limit the output that should stand peaks close
        to half the swing over a wide range of swap times, so two runs that
        differ only in tolerances disagreed by more than 5%.
-     - The searches stop where that output reaches 45% of vdd, under the
-       half that the arcs check allows, and the earlier pulse of a setup or
-       hold run has a 0.07 ns edge, which leaves the largest residue.
+     - The earlier pulse of a setup or hold run has a 0.07 ns edge, which
+       leaves the largest residue. The searches stopped where that output
+       reached 45% of vdd, a margin that finding C2 (Section 9) replaced by
+       the arcs check's own rule.
      - signoff arcs
    * - M6
      - The operating point with PCy high settled in a mid-level state of the
@@ -487,12 +488,14 @@ run or test that covers each, and X4 and X5 are open.
      - signoff arcs (leakage within a factor of 1.35)
    * - X4
      - At slow_1p08V_m40C both multiplexers store the other state after a
-       clock pulse with fast edges in the same state, whatever the swap
-       time, do not switch heavier loads at a 0.51 ns edge, and float Y at
-       0.238 V from power-up.
-     - Open. The characteriser lists such conditions and leaves them out of
-       the tables, and the mux bench sets the sizes again (datasheets of the
-       two multiplexers, Section 6).
+       clock pulse with fast edges that stored the state to be held,
+       whatever the time of the hold swap, do not switch heavier loads at
+       a 0.51 ns edge, and float Y at 0.238 V from power-up. The setup
+       conditions once listed at that corner were misread (findings C1
+       and C3, Section 9).
+     - Open. The characteriser lists such hold conditions and leaves them
+       out of the tables, and the mux bench sets the sizes again
+       (datasheets of the two multiplexers, Section 6).
      - pending (logic and arcs of both muxes at slow_1p08V_m40C)
    * - X5
      - PCy of the seven-site wa_pal2nb_buf lies on its centre line at
@@ -659,8 +662,110 @@ open until wa_c2a_in is drawn.
        screen_pal2nf_mux2_logic0 (signoff run of issue 18)
 
 
-9. Open rows
-------------
+9. Findings of the characteriser rules
+--------------------------------------
+
+A reading of walc/characterise.py against the arcs check of signoff gave
+findings C1, C2, C4 and C5, and the re-characterisation that fixed them gave
+C3. They are listed in the following table with the test or run that covers
+each. After that re-characterisation the signoff run of issue 19 passed
+every logic, liberty and arcs item of the drawn cells at typ_1p20V_25C and
+slow_1p08V_125C, and every item of wa_pal2nb_buf at the three corners. The
+items open at slow_1p08V_m40C are those of finding X4 (Section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - C1
+     - The history label of the setup runs was inverted. A setup run
+       labelled "same" left the pair still between the two pulses, so its
+       earlier pulse stored the other state. The cold-corner rows of both
+       multiplexers and finding X4 repeated that reading.
+     - The label names the state that the earlier pulse stores against
+       the one that the judged pulse must store. The pair swaps between
+       the pulses for a setup after a pulse of the stored state and for a
+       hold after a pulse of the other state. The search still leads with
+       the pair still between the pulses.
+     - test_history_names_the_state_of_the_earlier_pulse (setup and hold,
+       buffer, latch and mux pins, both senses),
+       test_search_leads_with_the_pair_still_between_the_pulses
+   * - C2
+     - The searches took a run as stored when the stored output ended
+       above 0.55 vdd and the other stayed below 0.45 vdd, where the arcs
+       check wants each output within 30 % of its rail at the end and the
+       low output below 50 %. Values searched with the looser rule could be
+       optimistic at grid points that the check does not simulate.
+     - The searches use the arcs check's rule, so the 45 % margin of
+       finding M5 is gone. A latch is judged where PCy starts to fall
+       (95 % of vdd), the last point at which it shows its state, and its
+       setup has no glitch rule, because the output that ends low was high
+       before the swap.
+     - test_end_level_just_inside_30_percent_works,
+       test_end_level_just_outside_30_percent_fails and
+       test_glitch_of_the_low_output_against_50_percent (setup and hold put
+       the high output on Y and on YB), test_constraint_point, signoff arcs
+   * - C3
+     - A condition whose outcome did not change within the whole reach was
+       listed as storing the wrong state, also where it stored the right
+       state at every swap time. At slow_1p08V_m40C the setup conditions
+       of wa_pal2n_mux2 after a fast pulse of the other state, listed at 20
+       of the 54 setup points in the build of issue 18, stored the new
+       state at both ends of the whole reach.
+     - A condition that works at both ends of the whole reach takes the low
+       end as its value and is not listed. One that fails at the high end,
+       or works only at the low end, is listed with that reason.
+     - test_condition_that_works_at_every_swap_time_is_not_listed (either
+       history first), test_point_that_works_at_every_swap_time_takes_the_low_end,
+       test_condition_that_works_only_on_the_wrong_side_is_listed
+   * - C4
+     - The only 'tool:' row, the hold of wa_pal2nb_buf against the falling
+       edge, was not true as written. The cell was declared a flip-flop
+       clocked on PCy, so the arcs check stored on the rising edge and
+       refused the hold ("the arc is hold_falling, and by the function it
+       is the other edge of PCy that stores"). Its transparency while PCy
+       is high was in neither the Liberty nor the Verilog.
+     - wa_pal2nb_buf is a latch enabled by PCy & (A | AB) with data_in A,
+       so it keeps its state while its pair is idle. It has data arcs from
+       A to Y (positive_unate) and to YB (negative_unate), taken with PCy
+       high, and setup_falling and hold_falling. The precharge rule is
+       dropped for this cell, because its pair may swap while PCy is high.
+       Functions tried with signoff 1.6c: a latch enabled by PCy with the
+       precharge rule (setup and hold refused with the message above); a
+       latch enabled by PCy & (A | AB) with the precharge rule (passed, no
+       constraint simulated); either latch without the rule and without
+       data arcs ("4 arcs are missing: A rise with AB fall to Y rise", and
+       three more). The 'tool:' row is removed.
+     - signoff logic, liberty and arcs of wa_pal2nb_buf at the three
+       corners; the check notes its setup and hold as not simulated, since
+       no legal sequence shows a state after PCy falls, and
+       test_constraint_point checks four points of them
+   * - C5
+     - Where an output did not switch at a fast clock edge with enough
+       loads to extend its row, the row was copied from the next slower
+       slew, so static timing would time a point at which the cell does
+       not work. A constraint point with no working condition took the
+       entry of a slower clock in the same way.
+     - Such a row is left out of its table, whose index_1 then starts at
+       the next slew, and such a constraint clock slew is left out of the
+       index_2 of its table. walc characterise lists each, it stands in
+       signoff/pending with its measured condition, and the datasheet
+       gives the highest clock of the tables at each corner. Unlike the
+       screen failures of R2, no value exists to write at these points.
+       OpenSTA extrapolates below the first slew of such a table, which
+       the pending row states.
+     - test_row_that_does_not_switch_is_refused,
+       test_arc_with_fewer_than_two_rows_fails,
+       test_point_with_no_working_condition_leaves_its_clock_slew_out,
+       test_library_tables_have_their_index_size
+
+
+10. Open rows
+-------------
 
 Each row that no test or run covers yet stands on the project's pending list
 (signoff/pending) with its reason, and CI prints that list.

@@ -83,35 +83,39 @@ def test_clock_to_output_agrees_with_meas(tmp_path):
 # setup and hold points that sign-off does not judge
 # ------------------------------------------------------------------------
 
-# a table value must work, and one tenth of the clock slew earlier must not
+# a table value must work, and one tenth of the clock slew short of it must not
 SHORT = 0.1
 
+# The arcs check does not simulate the constraints of the latch
+# wa_pal2nb_buf, because its state is not seen once PCy has fallen, and
+# these points stand in for it.
 STAND_INS = [
     ("wa_pal2n_buf", "setup", "setup_rising", "fall", 0.51, 8.2),
-    # signoff takes no hold against the falling edge of a rising-edge flip-flop
+    ("wa_pal2nb_buf", "setup", "setup_falling", "rise", 0.51, 0.51),
+    ("wa_pal2nb_buf", "setup", "setup_falling", "fall", 8.2, 205.0),
     ("wa_pal2nb_buf", "hold", "hold_falling", "rise", 0.51, 0.51),
     ("wa_pal2nb_buf", "hold", "hold_falling", "fall", 8.2, 8.2),
 ]
 
 
 @pytest.mark.parametrize("cell, kind, timing_type, sense, pair_slew, clock_slew", STAND_INS)
-def test_constraint_point(tmp_path, monkeypatch, cell, kind, timing_type, sense, pair_slew,
-                          clock_slew):
-    """Works at the table value by sign-off's half-swing rule, fails just short of it."""
+def test_constraint_point(tmp_path, cell, kind, timing_type, sense, pair_slew, clock_slew):
+    """Works at the table value by the arcs check's stored-state rule, fails just short of it."""
     path = netlist(cell)
     model = CELLS[cell].model
     value = table_value(cell, "A", timing_type, f"{sense}_constraint",
                         characterise.PAIR_SLEWS.index(pair_slew),
                         characterise.CONSTRAINT_CLOCK_SLEWS.index(clock_slew))
-    monkeypatch.setattr(characterise, "DISTURBED", 0.5)
     job = characterise.Job(cell, model, TYPICAL, path, tuple(spice.subckt_ports(path, cell)),
                            kind, tmp_path)
     point = characterise.Point("A", sense, pair_slew, clock_slew)
-    for condition in characterise.conditions(model, "A"):
-        outcomes = []
+    outcomes = {}
+    for condition in characterise.conditions(model, "A", kind):
         for shift in (0.0, -SHORT * clock_slew):
             run, judged = characterise.constraint_run(job, kind, point, condition,
                                                       (value + shift) * 1e-9)
             wave = characterise.simulate(job, [run])[0]
-            outcomes.append(characterise.works(job, kind, point, condition, wave, judged))
-        assert outcomes == [True, False], condition.history
+            outcomes[(condition.history, shift)] = characterise.works(job, kind, point, condition,
+                                                                      wave, judged)
+    assert all(works for (_, shift), works in outcomes.items() if shift == 0.0), outcomes
+    assert not all(works for (_, shift), works in outcomes.items() if shift != 0.0), outcomes

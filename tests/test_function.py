@@ -53,9 +53,17 @@ def test_model_needs_an_output_pair():
         Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y",))
 
 
-def test_model_hold_edge_is_checked():
+def test_model_storage_is_checked():
     with pytest.raises(CellError, match="neither"):
-        Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y", "YB"), hold_edge="high")
+        Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y", "YB"), storage="register")
+
+
+def test_latch_is_enabled_by_the_clock_and_valid_pairs():
+    model = Model(clock="PCy", pairs=(("A", "AB"), ("S", "SB")), outputs=("Y", "YB"),
+                  storage="latch")
+    assert model.enable == "(PCy & (A | AB) & (S | SB))"
+    assert model.storing_edge == "fall"
+    assert Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y", "YB")).storing_edge == "rise"
 
 
 def test_buffer_function_defaults_to_its_pin():

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_models.py  Edge, raw reader, worst values and Liberty
+# test_models.py  Edge, raw reader, characteriser rules and Liberty
 # ------------------------------------------------------------------------
 
 import math
@@ -163,11 +163,141 @@ def test_failed_loads_are_extended_from_lighter_ones():
         extend([1.0, None, None, None], loads, job, "Y", 0.51)
 
 
-def test_missing_rows_take_the_next_slower_slew():
-    rows = [None, None, [3.0, 4.0], [5.0, 6.0]]
-    assert characterise.slower_rows(rows, "Y") == [[3.0, 4.0], [3.0, 4.0], [3.0, 4.0], [5.0, 6.0]]
-    with pytest.raises(CharacteriseError, match="slowest clock slew"):
-        characterise.slower_rows([[1.0], None], "Y")
+def arc_points(failing_loads):
+    """Points of a buffer's PCy arcs, each load failing at the slews that failing_loads gives."""
+    found, failed = {}, set()
+    for slew_index, slew in enumerate(characterise.CLOCK_SLEWS):
+        for load_index, load in enumerate(characterise.LOADS):
+            if load in failing_loads.get(slew, ()):
+                failed.add(("Y", slew, load))
+                continue
+            value = (slew_index + 1) + 0.1 * load_index
+            found[("Y", slew, load)] = {"rise": [(value * 1e-9, 2 * value * 1e-9)],
+                                        "fall": [(value * 1e-9, 3 * value * 1e-9)]}
+    return found, failed
+
+
+def test_row_that_does_not_switch_is_refused():
+    """A 0.51 ns row with one working load is left out and listed, never copied."""
+    job = characterise.Job("cell", CELLS["wa_pal2n_buf"].model, "typ_1p20V_25C", None, (),
+                           "delay", None)
+    fastest, heavy = characterise.CLOCK_SLEWS[0], characterise.LOADS[-1]
+    found, failed = arc_points({fastest: characterise.LOADS[1:],
+                                characterise.CLOCK_SLEWS[1]: (heavy,)})
+    arcs, listed, unswitched = characterise.arc_tables(job, "PCy", found, failed)
+    for output in ("Y", "YB"):
+        tables = arcs[output]["rise"]
+        assert tables["slews"] == list(characterise.CLOCK_SLEWS[1:])
+        assert tables["delay"][1][0] == pytest.approx(3.0)
+        assert tables["delay"][0][0] == pytest.approx(2.0)
+    assert unswitched == [["PCy", "Y", fastest], ["PCy", "YB", fastest]]
+    assert listed == [["Y", characterise.CLOCK_SLEWS[1], heavy],
+                      ["YB", characterise.CLOCK_SLEWS[1], heavy]]
+
+
+def test_arc_with_fewer_than_two_rows_fails():
+    job = characterise.Job("cell", CELLS["wa_pal2n_buf"].model, "typ_1p20V_25C", None, (),
+                           "delay", None)
+    found, failed = arc_points({slew: characterise.LOADS[1:] for slew in characterise.CLOCK_SLEWS[:-1]})
+    with pytest.raises(CharacteriseError, match="fewer than two slews"):
+        characterise.arc_tables(job, "PCy", found, failed)
+
+
+# ------------------------------------------------------------------------
+# stored-state rule
+# ------------------------------------------------------------------------
+
+BUFFER = CELLS["wa_pal2n_buf"].model
+LATCH = CELLS["wa_pal2nb_buf"].model
+VDD = 1.2
+
+
+def stored_run(model, kind, high_end, low_end, low_peak=0.1, clock=None):
+    """Judged outputs of a buffer whose captured output ends at high_end and the other at low_end.
+
+    A rise of A stores 1 for a setup and 0 for a hold, so setup and hold
+    put the high output on Y and on YB in turn.
+    """
+    job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), kind, None)
+    point = characterise.Point("A", "rise", 0.51, 0.51)
+    condition = characterise.Condition((), "same")
+    high = "Y" if characterise.captured(model, kind, point, condition) else "YB"
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    waves = {"time": time,
+             f"v({high.lower()})": np.array([0.0, 0.5, 0.9, 0.9, high_end]) * VDD,
+             f"v({'yb' if high == 'Y' else 'y'})": np.array([0.0, low_peak, 0.1, 0.1, low_end]) * VDD,
+             "v(pcy)": np.array(clock if clock else [0.0, 1.0, 1.0, 1.0, 1.0]) * VDD}
+    return characterise.works(job, kind, point, condition, waves, 0.5)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_end_level_just_inside_30_percent_works(kind):
+    assert stored_run(BUFFER, kind, 0.71, 0.29)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("high_end, low_end", [(0.69, 0.1), (0.9, 0.31)])
+def test_end_level_just_outside_30_percent_fails(kind, high_end, low_end):
+    assert not stored_run(BUFFER, kind, high_end, low_end)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("peak, works", [(0.49, True), (0.51, False)])
+def test_glitch_of_the_low_output_against_50_percent(kind, peak, works):
+    assert stored_run(BUFFER, kind, 0.9, 0.1, low_peak=peak) == works
+
+
+def test_latch_is_judged_as_its_clock_starts_to_fall():
+    falling = [0.0, 1.0, 1.0, 0.5, 0.0]
+    assert stored_run(LATCH, "hold", 0.1, 0.0, clock=falling)
+    assert not stored_run(LATCH, "hold", 0.9, 0.0, low_peak=0.1, clock=[0.0, 1.0, 0.5, 0.2, 0.0])
+
+
+def test_latch_setup_has_no_glitch_rule():
+    falling = [0.0, 1.0, 1.0, 0.5, 0.0]
+    assert stored_run(LATCH, "setup", 0.1, 0.0, low_peak=0.9, clock=falling)
+    assert not stored_run(LATCH, "hold", 0.1, 0.0, low_peak=0.9, clock=falling)
+
+
+def test_clock_that_never_reaches_its_top_fails():
+    with pytest.raises(CharacteriseError, match="never reaches its top"):
+        stored_run(LATCH, "hold", 0.9, 0.1, clock=[0.0, 0.5, 0.5, 0.5, 0.0])
+
+
+# ------------------------------------------------------------------------
+# history of the constraint runs
+# ------------------------------------------------------------------------
+
+def earlier_state(model, kind, point, condition):
+    """State of the pairs at the top of the earlier pulse of a constraint run."""
+    job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), kind, None)
+    run, _ = characterise.constraint_run(job, kind, point, condition, 0.0)
+    top = (characterise.LEAD + characterise.EVENT / 2) * 1e-9
+    levels = {}
+    for true, _ in model.pairs:
+        times, values = zip(*run.sources[true])
+        levels[true] = int(np.interp(top, times, values) > VDD / 2)
+    return model.state(levels)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("model, pin", [(BUFFER, "A"), (BUFFER, "AB"), (LATCH, "A"),
+                                        (cells.MUX_MODEL, "S"), (cells.MUX_MODEL, "IN2B")])
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_history_names_the_state_of_the_earlier_pulse(kind, model, pin, sense):
+    point = characterise.Point(pin, sense, 0.51, 8.2)
+    true = next(pair[0] for pair in model.pairs if pin in pair)
+    for condition in characterise.conditions(model, true, kind):
+        stored = characterise.captured(model, kind, point, condition)
+        earlier = earlier_state(model, kind, point, condition)
+        assert (earlier == stored) == (condition.history == "same"), condition
+
+
+@pytest.mark.parametrize("kind, leading", [("setup", "other"), ("hold", "same")])
+def test_search_leads_with_the_pair_still_between_the_pulses(kind, leading):
+    first = characterise.conditions(BUFFER, "A", kind)[0]
+    assert first.history == leading
+    assert not characterise.moves_between(kind, first)
 
 
 # ------------------------------------------------------------------------
@@ -229,16 +359,16 @@ def test_search_takes_the_later_history_in_both_orders(monkeypatch, tmp_path, sh
         for c_index, c in enumerate(characterise.CONSTRAINT_CLOCK_SLEWS):
             point = characterise.Point("A", "rise", a, c)
             true = max(shares) * reach(point) * 1e9
-            value = tables["A"]["rise"][a_index][c_index]
+            value = tables["A"]["rise"]["values"][a_index][c_index]
             assert true <= value <= true + step(point, max(shares)) * 1e9
             for pin in ("A", "AB"):
                 for sense in ("rise", "fall"):
-                    assert tables[pin][sense][a_index][c_index] == value
+                    assert tables[pin][sense]["values"][a_index][c_index] == value
 
 
 def test_search_past_the_whole_reach_fails(monkeypatch, tmp_path):
     model = CELLS["wa_pal2n_buf"].model
-    with pytest.raises(CharacteriseError, match="at any clock slew of its row"):
+    with pytest.raises(CharacteriseError, match="at any clock slew"):
         search(monkeypatch, tmp_path, model, lambda condition: 1.01)
 
 
@@ -248,7 +378,7 @@ def test_other_condition_past_the_whole_reach_is_listed(monkeypatch, tmp_path):
     listed = []
     search(monkeypatch, tmp_path, model, share, listed)
     assert len(listed) == len(characterise.PAIR_SLEWS) * len(characterise.CONSTRAINT_CLOCK_SLEWS)
-    assert all("other state" in entry[6] for entry in listed)
+    assert all("other state" in entry[5] for entry in listed)
 
 
 @pytest.mark.parametrize("history", characterise.HISTORIES)
@@ -266,24 +396,61 @@ def test_broken_condition_is_listed_and_the_other_one_sets_the_value(monkeypatch
     listed = []
     tables = search(monkeypatch, tmp_path, model, share, listed)
     assert len(listed) == len(characterise.PAIR_SLEWS)
-    assert {(entry[4], entry[5]) for entry in listed} == {(fastest, None)}
+    assert {entry[4] for entry in listed} == {fastest}
     for a_index, a in enumerate(characterise.PAIR_SLEWS):
         point = characterise.Point("A", "rise", a, fastest)
-        value = tables["A"]["rise"][a_index][0]
+        value = tables["A"]["rise"]["values"][a_index][0]
         assert 0.1 * reach(point) * 1e9 <= value <= (0.1 * reach(point) + step(point, 0.1)) * 1e9
 
 
-def test_point_with_no_working_condition_takes_the_slower_clock(monkeypatch, tmp_path):
+@pytest.mark.parametrize("history", characterise.HISTORIES)
+def test_condition_that_works_at_every_swap_time_is_not_listed(monkeypatch, tmp_path, history):
+    """One condition works past the low end of the reach, in either order of the search."""
+    model = CELLS["wa_pal2n_buf"].model
+    share = lambda condition: -1.5 if condition.history == history else 0.1
+    listed = []
+    tables = search(monkeypatch, tmp_path, model, share, listed)
+    assert listed == []
+    point = characterise.Point("A", "rise", 0.51, 0.51)
+    value = tables["A"]["rise"]["values"][0][0]
+    assert 0.1 * reach(point) * 1e9 <= value <= (0.1 * reach(point) + step(point, 0.1)) * 1e9
+
+
+def test_point_that_works_at_every_swap_time_takes_the_low_end(monkeypatch, tmp_path):
+    model = CELLS["wa_pal2n_buf"].model
+    listed = []
+    tables = search(monkeypatch, tmp_path, model, lambda condition: -1.5, listed)
+    assert listed == []
+    point = characterise.Point("A", "rise", 0.51, 0.51)
+    assert tables["A"]["rise"]["values"][0][0] == pytest.approx(-reach(point) * 1e9)
+
+
+def test_condition_that_works_only_on_the_wrong_side_is_listed(monkeypatch, tmp_path):
+    model = CELLS["wa_pal2n_buf"].model
+    monkeypatch.setattr(characterise, "constraint_run",
+                        lambda job, kind, point, condition, value: ((point, condition, value), 0.0))
+    monkeypatch.setattr(characterise, "simulate", lambda job, runs: list(runs))
+    monkeypatch.setattr(characterise, "works",
+                        lambda job, kind, point, condition, trial, judged:
+                        trial[2] < 0 if condition.history == "other" else
+                        trial[2] >= 0.1 * reach(point))
+    job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), "setup", tmp_path)
+    _, listed = characterise.constraint_tables(job, "setup")
+    assert listed and all(characterise.WORKS_WRONG_SIDE in entry[5] for entry in listed)
+
+
+def test_point_with_no_working_condition_leaves_its_clock_slew_out(monkeypatch, tmp_path):
     model = CELLS["wa_pal2n_buf"].model
     fastest = characterise.CONSTRAINT_CLOCK_SLEWS[0]
     share = lambda condition, point: 1.01 if point.clock_slew == fastest else 0.1
     listed = []
     tables = search(monkeypatch, tmp_path, model, share, listed)
-    filled = [entry for entry in listed if entry[5] is not None]
-    assert len(filled) == len(characterise.PAIR_SLEWS)
-    assert {entry[5] for entry in filled} == {characterise.CONSTRAINT_CLOCK_SLEWS[1]}
-    for row in tables["A"]["rise"]:
-        assert row[0] == row[1]
+    left_out = [entry for entry in listed if "left out" in entry[5]]
+    assert len(left_out) == len(characterise.PAIR_SLEWS)
+    for pin in ("A", "AB"):
+        for sense in ("rise", "fall"):
+            assert tables[pin][sense]["clock_slews"] == list(characterise.CONSTRAINT_CLOCK_SLEWS[1:])
+            assert all(len(row) == 2 for row in tables[pin][sense]["values"])
 
 
 @pytest.mark.parametrize("later", [0, 1])
@@ -296,14 +463,14 @@ def test_mux_select_takes_the_later_side_in_both_orders(monkeypatch, tmp_path, l
 
     tables = search(monkeypatch, tmp_path, MUX_MODEL, share)
     point = characterise.Point("S", "fall", 0.51, 0.51)
-    value = tables["S"]["fall"][0][0]
+    value = tables["S"]["fall"]["values"][0][0]
     assert 0.2 * reach(point) * 1e9 <= value <= (0.2 * reach(point) + step(point, 0.2)) * 1e9
-    assert tables["SB"]["rise"][0][0] == value
-    assert tables["IN1"]["rise"][0][0] < value
+    assert tables["SB"]["rise"]["values"][0][0] == value
+    assert tables["IN1"]["rise"]["values"][0][0] < value
 
 
 def test_mux_conditions_are_the_deciding_sides():
-    sides = {pin: sorted(condition.side for condition in characterise.conditions(MUX_MODEL, pin)
+    sides = {pin: sorted(condition.side for condition in characterise.conditions(MUX_MODEL, pin, "setup")
                          if condition.history == "same")
              for pin in ("IN1", "IN2", "S")}
     assert sides["IN1"] == [(("IN2", 0), ("S", 1)), (("IN2", 1), ("S", 1))]
@@ -373,8 +540,46 @@ def test_library_tables_have_their_index_size(path):
             for arc in found.one("pin", output).find("timing"):
                 for table in arc.groups:
                     rows = table.values()
-                    assert len(rows) == len(characterise.CLOCK_SLEWS)
+                    slews = liberty.table_points(table, "index_1")
+                    assert set(slews) <= set(characterise.CLOCK_SLEWS)
+                    assert len(rows) == len(slews) >= 2
+                    assert liberty.table_points(table, "index_2") == list(characterise.LOADS)
                     assert all(len(row) == len(characterise.LOADS) for row in rows)
+
+
+TABLE = """library (nokit) {
+  cell (wa_unknown_buf) {
+    pin (Y) {
+      timing () {
+        cell_rise (clock_to_output) {
+          index_1 ("1.28, 8.2");
+          index_2 ("0.001, 0.005");
+          values ("1, 2", "3, 4");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def table_group(text=TABLE):
+    library = liberty.parse(text)
+    return library.one("cell").one("pin").one("timing").one("cell_rise")
+
+
+def test_table_entry_is_found_by_its_index_values():
+    table = table_group()
+    assert liberty.table_entry(table, 8.2, 0.001) == 3.0
+    assert liberty.table_entry(table, 1.28, 0.005) == 2.0
+    with pytest.raises(LibertyError, match="no index_1 point 0.51"):
+        liberty.table_entry(table, 0.51, 0.001)
+
+
+def test_garbled_table_index_fails():
+    table = table_group(TABLE.replace('"1.28, 8.2"', '"1.28, fast"'))
+    with pytest.raises(LibertyError, match="garbled index_1"):
+        liberty.table_entry(table, 8.2, 0.001)
 
 
 def test_garbled_library_fails(tmp_path):

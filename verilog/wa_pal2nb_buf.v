@@ -11,26 +11,24 @@ module wa_pal2nb_buf (Y, YB, A, AB, PCy);
   reg IQ;
   initial IQ = 1'b0;
 
-  // state taken as PCy rises
-  always @(posedge PCy) IQ <= A;
+  // state followed while PCy is high and the pairs are valid
+  always @* if (PCy & (A | AB)) IQ = A;
 
   // outputs gated by the power clock
   assign Y = IQ & PCy;
   assign YB = ~IQ & PCy;
 
   specify
+    (A => Y) = (2.8163, 2.7339);
+    (A => YB) = (2.8163, 2.7339);
     (posedge PCy => (Y +: A)) = 0.0898;
     (negedge PCy => (Y +: 1'b0)) = 0.0895;
     (posedge PCy => (YB +: AB)) = 0.0898;
     (negedge PCy => (YB +: 1'b0)) = 0.0895;
-    $setup (posedge A, posedge PCy, -1.1322);
-    $hold (negedge PCy, posedge A, -1.3469);
-    $setup (negedge A, posedge PCy, -1.1322);
-    $hold (negedge PCy, negedge A, -1.3469);
-    $setup (posedge AB, posedge PCy, -1.1322);
-    $hold (negedge PCy, posedge AB, -1.3469);
-    $setup (negedge AB, posedge PCy, -1.1322);
-    $hold (negedge PCy, negedge AB, -1.3469);
+    $setuphold (negedge PCy, posedge A, 9.6628, -9.2724);
+    $setuphold (negedge PCy, negedge A, 9.6628, -9.2724);
+    $setuphold (negedge PCy, posedge AB, 9.6628, -9.2724);
+    $setuphold (negedge PCy, negedge AB, 9.6628, -9.2724);
   endspecify
 endmodule
 `endcelldefine

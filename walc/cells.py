@@ -17,26 +17,31 @@ class CellError(Exception):
     pass
 
 
+# how a stage keeps its state
+STORAGE = ("flip-flop", "latch")
+
+
 @dataclass(frozen=True)
 class Model:
-    """Pins of a stage modelled as a storage element clocked by its power clock.
+    """Pins of a stage modelled as a storage element gated by its power clock.
 
-    The state is function of the true pins of the pairs, taken as the clock
-    rises, and outputs[0] is the state gated by the clock, outputs[1] its
-    complement. held lists inputs that are low whenever the clock rises,
-    such as feedback pins and a later clock. hold_edge is the clock edge
-    until which the pairs must not swap: a stage whose clamps are gated by
-    its outputs ignores a late swap, one whose clamps are gated by its
-    inputs follows a swap until the clock falls. mirrored marks a cell that
-    is its own image under the turn that exchanges each pin with its
-    complement, so that the complement's arcs equal the true pin's.
+    The state is function of the true pins of the pairs, and outputs[0] is
+    the state gated by the clock, outputs[1] its complement. held lists
+    inputs that are low whenever the clock rises, such as feedback pins and
+    a later clock. A flip-flop takes its state as the clock rises, because
+    its clamps are gated by its outputs and ignore a later swap. A latch,
+    whose clamps are gated by its inputs, follows a swap of its pairs while
+    the clock is high and keeps its state while the pairs are idle (both
+    low), so it stores as the clock falls. mirrored marks a cell that is its
+    own image under the turn that exchanges each pin with its complement,
+    so that the complement's arcs equal the true pin's.
     """
     clock: str
     pairs: tuple
     outputs: tuple
     function: str = ""
     held: tuple = ()
-    hold_edge: str = "rise"
+    storage: str = "flip-flop"
     mirrored: bool = False
     timing_states: tuple = ()
 
@@ -49,8 +54,23 @@ class Model:
                             f"which are not true pins of its pairs")
         if len(self.outputs) != 2:
             raise CellError(f"a stage has an output pair, not {self.outputs}")
-        if self.hold_edge not in ("rise", "fall"):
-            raise CellError(f"hold edge '{self.hold_edge}' is neither rise nor fall")
+        if self.storage not in STORAGE:
+            raise CellError(f"storage '{self.storage}' is neither {' nor '.join(STORAGE)}")
+
+    @property
+    def latch(self):
+        return self.storage == "latch"
+
+    @property
+    def storing_edge(self):
+        """Clock edge at which the state is kept: setup and hold are taken against it."""
+        return "fall" if self.latch else "rise"
+
+    @property
+    def enable(self):
+        """Latch enable: the clock high and every pair valid."""
+        valid = [f"({true} | {complement})" for true, complement in self.pairs]
+        return f"({' & '.join([self.clock] + valid)})"
 
     @property
     def inputs(self):
@@ -130,7 +150,7 @@ FEEDBACK_TURN = {**PAIR_TURN, "Z": "ZB", "ZB": "Z"}
 
 BUFFER_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y", "YB"), mirrored=True)
 BUFFER_B_MODEL = Model(clock="PCy", pairs=(("A", "AB"),), outputs=("Y", "YB"),
-                       hold_edge="fall", mirrored=True)
+                       storage="latch", mirrored=True)
 BUFFER_TURN = {"N1": "N2", "N3": "N4", "P1": "P2"}
 FEEDBACK_DEVICES = {**BUFFER_TURN, "N5": "N6"}
 

@@ -45,9 +45,10 @@ BRACKETS = ((1 / 16, 8), (1 / 4, 10), (1.0, 12))
 NEAR_BRACKET = 1 / 16
 NEAR_ROUNDS = 7
 
-# an output that should stand may move by less than this share of vdd in a
-# setup or hold search, a margin under the half that sign-off allows
-DISTURBED = 0.45
+# stored-state rule of the arcs check, shares of vdd: each output ends
+# within END_LEVEL of its rail, and the one that ends low stays below GLITCH
+END_LEVEL = 0.3
+GLITCH    = 0.5
 
 # share of vdd above which the clock counts as high
 CLOCK_TOP = 0.95
@@ -69,7 +70,7 @@ PAIR_SWAP = 0.51
 # clock edge of the earlier pulse of a setup or hold run, ns
 EARLIER_SLEW = 0.07
 
-# state of the earlier pulse: the same as the measured one, or the other
+# state stored by the earlier pulse: the one the judged pulse must store, or the other
 HISTORIES = ("same", "other")
 
 # load on the other output of a pair while one is measured, pF
@@ -317,11 +318,7 @@ def delay_runs(job):
 
 
 def measure_delays(job, keys, waves):
-    """Delays and slews of each output, the worst over the side states.
-
-    A point where the output does not switch in some side state is listed
-    in 'failed', and its entries are extended from the two lighter loads.
-    """
+    """Delays and slews of each output from the clock, the worst over the side states."""
     vdd = spice.corner(job.corner).vdd
     clock_name = f"v({job.model.clock.lower()})"
     found = {}
@@ -329,37 +326,102 @@ def measure_delays(job, keys, waves):
     clock_charge = []
     for (output, slew, load, side, start), wave in zip(keys, waves):
         time = wave["time"]
-        pcy = wave[clock_name]
-        out = wave[f"v({output.lower()})"]
-        try:
-            clock_rise = crossing(time, pcy, vdd / 2, True, start)
-            clock_fall = crossing(time, pcy, vdd / 2, False, clock_rise)
-            rise = crossing(time, out, vdd / 2, True, start)
-            rise_low = crossing(time, out, edge.LOWER * vdd, True, start)
-            rise_high = crossing(time, out, edge.UPPER * vdd, True, rise_low)
-            fall = crossing(time, out, vdd / 2, False, rise)
-            fall_high = crossing(time, out, edge.UPPER * vdd, False, rise_high)
-            fall_low = crossing(time, out, edge.LOWER * vdd, False, fall_high)
-        except CharacteriseError:
-            failed.add((output, slew, load))
+        if not record(found, failed, (output, slew, load), time, wave[clock_name],
+                      wave[f"v({output.lower()})"], vdd, start):
             continue
-        point = found.setdefault((output, slew, load), {"rise": [], "fall": []})
-        point["rise"].append((rise - clock_rise, rise_high - rise_low))
-        point["fall"].append((fall - clock_fall, fall_low - fall_high))
 
         # clock charge on the measured rise at the least loads
         if slew == CLOCK_SLEWS[0] and load == LOADS[0] and side[1:] == ("same", SIDE_LOADS[-1]):
             length = edge.duration(slew * 1e-9)
             current = wave[f"i(v{job.model.clock.lower()})"]
             clock_charge.append(charge(time, current, start - 1e-9, start + length + 1e-9) / vdd)
+    if not clock_charge:
+        raise CharacteriseError(f"{job.cell} {job.corner}: no run for the clock capacitance")
+    arcs, listed, unswitched = arc_tables(job, job.model.clock, found, failed)
+    return arcs, sum(clock_charge) / len(clock_charge), listed, unswitched
 
-    # A clock slew at which too few loads switch to extend its row repeats
-    # the row of the next slower slew, and is listed.
-    arcs, copied = {}, set()
+
+def data_runs(job):
+    """A latch with its clock high from the start: the pair swaps up, then back down."""
+    vdd = spice.corner(job.corner).vdd
+    model = job.model
+    if len(model.pairs) != 1:
+        raise CharacteriseError(f"{job.cell}: data runs are written for a latch of one pair")
+    true, complement = model.pairs[0]
+    runs, keys = [], []
+    for output in measured_outputs(model):
+        for slew in CLOCK_SLEWS:
+            length = edge.duration(slew * 1e-9)
+            settle = max(length, EVENT * 1e-9)
+            up = LEAD * 1e-9 + length / 2
+            down = up + length + settle
+            stop = down + length / 2 + settle
+            sources = {model.clock: constant(vdd)}
+            sources[true], sources[complement] = pair_swaps(
+                [(up, slew * 1e-9), (down, slew * 1e-9)], output != model.outputs[0], vdd)
+            for name in model.held:
+                sources[name] = constant(0.0)
+            for load in LOADS:
+                for side in SIDE_LOADS:
+                    loads = {name: side * 1e-12 for name in model.outputs}
+                    loads[output] = load * 1e-12
+                    runs.append(Run(sources, loads, stop, step_for(slew)))
+                    keys.append((output, slew, load, side, LEAD * 1e-9))
+    return runs, keys
+
+
+def measure_data(job, keys, waves):
+    """Delays and slews of each output from the true pin of the pair of a latch."""
+    vdd = spice.corner(job.corner).vdd
+    true, complement = job.model.pairs[0]
+    found, failed = {}, set()
+    for (output, slew, load, side, start), wave in zip(keys, waves):
+        moving = true if output == job.model.outputs[0] else complement
+        record(found, failed, (output, slew, load), wave["time"], wave[f"v({moving.lower()})"],
+               wave[f"v({output.lower()})"], vdd, start)
+    return arc_tables(job, true, found, failed)
+
+
+def record(found, failed, point, time, reference, out, vdd, start):
+    """Delays of one run from the rise and fall of reference, and slews; False if none."""
+    try:
+        reference_rise = crossing(time, reference, vdd / 2, True, start)
+        reference_fall = crossing(time, reference, vdd / 2, False, reference_rise)
+        rise, rise_slew, fall, fall_slew = output_edges(time, out, vdd, start)
+    except CharacteriseError:
+        failed.add(point)
+        return False
+    entry = found.setdefault(point, {"rise": [], "fall": []})
+    entry["rise"].append((rise - reference_rise, rise_slew))
+    entry["fall"].append((fall - reference_fall, fall_slew))
+    return True
+
+
+def output_edges(time, out, vdd, start):
+    """50% times and 20-80% slews of an output's rise after start and its fall after that."""
+    rise = crossing(time, out, vdd / 2, True, start)
+    rise_low = crossing(time, out, edge.LOWER * vdd, True, start)
+    rise_high = crossing(time, out, edge.UPPER * vdd, True, rise_low)
+    fall = crossing(time, out, vdd / 2, False, rise)
+    fall_high = crossing(time, out, edge.UPPER * vdd, False, rise_high)
+    fall_low = crossing(time, out, edge.LOWER * vdd, False, fall_high)
+    return rise, rise_high - rise_low, fall, fall_low - fall_high
+
+
+def arc_tables(job, related, found, failed):
+    """Delay and slew tables of each output by sense, a row for each slew of the related pin.
+
+    found maps (output, slew, load) to the (delay, slew) of each side state
+    by sense, and failed holds the points at which an output does not switch
+    in some side state. Their entries are extended from the two lighter
+    loads. A slew at which too few loads switch is left out of the table
+    and listed, because no other slew's row tells what the cell does there.
+    """
+    arcs, unswitched = {}, set()
     for output in measured_outputs(job.model):
         arcs[output] = {}
         for sense in ("rise", "fall"):
-            tables = {"delay": [], "slew": []}
+            kept = {"slews": [], "delay": [], "slew": []}
             for slew in CLOCK_SLEWS:
                 delays, slews = [], []
                 for load in LOADS:
@@ -371,35 +433,26 @@ def measure_delays(job, keys, waves):
                     delays.append(worst(v[0] for v in values) * 1e9)
                     slews.append(worst(v[1] for v in values) * 1e9)
                 try:
-                    tables["delay"].append(extend(delays, LOADS, job, output, slew))
-                    tables["slew"].append(extend(slews, LOADS, job, output, slew))
+                    rows = (extend(delays, LOADS, job, output, slew),
+                            extend(slews, LOADS, job, output, slew))
                 except CharacteriseError:
-                    tables["delay"].append(None)
-                    tables["slew"].append(None)
-                    copied.add((output, slew))
-            arcs[output][sense] = {name: slower_rows(rows, f"{job.cell} {job.corner}: {output}")
-                                   for name, rows in tables.items()}
-    if not clock_charge:
-        raise CharacteriseError(f"{job.cell} {job.corner}: no run for the clock capacitance")
+                    unswitched.add((output, slew))
+                    continue
+                kept["slews"].append(slew)
+                kept["delay"].append(rows[0])
+                kept["slew"].append(rows[1])
+            if len(kept["slews"]) < 2:
+                raise CharacteriseError(f"{job.cell} {job.corner}: {output} {sense} from {related} "
+                                        f"switches at fewer than two slews")
+            arcs[output][sense] = kept
     if job.model.mirrored:
         first, second = job.model.outputs
         arcs[second] = arcs[first]
-        failed |= {(second, slew, load) for output, slew, load in failed if output == first}
-        copied |= {(second, slew) for output, slew in copied if output == first}
+        failed = failed | {(second, slew, load) for output, slew, load in failed if output == first}
+        unswitched |= {(second, slew) for output, slew in unswitched if output == first}
     listed = sorted([output, slew, load] for output, slew, load in failed
-                    if (output, slew) not in copied)
-    return arcs, sum(clock_charge) / len(clock_charge), listed, sorted(map(list, copied))
-
-
-def slower_rows(rows, what):
-    """Rows of a table with each missing row taken from the next slower slew."""
-    filled = list(rows)
-    for index in reversed(range(len(filled))):
-        if filled[index] is None:
-            if index + 1 == len(filled):
-                raise CharacteriseError(f"{what} does not switch at the slowest clock slew")
-            filled[index] = list(filled[index + 1])
-    return filled
+                    if (output, slew) not in unswitched)
+    return arcs, listed, sorted([related, output, slew] for output, slew in unswitched)
 
 
 def extend(row, loads, job, output, slew):
@@ -524,7 +577,7 @@ def searched_senses(model):
     return ("rise",) if model.mirrored else ("rise", "fall")
 
 
-def conditions(model, pin):
+def conditions(model, pin, kind):
     """Side states in which the pin decides the state, each after either earlier pulse."""
     sides = []
     for levels in model.levels():
@@ -532,17 +585,32 @@ def conditions(model, pin):
             sides.append(tuple((name, level) for name, level in levels.items() if name != pin))
     if not sides:
         raise CharacteriseError(f"{pin} decides no state of '{model.function}'")
-    # The search starts with the condition that most often set the value in
-    # the runs of the PAL-2N mux: the same state earlier, the other pins high.
-    return [Condition(side, history) for history in HISTORIES for side in reversed(sides)]
+
+    # The search leads with the condition that most often set the value in
+    # the runs of the PAL-2N mux: the pair still between the two pulses and
+    # the other pins high. A pair that stands still holds the state that a
+    # hold keeps, and the other state for a setup.
+    still = "same" if kind == "hold" else "other"
+    order = [still] + [history for history in HISTORIES if history != still]
+    return [Condition(side, history) for history in order for side in reversed(sides)]
+
+
+def moves_between(kind, condition):
+    """True when the pair swaps between the earlier and the judged pulse.
+
+    The pair enters the judged pulse in the state that a hold stores and
+    leaves it in the state that a setup stores, so an earlier pulse of the
+    stored state needs a swap between the pulses for a setup, and one of the
+    other state needs it for a hold.
+    """
+    return (condition.history == "same") != (kind == "hold")
 
 
 def constraint_run(job, kind, point, condition, value):
     """Pair swap at value before (setup) or after (hold) the clock's 50% point.
 
-    An earlier clock pulse sees the pair in its first state, or in the other
-    state with a swap back before the measured pulse. A hold against the
-    falling edge keeps the clock high and swaps the pair around its fall.
+    An earlier clock pulse stores the state of condition.history. A latch
+    keeps the clock high and takes both setup and hold around its fall.
     Returns the run and the time from which it is judged.
     """
     model = job.model
@@ -561,13 +629,14 @@ def constraint_run(job, kind, point, condition, value):
     plateau = EVENT * 1e-9
     pulses = [(LEAD * 1e-9, EARLIER_SLEW * 1e-9, plateau)]
     judged = LEAD * 1e-9 + 2 * fast + 2 * plateau
-    swaps = [] if condition.history == "same" else [judged - plateau / 2]
+    moving = moves_between(kind, condition)
+    swaps = [judged - plateau / 2] if moving else []
 
-    if kind == "hold" and model.hold_edge == "fall":
+    if model.latch:
         high = reach + pair_length + settle
         pulses.append((judged, point.clock_slew * 1e-9, high))
         clock_centre = judged + clock_length + high + clock_length / 2
-        swap = clock_centre + value
+        swap = clock_centre - value if kind == "setup" else clock_centre + value
         stop = clock_centre + clock_length / 2 + reach + pair_length + settle
         clock = clock_pulses(pulses, vdd)
     else:
@@ -578,7 +647,7 @@ def constraint_run(job, kind, point, condition, value):
         clock = clock_pulses(pulses, vdd)[:-1] + clock_pulse(
             clock_centre - clock_length / 2, point.clock_slew * 1e-9, high, vdd, fall=False)
 
-    starts_high = (point.sense == "fall") != (condition.history != "same")
+    starts_high = (point.sense == "fall") != moving
     waves = pair_swaps([(t, PAIR_SWAP * 1e-9) for t in swaps] + [(swap, point.pair_slew * 1e-9)],
                        starts_high, vdd)
     if point.pin == pair[0]:
@@ -600,29 +669,36 @@ def captured(model, kind, point, condition):
 
 
 def works(job, kind, point, condition, wave, judged):
-    """True when the captured state is right and the output that should stand stays down.
+    """True when the run stores the captured state by the arcs check's rule.
 
-    Against the falling edge the held output must still be high as the
-    clock starts to fall.
+    Each output ends within END_LEVEL of its rail, and the one that ends low
+    stays below GLITCH from the judged pulse on. A latch is judged as its
+    clock starts to fall, the last moment that it shows its state, and its
+    setup has no glitch rule, because the output that ends low was high
+    before the swap.
     """
     model = job.model
     vdd = spice.corner(job.corner).vdd
     high = model.outputs[0] if captured(model, kind, point, condition) else model.outputs[1]
-    falling = kind == "hold" and model.hold_edge == "fall"
-    if falling:
+    time = wave["time"]
+    end = len(time) - 1
+    if model.latch:
         clock = wave[f"v({model.clock.lower()})"]
         tops = np.nonzero(clock >= CLOCK_TOP * vdd)[0]
         if not len(tops):
             raise CharacteriseError(f"{job.cell} {job.corner}: the clock never reaches its top")
-        last = tops[-1]
-    window = wave["time"] >= judged
+        end = int(tops[-1])
+    window = (time >= judged) & (np.arange(len(time)) <= end)
+    glitch = not (model.latch and kind == "setup")
     for output in model.outputs:
         values = wave[f"v({output.lower()})"]
         if output == high:
-            level = values[last] if falling else values[-1]
-            if level < (1 - DISTURBED) * vdd:
+            if values[end] < (1 - END_LEVEL) * vdd:
                 return False
-        elif values[window].max() > DISTURBED * vdd:
+            continue
+        if values[end] > END_LEVEL * vdd:
+            return False
+        if glitch and values[window].max() >= GLITCH * vdd:
             return False
     return True
 
@@ -630,6 +706,11 @@ def works(job, kind, point, condition, wave, judged):
 def search_range(pair_slew, clock_slew, share=1.0):
     reach = (edge.duration(pair_slew * 1e-9) + edge.duration(clock_slew * 1e-9)) * share
     return -reach, reach
+
+
+# outcomes of a condition with no bracket in the whole reach
+STORES_WRONG     = "the wrong state is stored at every swap time of the search"
+WORKS_WRONG_SIDE = "the right state is stored only with the swap on the wrong side of the clock"
 
 
 def constraint_tables(job, kind):
@@ -643,7 +724,7 @@ def constraint_tables(job, kind):
     model = job.model
     points = [Point(pin, sense, a, c) for pin, _ in model.pairs for sense in searched_senses(model)
               for a in PAIR_SLEWS for c in CONSTRAINT_CLOCK_SLEWS]
-    lists = {pin: conditions(model, pin) for pin, _ in model.pairs}
+    lists = {pin: conditions(model, pin, kind) for pin, _ in model.pairs}
 
     def outcomes(trials):
         """trials: (point, condition, value) each; returns whether each works."""
@@ -654,11 +735,14 @@ def constraint_tables(job, kind):
         return [works(job, kind, p, c, wave, judged)
                 for (p, c, _), wave, (_, judged) in zip(trials, waves, made)]
 
-    def describe(point, condition):
-        side = ", ".join(f"{name} = {level}" for name, level in condition.side)
+    def place(point):
         return (f"{job.cell} {job.corner} {kind} {point.pin} {point.sense} at slews "
-                f"{point.pair_slew} and {point.clock_slew} ns after a pulse of the "
-                f"{condition.history} state" + (f" with {side}" if side else ""))
+                f"{point.pair_slew} and {point.clock_slew} ns")
+
+    def describe(point, condition, reason):
+        side = ", ".join(f"{name} = {level}" for name, level in condition.side)
+        return (f"{place(point)} after a pulse of the {condition.history} state"
+                + (f" with {side}" if side else "") + f": {reason}")
 
     def bisect(searches, rounds):
         """searches: key to (point, condition, low, high) with low failing and high working."""
@@ -674,11 +758,12 @@ def constraint_tables(job, kind):
         return lists[next(pair[0] for pair in model.pairs if point.pin in pair)]
 
     # The first condition is searched in the brackets in turn. A condition
-    # whose outcome does not change within the whole reach stores a wrong
-    # state whenever the swap comes; it is listed and the next one leads.
+    # that works at both ends of the whole reach needs no more than its low
+    # end, which it keeps as its value. One that fails at the high end, or
+    # works only at the low end, is listed and the next one leads.
     broken = []
     lead = {p: 0 for p in points}
-    brackets, rounds = {}, {}
+    brackets, rounds, always = {}, {}, {}
     waiting = list(points)
     while waiting:
         advanced = []
@@ -692,19 +777,23 @@ def constraint_tables(job, kind):
             results = outcomes(trials)
             wider = []
             for index, p in enumerate(pending):
-                early, late = results[index], results[index + len(pending)]
-                if not (early or not late):
+                low, high = results[index], results[index + len(pending)]
+                if high and not low:
                     continue
                 if number + 1 < len(BRACKETS):
                     wider.append(p)
+                elif low and high:
+                    always[p] = brackets[p][0]
                 else:
-                    broken.append((p, conditions_of(p)[lead[p]]))
+                    broken.append((p, conditions_of(p)[lead[p]], WORKS_WRONG_SIDE if low
+                                   else STORES_WRONG))
                     lead[p] += 1
                     advanced.append(p)
             pending = wider
         waiting = [p for p in advanced if lead[p] < len(conditions_of(p))]
-    working = [p for p in points if lead[p] < len(conditions_of(p))]
+    working = [p for p in points if lead[p] < len(conditions_of(p)) and p not in always]
     found = bisect({p: (p, conditions_of(p)[lead[p]], *brackets[p]) for p in working}, rounds)
+    found.update(always)
 
     # every later condition at the value found
     others = [(p, c) for p in found for c in conditions_of(p)[lead[p] + 1:]]
@@ -717,10 +806,11 @@ def constraint_tables(job, kind):
     tops = outcomes([(p, c, near[(p, c)]) for p, c in failing])
     far = [(p, c) for (p, c), passed in zip(failing, tops) if not passed]
     ends = outcomes([(p, c, search_range(p.pair_slew, p.clock_slew)[1]) for p, c in far])
-    broken += [(p, c) for (p, c), passed in zip(far, ends) if not passed]
+    broken += [(p, c, STORES_WRONG) for (p, c), passed in zip(far, ends) if not passed]
+    dropped = {(p, c) for p, c, _ in broken}
     searches, rounds = {}, {}
     for p, c in failing:
-        if (p, c) in broken:
+        if (p, c) in dropped:
             continue
         if (p, c) in far:
             searches[(p, c)] = (p, c, near[(p, c)], search_range(p.pair_slew, p.clock_slew)[1])
@@ -731,43 +821,52 @@ def constraint_tables(job, kind):
     for (p, c), value in bisect(searches, rounds).items():
         found[p] = max(found[p], value)
 
-    # a point with no working condition takes the entry of a slower clock
-    listed = [[kind, p.pin, p.sense, p.pair_slew, p.clock_slew, None, describe(p, c)]
-              for p, c in broken]
+    # A point with no working condition is listed, and its clock slew is left
+    # out of the tables of its pin and sense, never filled from another slew.
+    listed = [[kind, p.pin, p.sense, p.pair_slew, p.clock_slew, describe(p, c, reason)]
+              for p, c, reason in broken]
     for p in points:
-        if p in found:
-            continue
-        row = [q for q in found if (q.pin, q.sense, q.pair_slew) == (p.pin, p.sense, p.pair_slew)]
-        row.sort(key=lambda q: (q.clock_slew < p.clock_slew, abs(q.clock_slew - p.clock_slew)))
-        if not row:
-            raise CharacteriseError(f"{describe(p, conditions_of(p)[0])}: no condition stores "
-                                    f"the right state at any clock slew of its row")
-        found[p] = found[row[0]]
-        listed.append([kind, p.pin, p.sense, p.pair_slew, p.clock_slew, row[0].clock_slew,
-                       "no condition stores the right state"])
-    found = {p: found[p] for p in points}
+        if p not in found:
+            listed.append([kind, p.pin, p.sense, p.pair_slew, p.clock_slew,
+                           f"{place(p)}: no condition stores the right state, and the clock "
+                           f"slew is left out of the table"])
 
     # the partner of a pair swaps the other way in the same run
-    tables = {}
+    entries = {}
     for p, value in found.items():
         pair = next(pair for pair in model.pairs if p.pin in pair)
         partner = pair[1] if p.pin == pair[0] else pair[0]
         other = "fall" if p.sense == "rise" else "rise"
         grid = (p.pair_slew, p.clock_slew)
-        tables.setdefault(p.pin, {}).setdefault(p.sense, {})[grid] = value * 1e9
-        tables.setdefault(partner, {}).setdefault(other, {})[grid] = value * 1e9
+        entries.setdefault(p.pin, {}).setdefault(p.sense, {})[grid] = value * 1e9
+        entries.setdefault(partner, {}).setdefault(other, {})[grid] = value * 1e9
         if model.mirrored:
-            tables[p.pin].setdefault(other, {})[grid] = value * 1e9
-            tables[partner].setdefault(p.sense, {})[grid] = value * 1e9
-    return ({pin: {sense: [[values[(a, c)] for c in CONSTRAINT_CLOCK_SLEWS] for a in PAIR_SLEWS]
-                   for sense, values in senses.items()} for pin, senses in tables.items()}, listed)
+            entries[p.pin].setdefault(other, {})[grid] = value * 1e9
+            entries[partner].setdefault(p.sense, {})[grid] = value * 1e9
+    tables = {}
+    for pin in model.inputs:
+        for sense in ("rise", "fall"):
+            values = entries.get(pin, {}).get(sense, {})
+            kept = [c for c in CONSTRAINT_CLOCK_SLEWS if all((a, c) in values for a in PAIR_SLEWS)]
+            if not kept:
+                raise CharacteriseError(f"{job.cell} {job.corner} {kind} {pin} {sense}: no "
+                                        f"condition stores the right state at any clock slew")
+            tables.setdefault(pin, {})[sense] = {
+                "clock_slews": kept,
+                "values": [[values[(a, c)] for c in kept] for a in PAIR_SLEWS]}
+    return tables, listed
 
 
 # ------------------------------------------------------------------------
 # jobs
 # ------------------------------------------------------------------------
 
-KINDS = ("delay", "pins", "setup", "hold")
+# a latch also has data runs, from its pair to its outputs
+KINDS = ("delay", "pins", "setup", "hold", "data")
+
+
+def kinds_of(model):
+    return KINDS if model.latch else KINDS[:-1]
 
 
 def run_job(job):
@@ -775,9 +874,15 @@ def run_job(job):
     job.folder.mkdir(parents=True, exist_ok=True)
     if job.kind == "delay":
         runs, keys = delay_runs(job)
-        arcs, clock_capacitance, failed, copied = measure_delays(job, keys, simulate(job, runs))
+        arcs, clock_capacitance, failed, unswitched = measure_delays(job, keys,
+                                                                     simulate(job, runs))
         result = {"arcs": arcs, "capacitance": {job.model.clock: clock_capacitance},
-                  "failed": failed, "copied": copied}
+                  "failed": failed, "unswitched": unswitched}
+    elif job.kind == "data":
+        runs, keys = data_runs(job)
+        arcs, failed, unswitched = measure_data(job, keys, simulate(job, runs))
+        result = {"data": {job.model.pairs[0][0]: arcs}, "failed": failed,
+                  "unswitched": unswitched}
     elif job.kind == "pins":
         runs, keys = pin_runs(job)
         capacitance, leakage = measure_pins(job, keys, simulate(job, runs))
@@ -790,14 +895,17 @@ def run_job(job):
     return result, clock.monotonic() - began
 
 
+LISTS = ("leakage", "failed", "unstored", "unswitched")
+
+
 def merge(results):
-    merged = {"arcs": {}, "capacitance": {}, "leakage": [], "constraints": {}, "failed": [],
-              "unstored": [], "copied": []}
+    merged = {"arcs": {}, "data": {}, "capacitance": {}, "leakage": [], "constraints": {},
+              "failed": [], "unstored": [], "unswitched": []}
     for result in results:
         for key, value in result.items():
             if key == "runs":
                 continue
-            if key in ("leakage", "failed", "unstored", "copied"):
+            if key in LISTS:
                 merged[key] += value
             else:
                 merged[key].update(value)
@@ -808,10 +916,10 @@ def job_folder(build, cell, corner, kind):
     return Path(build) / "char" / cell / corner / kind
 
 
-def collect(build, cell, corner):
+def collect(build, cell, model, corner):
     """The merged result of every kind of run of a cell at a corner."""
     parts = []
-    for kind in KINDS:
+    for kind in kinds_of(model):
         path = job_folder(build, cell, corner, kind) / "result.json"
         if not path.is_file():
             raise CharacteriseError(f"{cell} has no {kind} runs at {corner}; "
@@ -834,6 +942,8 @@ def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=pr
         for corner in corners:
             spice.corner(corner)
             for kind in kinds:
+                if kind not in kinds_of(model):
+                    continue
                 folder = job_folder(build, cell, corner, kind)
                 result = folder / "result.json"
                 if result.exists():
@@ -846,11 +956,9 @@ def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=pr
             result, seconds = future.result()
             failed = "".join(f", {output} does not switch at {slew} ns and {load} pF"
                              for output, slew, load in result.get("failed", []))
-            failed += "".join(f", {output} does not switch at {slew} ns with any load, the row "
-                              f"of the next slower slew is taken"
-                              for output, slew in result.get("copied", []))
-            failed += "".join(f", {text}: the wrong state is stored at any swap time"
-                              + (f", the entry of {taken} ns is taken" if taken else "")
-                              for _, pin, sense, a, c, taken, text in result.get("unstored", []))
+            failed += "".join(f", {output} does not switch at a {slew} ns edge of {related} "
+                              f"with any load, and the row is left out"
+                              for related, output, slew in result.get("unswitched", []))
+            failed += "".join(f", {text}" for *_, text in result.get("unstored", []))
             report(f"[{number}/{len(work)}] {job.cell} {job.corner} {job.kind}: "
                    f"{result['runs']} runs, {seconds:.1f} s{failed}")

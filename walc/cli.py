@@ -101,7 +101,8 @@ def command_characterise(arguments):
     # a library holds every modelled cell
     library = [cell for cell in cells.CELLS.values() if cell.model]
     for corner in corners:
-        entries = [(cell.name, cell.area, cell.model, characterise.collect(build, cell.name, corner))
+        entries = [(cell.name, cell.area, cell.model,
+                    characterise.collect(build, cell.name, cell.model, corner))
                    for cell in library]
         print(liberty.write_library(corner, entries, build / "lib"))
 

@@ -95,6 +95,12 @@ def header(corner):
         f"    index_1 ({index(CLOCK_SLEWS)});",
         f"    index_2 ({index(LOADS)});",
         "  }",
+        "  lu_table_template (pair_to_output) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({index(CLOCK_SLEWS)});",
+        f"    index_2 ({index(LOADS)});",
+        "  }",
         "  lu_table_template (pair_to_clock) {",
         "    variable_1 : constrained_pin_transition;",
         "    variable_2 : related_pin_transition;",
@@ -115,23 +121,27 @@ def cell_lines(name, area, model, result):
         lines += ["    leakage_power () {", f"      value : {number(state['value'])};",
                   f'      when : "{state["when"]}";', "    }"]
 
-    # state taken as the clock rises
-    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{model.clock}";',
-              f'      next_state : "{model.function}";', "    }"]
+    # state kept at the storing edge
+    if model.latch:
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{model.enable}";',
+                  f'      data_in : "{model.function}";', "    }"]
+    else:
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{model.clock}";',
+                  f'      next_state : "{model.function}";', "    }"]
 
     # pair inputs
+    edge_word = EDGE_WORDS[model.storing_edge]
     for pin in model.inputs:
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {number(result['capacitance'][pin] * 1e12)};",
                   f"      max_transition : {number(MAX_TRANSITION)};"]
         for kind in ("setup", "hold"):
             tables = result["constraints"][kind][pin]
-            clock_edge = model.hold_edge if kind == "hold" else "rise"
             lines += ["      timing () {", f'        related_pin : "{model.clock}";',
-                      f"        timing_type : {kind}_{EDGE_WORDS[clock_edge]};"]
+                      f"        timing_type : {kind}_{edge_word};"]
             for sense in ("rise", "fall"):
-                lines += table(f"{sense}_constraint", "pair_to_clock", tables[sense],
-                               PAIR_SLEWS, CONSTRAINT_CLOCK_SLEWS, 8)
+                lines += table(f"{sense}_constraint", "pair_to_clock", tables[sense]["values"],
+                               PAIR_SLEWS, tables[sense]["clock_slews"], 8)
             lines.append("      }")
         lines.append("    }")
 
@@ -147,26 +157,41 @@ def cell_lines(name, area, model, result):
               f"      max_transition : {number(MAX_TRANSITION)};", "    }"]
 
     # outputs gated by the clock, loaded up to the least load where one fails
-    for output, state in zip(model.outputs, ("IQ", "IQN")):
+    for output, state, sense in zip(model.outputs, ("IQ", "IQN"),
+                                    ("positive_unate", "negative_unate")):
         failing = [load for name, _, load in result.get("failed", []) if name == output]
         working = [load for load in LOADS if not failing or load < min(failing)]
-        arcs = result["arcs"][output]
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f'      function : "({state} & {model.clock})";',
-                  f"      max_capacitance : {number(max(working))};",
-                  "      timing () {", f'        related_pin : "{model.clock}";',
+                  f"      max_capacitance : {number(max(working))};"]
+
+        # a latch follows its pair while the clock is high
+        for related, arcs in result.get("data", {}).items():
+            lines += ["      timing () {", f'        related_pin : "{related}";',
+                      f"        timing_sense : {sense};", "        timing_type : combinational;"]
+            lines += arc_lines(arcs[output], "pair_to_output", ("rise", "fall"))
+            lines.append("      }")
+
+        arcs = result["arcs"][output]
+        lines += ["      timing () {", f'        related_pin : "{model.clock}";',
                   "        timing_type : rising_edge;"]
-        lines += table("cell_rise", "clock_to_output", arcs["rise"]["delay"], CLOCK_SLEWS, LOADS, 8)
-        lines += table("rise_transition", "clock_to_output", arcs["rise"]["slew"], CLOCK_SLEWS,
-                       LOADS, 8)
+        lines += arc_lines(arcs, "clock_to_output", ("rise",))
         lines += ["      }", "      timing () {", f'        related_pin : "{model.clock}";',
                   "        timing_sense : positive_unate;",
                   "        timing_type : combinational_fall;"]
-        lines += table("cell_fall", "clock_to_output", arcs["fall"]["delay"], CLOCK_SLEWS, LOADS, 8)
-        lines += table("fall_transition", "clock_to_output", arcs["fall"]["slew"], CLOCK_SLEWS,
-                       LOADS, 8)
+        lines += arc_lines(arcs, "clock_to_output", ("fall",))
         lines += ["      }", "    }"]
     lines.append("  }")
+    return lines
+
+
+def arc_lines(arcs, template, senses):
+    """Delay and transition tables of the senses, each on the slews that it holds."""
+    lines = []
+    for sense in senses:
+        found = arcs[sense]
+        lines += table(f"cell_{sense}", template, found["delay"], found["slews"], LOADS, 8)
+        lines += table(f"{sense}_transition", template, found["slew"], found["slews"], LOADS, 8)
     return lines
 
 
@@ -216,6 +241,33 @@ class Group:
             return [[float(v) for v in row.split(",")] for row in rows]
         except ValueError:
             raise LibertyError(f"{self.kind}: garbled values")
+
+
+def table_points(group, name):
+    """Index values of a table, from its own index_1 or index_2."""
+    text = group.attributes.get(name)
+    if text is None:
+        raise LibertyError(f"{group.kind} has no {name}")
+    try:
+        return [float(v) for v in text.strip('"').split(",")]
+    except ValueError:
+        raise LibertyError(f"{group.kind}: garbled {name}")
+
+
+def table_entry(group, first, second):
+    """The entry of a table at index values first and second, found by value."""
+    values = group.values()
+    places = []
+    for name, wanted in (("index_1", first), ("index_2", second)):
+        found = [number for number, point in enumerate(table_points(group, name))
+                 if abs(point - wanted) <= 1e-9 * max(1.0, abs(wanted))]
+        if not found:
+            raise LibertyError(f"{group.kind} has no {name} point {wanted:g}")
+        places.append(found[0])
+    try:
+        return values[places[0]][places[1]]
+    except IndexError:
+        raise LibertyError(f"{group.kind} has no entry at {first:g}, {second:g}")
 
 
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)

@@ -3,13 +3,13 @@
 # ------------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 import textwrap
 from pathlib import Path
 
-from walc import cells, spice
-from walc.characterise import CLOCK_SLEWS, CONSTRAINT_CLOCK_SLEWS, LOADS, PAIR_SLEWS
-from walc.liberty import LibertyError, read_library
+from walc import cells, edge, spice
+from walc.liberty import LibertyError, read_library, table_entry, table_points
 
 # points of the datasheet tables, ns and pF; constraints at the 25 MHz edges
 DELAY_SLEWS = (0.51, 8.2, 205.0)
@@ -18,11 +18,35 @@ PAIR_SLEW = 8.2
 CONSTRAINT_SLEW = 8.2
 
 
-def arc(pin, kind):
-    found = [g for g in pin.find("timing") if g.attributes.get("timing_type") == kind]
+def arc(pin, kind, related=None):
+    found = [g for g in pin.find("timing") if g.attributes.get("timing_type") == kind
+             and (related is None or g.attributes.get("related_pin") == related)]
     if len(found) != 1:
         raise LibertyError(f"pin {pin.name} has {len(found)} {kind} arcs")
     return found[0]
+
+
+def point(group, first, second):
+    """A table entry, or None where the table leaves that slew out."""
+    if first not in table_points(group, "index_1"):
+        return None
+    return table_entry(group, first, second)
+
+
+def megahertz(slew):
+    """Clock frequency of a PCy slew in ns, to two figures."""
+    frequency = edge.slew_share() / (2 * slew * 1e-9) / 1e6
+    return round(frequency, 1 - int(math.floor(math.log10(frequency))))
+
+
+def highest_clock(cell, model):
+    """Frequency of the fastest PCy slew at which every output arc has a row."""
+    slews = []
+    for output in model.outputs:
+        pin = cell.one("pin", output)
+        for kind, table in (("rising_edge", "cell_rise"), ("combinational_fall", "cell_fall")):
+            slews.append(min(table_points(arc(pin, kind, model.clock).one(table), "index_1")))
+    return megahertz(max(slews))
 
 
 def rows_of(cell, libraries):
@@ -33,21 +57,26 @@ def rows_of(cell, libraries):
     delays = []
     for kind, table in (("rising_edge", "cell_rise"), ("combinational_fall", "cell_fall")):
         for slew in DELAY_SLEWS:
-            values = [arc(c.one("pin", output), kind).one(table).values()
-                      [CLOCK_SLEWS.index(slew)][LOADS.index(DELAY_LOAD)] for c in found]
-            delays.append((table, f"{slew:g} ns", values))
+            values = [point(arc(c.one("pin", output), kind, model.clock).one(table), slew,
+                            DELAY_LOAD) for c in found]
+            delays.append((table, f"{model.clock} {slew:g} ns", values))
+    if model.latch:
+        for name, _ in model.pairs:
+            for table in ("cell_rise", "cell_fall"):
+                values = [point(arc(c.one("pin", output), "combinational", name).one(table),
+                                PAIR_SLEW, DELAY_LOAD) for c in found]
+                delays.append((table, f"{name} {PAIR_SLEW:g} ns", values))
 
     items = []
-    hold = "hold_falling" if model.hold_edge == "fall" else "hold_rising"
+    word = "falling" if model.storing_edge == "fall" else "rising"
     senses = ("rise",) if model.mirrored else ("rise", "fall")
     for pin, _ in model.pairs:
-        for kind, word in (("setup_rising", "Setup"), (hold, "Hold")):
+        for kind, title in ((f"setup_{word}", "Setup"), (f"hold_{word}", "Hold")):
             for sense in senses:
-                values = [arc(c.one("pin", pin), kind).one(f"{sense}_constraint").values()
-                          [PAIR_SLEWS.index(PAIR_SLEW)][CONSTRAINT_CLOCK_SLEWS.index(CONSTRAINT_SLEW)]
-                          for c in found]
+                values = [point(arc(c.one("pin", pin), kind).one(f"{sense}_constraint"),
+                                PAIR_SLEW, CONSTRAINT_SLEW) for c in found]
                 moving = pin if model.mirrored else f"{pin} {sense}"
-                items.append((f"{word} of {moving} (ns)", values))
+                items.append((f"{title} of {moving} (ns)", values))
     for pin in model.inputs + model.held + (model.clock,):
         values = [float(c.one("pin", pin).attributes["capacitance"]) * 1e3 for c in found]
         items.append((f"Capacitance of {pin} (fF)", values))
@@ -60,11 +89,12 @@ def rows_of(cell, libraries):
                       limits[model.outputs[0]]))
     else:
         items += [(f"max_capacitance of {name} (fF)", values) for name, values in limits.items()]
+    items.append(("Highest clock of the tables (MHz)", [highest_clock(c, model) for c in found]))
     return delays, items
 
 
 def number(value):
-    return f"{value:.5g}"
+    return "none" if value is None else f"{value:.5g}"
 
 
 def list_table(header, widths, rows):
@@ -84,7 +114,7 @@ def text(cell, folder):
         f"From {', '.join('lib/' + name for name in names[:-1])} and lib/{names[-1]}, made by "
         f"walc characterise (ngspice on build/extracted/{cell.name}.spice) and printed by "
         f"python -m walc.tables.", 78)
-    lines = list_table(["Arc", "PCy slew"] + corners, [16, 15, 23, 23, 23],
+    lines = list_table(["Arc", "Related slew"] + corners, [16, 15, 23, 23, 23],
                        [[table, slew] + [number(v) for v in values]
                         for table, slew, values in delays])
     lines += ["", source, ""]

@@ -5,24 +5,15 @@
 from pathlib import Path
 
 from walc import function
-from walc.characterise import CLOCK_SLEWS, CONSTRAINT_CLOCK_SLEWS, LOADS, PAIR_SLEWS
-from walc.liberty import LibertyError, read_library
+from walc.liberty import LibertyError, read_library, table_entry
 
 GENERATOR = "walc verilog"
 
 # table entries that the specify block takes: 25 MHz edges, 5 fF
-CLOCK_POINT = CLOCK_SLEWS.index(8.2)
-LOAD_POINT = LOADS.index(0.005)
-PAIR_POINT = PAIR_SLEWS.index(8.2)
-CONSTRAINT_POINT = CONSTRAINT_CLOCK_SLEWS.index(8.2)
-
-
-def entry(group, row, column):
-    values = group.values()
-    try:
-        return values[row][column]
-    except IndexError:
-        raise LibertyError(f"{group.kind} has no entry {row}, {column}")
+CLOCK_POINT      = 8.2
+LOAD_POINT       = 0.005
+PAIR_POINT       = 8.2
+CONSTRAINT_POINT = 8.2
 
 
 def timing(pin, related, kind):
@@ -56,40 +47,51 @@ def module_text(cell, model, library_cell, library_name):
         "  reg IQ;",
         "  initial IQ = 1'b0;",
         "",
-        f"  // state taken as {clock} rises",
-        f"  always @(posedge {clock}) IQ <= {state};",
-        "",
-        "  // outputs gated by the power clock",
     ]
+    if model.latch:
+        lines += [f"  // state followed while {clock} is high and the pairs are valid",
+                  f"  always @* if ({function.verilog(model.enable)}) IQ = {state};"]
+    else:
+        lines += [f"  // state taken as {clock} rises",
+                  f"  always @(posedge {clock}) IQ <= {state};"]
+    lines += ["", "  // outputs gated by the power clock"]
     for output, stored in zip(model.outputs, ("IQ", "~IQ")):
         lines.append(f"  assign {output} = {stored} & {clock};")
     lines += ["", "  specify"]
+
+    # pair to output while the latch is open
+    if model.latch:
+        for name, _ in model.pairs:
+            for output in model.outputs:
+                arc = timing(library_cell.one("pin", output), name, "combinational")
+                rise = table_entry(arc.one("cell_rise"), PAIR_POINT, LOAD_POINT)
+                fall = table_entry(arc.one("cell_fall"), PAIR_POINT, LOAD_POINT)
+                lines.append(f"    ({name} => {output}) = ({ns(rise)}, {ns(fall)});")
 
     # clock to output
     sources = (state, f"~({state})") if len(model.pairs) > 1 else model.pairs[0]
     for output, follows in zip(model.outputs, sources):
         pin = library_cell.one("pin", output)
-        rise = entry(timing(pin, clock, "rising_edge").one("cell_rise"), CLOCK_POINT, LOAD_POINT)
-        fall = entry(timing(pin, clock, "combinational_fall").one("cell_fall"), CLOCK_POINT,
-                     LOAD_POINT)
+        rise = table_entry(timing(pin, clock, "rising_edge").one("cell_rise"), CLOCK_POINT,
+                           LOAD_POINT)
+        fall = table_entry(timing(pin, clock, "combinational_fall").one("cell_fall"), CLOCK_POINT,
+                           LOAD_POINT)
         lines.append(f"    (posedge {clock} => ({output} +: {follows})) = {ns(rise)};")
         lines.append(f"    (negedge {clock} => ({output} +: 1'b0)) = {ns(fall)};")
 
-    # setup and hold of the pair, the hold against the clock's own edge
-    hold_edge = "negedge" if model.hold_edge == "fall" else "posedge"
+    # setup and hold of the pair at the storing edge
+    clock_edge = "negedge" if model.storing_edge == "fall" else "posedge"
+    word = "falling" if model.storing_edge == "fall" else "rising"
     for name in model.inputs:
         pin = library_cell.one("pin", name)
-        setup = timing(pin, clock, "setup_rising")
-        hold = timing(pin, clock, "hold_falling" if model.hold_edge == "fall" else "hold_rising")
+        setup = timing(pin, clock, f"setup_{word}")
+        hold = timing(pin, clock, f"hold_{word}")
         for edge, sense in (("posedge", "rise"), ("negedge", "fall")):
-            before = entry(setup.one(f"{sense}_constraint"), PAIR_POINT, CONSTRAINT_POINT)
-            after = entry(hold.one(f"{sense}_constraint"), PAIR_POINT, CONSTRAINT_POINT)
-            if hold_edge == "posedge":
-                lines.append(f"    $setuphold (posedge {clock}, {edge} {name}, {ns(before)}, "
-                             f"{ns(after)});")
-            else:
-                lines.append(f"    $setup ({edge} {name}, posedge {clock}, {ns(before)});")
-                lines.append(f"    $hold (negedge {clock}, {edge} {name}, {ns(after)});")
+            before = table_entry(setup.one(f"{sense}_constraint"), PAIR_POINT,
+                                 CONSTRAINT_POINT)
+            after = table_entry(hold.one(f"{sense}_constraint"), PAIR_POINT, CONSTRAINT_POINT)
+            lines.append(f"    $setuphold ({clock_edge} {clock}, {edge} {name}, {ns(before)}, "
+                         f"{ns(after)});")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

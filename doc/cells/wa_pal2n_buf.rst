@@ -210,37 +210,37 @@ PCy slews (20 % to 80 %).
    :widths: 16 15 23 23 23
 
    * - Arc
-     - PCy slew
+     - Related slew
      - typ_1p20V_25C
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - cell_rise
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.13671
      - 0.23216
      - 0.43885
    * - cell_rise
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.12087
      - 0.28795
      - 2.4696
    * - cell_rise
-     - 205 ns
+     - PCy 205 ns
      - 0.12285
      - 0.28469
      - 3.1671
    * - cell_fall
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.092924
      - 0.14538
      - 0.207
    * - cell_fall
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.12383
      - 0.2753
      - 1.1459
    * - cell_fall
-     - 205 ns
+     - PCy 205 ns
      - 0.12295
      - 0.28494
      - 3.3668
@@ -249,10 +249,11 @@ From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
 build/extracted/wa_pal2n_buf.spice) and printed by python -m walc.tables.
 
-The constraints of A at an 8.2 ns edge on both A and PCy (a 25 MHz clock),
-the pin capacitances and the leakage are given in the following table. The
-cell is its own image under the turn that exchanges A with AB and Y with YB,
-so a fall of A has the constraints of a rise.
+The constraints of A at an 8.2 ns edge on both A and PCy (a 25 MHz clock), the
+pin capacitances and the leakage are given in the following table. The cell is
+its own image under the turn that exchanges A with AB and Y with YB, so a fall
+of A has the constraints of a rise. The last row gives the clock frequency of
+the fastest PCy slew at which every output table has a row.
 
 .. list-table::
    :header-rows: 1
@@ -265,11 +266,11 @@ so a fall of A has the constraints of a rise.
    * - Setup of A (ns)
      - 0.8394
      - 0.81988
-     - 0.66371
+     - 0.58563
    * - Hold of A (ns)
      - -0.66371
      - -0.62467
-     - -0.15617
+     - -0.17569
    * - Capacitance of A (fF)
      - 0.87848
      - 0.85076
@@ -290,6 +291,10 @@ so a fall of A has the constraints of a rise.
      - 20
      - 20
      - 10
+   * - Highest clock of the tables (MHz)
+     - 400
+     - 400
+     - 400
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on

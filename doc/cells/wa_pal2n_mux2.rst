@@ -162,37 +162,37 @@ of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
    :widths: 16 15 23 23 23
 
    * - Arc
-     - PCy slew
+     - Related slew
      - typ_1p20V_25C
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - cell_rise
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.19637
      - 0.29109
      - 0.39792
    * - cell_rise
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.2154
      - 0.50608
      - 2.8002
    * - cell_rise
-     - 205 ns
+     - PCy 205 ns
      - 0.2141
      - 0.48178
      - 5.5908
    * - cell_fall
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.1358
      - 0.20604
      - 0.27406
    * - cell_fall
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.20646
      - 0.43111
      - 1.5441
    * - cell_fall
-     - 205 ns
+     - PCy 205 ns
      - 0.21362
      - 0.47826
      - 5.4631
@@ -202,7 +202,8 @@ lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
 build/extracted/wa_pal2n_mux2.spice) and printed by python -m walc.tables.
 
 The constraints, the pin capacitances and the leakage are given in the
-following table.
+following table. The last row gives the clock frequency of the fastest PCy
+slew at which every output table has a row.
 
 .. list-table::
    :header-rows: 1
@@ -215,11 +216,11 @@ following table.
    * - Setup of IN1 rise (ns)
      - 0.44898
      - 0.44898
-     - 0.078084
+     - 0.057953
    * - Setup of IN1 fall (ns)
      - 0.54658
      - 0.58563
-     - 0.25377
+     - 0.23425
    * - Hold of IN1 rise (ns)
      - -0.33185
      - -0.31233
@@ -227,19 +228,19 @@ following table.
    * - Hold of IN1 fall (ns)
      - -0.42946
      - -0.42946
-     - -0.078084
+     - -0.097604
    * - Setup of IN2 rise (ns)
      - 0.72227
      - 0.74179
-     - 0.3709
+     - 0.34162
    * - Setup of IN2 fall (ns)
      - 0.54658
      - 0.54658
-     - 0.31233
+     - 0.29281
    * - Hold of IN2 rise (ns)
      - -0.60515
      - -0.60515
-     - -0.17569
+     - -0.19521
    * - Hold of IN2 fall (ns)
      - -0.3709
      - -0.35138
@@ -247,11 +248,11 @@ following table.
    * - Setup of S rise (ns)
      - 1.0736
      - 1.1713
-     - 1.3274
+     - 1.2682
    * - Setup of S fall (ns)
      - 1.1127
      - 1.2103
-     - 0.76131
+     - 0.73874
    * - Hold of S rise (ns)
      - -0.3709
      - -0.33185
@@ -259,7 +260,7 @@ following table.
    * - Hold of S fall (ns)
      - -0.33185
      - -0.35138
-     - -0.21473
+     - -0.23425
    * - Capacitance of IN1 (fF)
      - 0.91737
      - 0.88139
@@ -300,6 +301,10 @@ following table.
      - 20
      - 20
      - 2
+   * - Highest clock of the tables (MHz)
+     - 400
+     - 400
+     - 400
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -315,15 +320,15 @@ walc characterise found the limits below at that corner, and the items of
 the logic and arcs checks at that corner stand open on the project's pending
 list until the mux bench sets the sizes again.
 
-1. After a clock pulse with fast edges (0.07 ns) in the same state, the
-   cell stores the other state in the next cycle whatever the time of the
-   input swap. This was found at 20 of the 54 setup points and 45 of
-   the 54 hold points of IN1, IN2 and S, at every clock slew in the hold
-   runs and up to 8.2 ns in the setup runs. The setup and hold tables of
-   that corner are taken from the conditions that work, which include every
-   condition after a pulse of the other state, so the arcs check, which also
-   starts from a fast pulse, finds the cell failing 5% above some hold
-   entries.
+1. After a clock pulse with fast edges (0.07 ns) that stored the state to
+   be held, the cell stores the other state in the next cycle at every swap
+   time of the hold search, because the output that should rise is still
+   low when the latest swap lets the other output win. walc characterise
+   lists 29 such conditions at 24 of the
+   54 hold points of IN1, IN2 and S, at PCy slews of 0.51 ns and 8.2 ns.
+   The hold tables of that corner are taken from the conditions that work,
+   so the arcs check, which also starts from a fast pulse, finds the cell
+   failing 5 % above nine hold entries. No setup condition is listed.
 2. At a 0.51 ns clock edge Y does not switch with 10 fF or more and YB with
    5 fF or more, so max_capacitance is 5 fF on Y and 2 fF on YB at that
    corner, and the heavier entries of the 0.51 ns and 1.28 ns rows are

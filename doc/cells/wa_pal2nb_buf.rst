@@ -13,9 +13,10 @@ seven WalcSite sites wide.
 The input NMOS MN1 and MN2 connect PCy to Y and YB, and the cross-coupled
 PMOS MP1 and MP2 hold the high output at PCy. The clamps MN3 and MN4 are
 gated by the inputs (MN3 by AB, MN4 by A), so the low output is held at VSS
-while the opposite input is high. While PCy is high, Y carries the value of A
-and YB that of AB, as taken while PCy rose. Both outputs follow PCy down and
-read 0 while it is low. Note that an output whose input has already fallen,
+while the opposite input is high. While PCy is high, Y follows A and YB
+follows AB, so a swap of the pair flips the outputs at any time. When the
+pair goes idle (both low), as in a pipeline, the outputs keep their values.
+Both outputs follow PCy down and read 0 while it is low. Note that an output whose input has already fallen,
 as in a pipeline, is discharged through its PMOS only and stops near the
 PMOS threshold (Section 6).
 
@@ -156,24 +157,23 @@ Metal2 crossings that take A and AB to the clamps.
 4. Timing model
 ---------------
 
-The Liberty models the stage as a flip-flop clocked by PCy whose outputs are
-gated by the clock.
+The Liberty models the stage as a latch that is open while PCy is high and
+its pair is valid, with outputs gated by the clock.
 
 .. code-block:: text
 
-   ff (IQ, IQN) {
-     clocked_on : "PCy";
-     next_state : "A";
+   latch (IQ, IQN) {
+     enable  : "(PCy & (A | AB))";
+     data_in : "A";
    }
    Y  = IQ & PCy
    YB = IQN & PCy
 
 In a four-phase pipeline the input pair falls while PCy is high, because the
-previous stage recovers during the hold of this stage. The cell holds its
-outputs through that fall, so the state is taken as PCy rises. A transparent
-latch (enable PCy, data_in A) also passed the logic check, but it would pass
-the fall of A to Y and give a gate-level simulation of a pipeline the wrong
-bits.
+previous stage recovers during the hold of this stage. The enable closes as
+the pair goes idle, so the latch keeps its state through that fall, as the
+cell does. A latch enabled by PCy alone would pass the fall of A to Y and
+give a gate-level simulation of a pipeline the wrong bits.
 
 The arcs of the model are given in the following table.
 
@@ -186,24 +186,32 @@ The arcs of the model are given in the following table.
      - Meaning
    * - PCy to Y, YB
      - rising_edge (cell_rise)
-     - the output rises with PCy to the stored value
+     - the output rises with PCy to the value of the pair
    * - PCy to Y, YB
      - combinational_fall, positive_unate (cell_fall)
      - the output follows the clock down
+   * - A to Y
+     - combinational, positive_unate
+     - Y follows a swap of the pair while PCy is high
+   * - A to YB
+     - combinational, negative_unate
+     - YB follows a swap of the pair while PCy is high
    * - A, AB to PCy
-     - setup_rising
-     - the pair must be settled before PCy rises
+     - setup_falling
+     - a swap must be complete before PCy starts to fall
    * - A, AB to PCy
      - hold_falling
-     - the pair must not swap until PCy falls
+     - the pair may swap from this time on, relative to the fall of PCy,
+       without disturbing the state shown as PCy starts to fall
 
-The hold is taken against the falling edge of PCy because the clamps are
-gated by the inputs. A swap of the pair while PCy is high turns the clamp of
-the high output on and flips the outputs at any time. In a pipeline the pair
-only falls during the hold, and the cell ignores that fall (Section 6). The
-arcs check of signoff does not accept a hold against the falling edge of a
-rising-edge flip-flop, so those items stand in signoff/pending as a tool row,
-and a unit test checks points of the hold table instead.
+The data arcs are taken with PCy high from the start and the pair swapping
+up and back, as the arcs check of signoff drives them. The setup and hold
+are judged where PCy starts to fall (95 % of the supply), the last point at
+which the cell shows its state. Each output must end within 30 % of its
+rail there, and for the hold the low output must stay below 50 %. The arcs
+check does not simulate these constraints, because no legal input sequence
+shows a stored state once PCy has fallen, and a unit test
+(test_constraint_point) checks four points of the tables instead.
 
 
 5. Characterised values
@@ -216,56 +224,68 @@ the three corners, but its setup and hold entries are not the largest at
 every point of the tables.
 
 The delays of Y into 5 fF are given in the following table, in ns, for three
-PCy slews (20 % to 80 %).
+PCy slews (20 % to 80 %), and from A for an 8.2 ns edge of the pair while PCy
+is high.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 15 23 23 23
 
    * - Arc
-     - PCy slew
+     - Related slew
      - typ_1p20V_25C
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - cell_rise
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.073787
      - 0.12347
      - 0.19104
    * - cell_rise
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.08983
      - 0.19752
      - 0.99237
    * - cell_rise
-     - 205 ns
+     - PCy 205 ns
      - 0.090242
      - 0.20143
      - 2.3341
    * - cell_fall
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.07255
      - 0.12113
      - 0.19302
    * - cell_fall
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.089512
      - 0.19318
      - 0.9993
    * - cell_fall
-     - 205 ns
+     - PCy 205 ns
      - 0.090171
      - 0.20118
      - 2.311
+   * - cell_rise
+     - A 8.2 ns
+     - 2.8163
+     - 3.211
+     - 4.0402
+   * - cell_fall
+     - A 8.2 ns
+     - 2.7339
+     - 3.086
+     - 3.8801
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
 build/extracted/wa_pal2nb_buf.spice) and printed by python -m walc.tables.
 
-The constraints of A at an 8.2 ns edge on both A and PCy (a 25 MHz clock),
-the pin capacitances and the leakage are given in the following table. The
-cell is its own image under the turn that exchanges A with AB and Y with YB,
-so a fall of A has the constraints of a rise.
+The constraints of A at an 8.2 ns edge on both A and PCy (a 25 MHz clock), the
+pin capacitances and the leakage are given in the following table. The cell is
+its own image under the turn that exchanges A with AB and Y with YB, so a fall
+of A has the constraints of a rise. The last row gives the clock frequency of
+the fastest PCy slew at which every output table has a row.
 
 .. list-table::
    :header-rows: 1
@@ -276,13 +296,13 @@ so a fall of A has the constraints of a rise.
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - Setup of A (ns)
-     - -1.1322
-     - -1.1322
-     - -1.2298
+     - 9.6628
+     - 10.034
+     - 10.834
    * - Hold of A (ns)
-     - -1.3469
-     - -1.7764
-     - -3.4747
+     - -9.2724
+     - -9.5262
+     - -10.209
    * - Capacitance of A (fF)
      - 2.5007
      - 2.4274
@@ -303,6 +323,10 @@ so a fall of A has the constraints of a rise.
      - 20
      - 20
      - 20
+   * - Highest clock of the tables (MHz)
+     - 400
+     - 400
+     - 400
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on

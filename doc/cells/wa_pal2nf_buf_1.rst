@@ -148,37 +148,37 @@ of an 8.2 ns edge on both A and PCy (a 25 MHz clock).
    :widths: 16 15 23 23 23
 
    * - Arc
-     - PCy slew
+     - Related slew
      - typ_1p20V_25C
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - cell_rise
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.12464
      - 0.20581
      - 0.37826
    * - cell_rise
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.097557
      - 0.24125
      - 2.2686
    * - cell_rise
-     - 205 ns
+     - PCy 205 ns
      - 0.097076
      - 0.21628
      - 2.4316
    * - cell_fall
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.074042
      - 0.12016
      - 0.18684
    * - cell_fall
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.095782
      - 0.20485
      - 0.98111
    * - cell_fall
-     - 205 ns
+     - PCy 205 ns
      - 0.096965
      - 0.21564
      - 2.388
@@ -188,7 +188,8 @@ lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
 build/extracted/wa_pal2nf_buf_1.spice) and printed by python -m walc.tables.
 
 The constraints, the pin capacitances and the leakage are given in the
-following table.
+following table. The last row gives the clock frequency of the fastest PCy
+slew at which every output table has a row.
 
 .. list-table::
    :header-rows: 1
@@ -201,11 +202,11 @@ following table.
    * - Setup of A (ns)
      - 0.97604
      - 0.99556
-     - 0.89796
+     - 0.81988
    * - Hold of A (ns)
      - -0.80036
      - -0.80036
-     - -0.33185
+     - -0.35138
    * - Capacitance of A (fF)
      - 0.97194
      - 0.93876
@@ -234,6 +235,10 @@ following table.
      - 20
      - 20
      - 20
+   * - Highest clock of the tables (MHz)
+     - 400
+     - 400
+     - 400
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on

@@ -167,37 +167,37 @@ of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
    :widths: 16 15 23 23 23
 
    * - Arc
-     - PCy slew
+     - Related slew
      - typ_1p20V_25C
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - cell_rise
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.20833
      - 0.29689
      - 0.3877
    * - cell_rise
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.27734
      - 0.66766
      - 2.7682
    * - cell_rise
-     - 205 ns
+     - PCy 205 ns
      - 0.26927
      - 0.60398
      - 7.095
    * - cell_fall
-     - 0.51 ns
+     - PCy 0.51 ns
      - 0.15579
      - 0.23001
      - 0.2948
    * - cell_fall
-     - 8.2 ns
+     - PCy 8.2 ns
      - 0.25664
      - 0.52183
      - 1.6648
    * - cell_fall
-     - 205 ns
+     - PCy 205 ns
      - 0.26859
      - 0.59866
      - 6.5342
@@ -207,7 +207,8 @@ lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
 build/extracted/wa_pal2nf_mux2.spice) and printed by python -m walc.tables.
 
 The constraints, the pin capacitances and the leakage are given in the
-following table.
+following table. The last row gives the clock frequency of the fastest PCy
+slew at which every output table has a row.
 
 .. list-table::
    :header-rows: 1
@@ -220,43 +221,43 @@ following table.
    * - Setup of IN1 rise (ns)
      - 0.33185
      - 0.29281
-     - -0.13665
+     - -0.15007
    * - Setup of IN1 fall (ns)
      - 0.74179
      - 0.81988
-     - 0.64419
+     - 0.60515
    * - Hold of IN1 rise (ns)
      - -0.19521
      - -0.11713
-     - 0.19521
+     - 0.17569
    * - Hold of IN1 fall (ns)
      - -0.58563
      - -0.64419
-     - -0.44898
+     - -0.48802
    * - Setup of IN2 rise (ns)
      - 0.50754
      - 0.50754
-     - 0.039042
+     - 0.0012201
    * - Setup of IN2 fall (ns)
      - 0.76131
      - 0.85892
-     - 0.78084
+     - 0.74179
    * - Hold of IN2 rise (ns)
      - -0.35138
      - -0.29281
-     - 0.039042
+     - 0.019521
    * - Hold of IN2 fall (ns)
      - -0.60515
      - -0.66371
-     - -0.60515
+     - -0.62467
    * - Setup of S rise (ns)
      - 1.1517
      - 1.3274
-     - 1.7178
+     - 1.6086
    * - Setup of S fall (ns)
      - 0.78084
      - 0.85892
-     - 0.68323
+     - 0.64419
    * - Hold of S rise (ns)
      - -0.21473
      - -0.13665
@@ -264,7 +265,7 @@ following table.
    * - Hold of S fall (ns)
      - -0.54658
      - -0.58563
-     - -0.35138
+     - -0.3709
    * - Capacitance of IN1 (fF)
      - 0.91762
      - 0.88086
@@ -309,6 +310,10 @@ following table.
      - 20
      - 20
      - 2
+   * - Highest clock of the tables (MHz)
+     - 400
+     - 400
+     - 160
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -324,20 +329,23 @@ walc characterise found the limits below at that corner, and the items of
 the logic and arcs checks at that corner stand open on the project's pending
 list until the mux bench sets the sizes again.
 
-1. After a clock pulse with fast edges (0.07 ns) in the same state, the
-   cell stores the other state in the next cycle whatever the time of the
-   input swap. This was found at 18 of the 54 setup points and 36 of
-   the 54 hold points of IN1, IN2 and S, at every clock slew in the hold
-   runs and up to 8.2 ns in the setup runs. The setup and hold tables of
-   that corner are taken from the conditions that work, which include every
-   condition after a pulse of the other state, so the arcs check, which also
-   starts from a fast pulse, finds the cell failing 5% above some hold
-   entries.
-2. At a 0.51 ns clock edge YB does not switch with any load, so that row of
-   its tables repeats the 1.28 ns row, and at 1.28 ns YB does not switch
-   with 5 fF or more. The feedback stage is idle under the model (PCz low),
-   so the cell behaves here as wa_pal2n_mux2 with the extra load of the
-   feedback devices on Y and YB.
+1. As in wa_pal2n_mux2, after a clock pulse with fast edges (0.07 ns)
+   that stored the state to be held, the cell stores the other state in
+   the next cycle at every swap time of the hold search. walc characterise
+   lists 36 such conditions at 24 of the 54 hold points of IN1, IN2 and S,
+   at PCy slews of 0.51 ns and 8.2 ns. The hold tables of that corner are
+   taken from the conditions that work, so the arcs check, which also
+   starts from a fast pulse, finds the cell failing 5 % above eight hold
+   entries. No setup condition is listed.
+2. At a 0.51 ns clock edge YB does not rise after a pulse of the same
+   state. In the characteriser's delay runs of that row it peaks at 0.29 V
+   to 0.33 V with every load in one side state or both, so that row is left
+   out of the four YB tables of that corner. Static timing extrapolates
+   below the 1.28 ns row, and the highest clock of the tables is 160 MHz
+   there (Section 5). At 1.28 ns YB does not switch with 5 fF or more, so
+   max_capacitance of YB is 2 fF at that corner. The feedback stage is
+   idle under the model (PCz low), so the cell behaves here as
+   wa_pal2n_mux2 with the extra load of the feedback devices on Y and YB.
 3. From power-up with PCy low, Y floats at 0.238 V, where the logic check
    allows 0.108 V. No device holds Y low while YB is low, so leakage alone
    sets its level.
