@@ -116,6 +116,12 @@ pinned to two cores of the same machine with taskset.
      - 5955 s
      - 1298 s
      - 7253 s
+   * - commit a538c56, the pipeline screen and the characteriser rules of
+       issue 19, 360 unit tests
+     - 8
+     - 2351 s
+     - 818 s
+     - 3169 s
 
 In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
 ``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
@@ -206,3 +212,12 @@ review record, finding R3). On 2 cores the screen adds about 760 s to the
 estimate of 3540 s above, about 4300 s (72 minutes) in all, so the cut of
 the multiplexer characterisation (issue 20) must now also make room for the
 screen.
+
+The characteriser rules of issue 19 (the design review record, Section 9)
+added the data runs of the latch wa_pal2nb_buf and longer searches of the
+cold multiplexer setups. In the 8-core run of commit a538c56 the 63 jobs ran
+23499 runs in 12619 s of job time, of which the two multiplexers took
+11650 s (92 %). Each run of a job took 1.8 to 2.4 times as long as in the
+run of commit 3436943, so the job times of the two runs do not compare. The
+2-core estimate stays above 60 minutes, and the cut of issue 20 must also
+take these searches.
