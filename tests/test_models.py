@@ -311,10 +311,11 @@ def reach(point):
     return -characterise.search_range(point.pair_slew, point.clock_slew)[0]
 
 
-def search(monkeypatch, tmp_path, model, share, listed=None):
+def search(monkeypatch, tmp_path, model, share, listed=None, passes=None):
     """Tables from a stand-in cell that works once the value passes share(condition) of the reach.
 
-    share may also take the point, as share(condition, point).
+    share may also take the point, as share(condition, point), and passes,
+    given as passes(point, condition, value), replaces the rule.
     """
     def threshold(point, condition):
         try:
@@ -322,12 +323,13 @@ def search(monkeypatch, tmp_path, model, share, listed=None):
         except TypeError:
             return share(condition)
 
+    if passes is None:
+        passes = lambda point, condition, value: value >= threshold(point, condition) * reach(point)
     monkeypatch.setattr(characterise, "constraint_run",
                         lambda job, kind, point, condition, value: ((point, condition, value), 0.0))
     monkeypatch.setattr(characterise, "simulate", lambda job, runs: list(runs))
     monkeypatch.setattr(characterise, "works",
-                        lambda job, kind, point, condition, trial, judged:
-                        trial[2] >= threshold(point, condition) * reach(point))
+                        lambda job, kind, point, condition, trial, judged: passes(*trial))
     job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), "setup", tmp_path)
     tables, unstored = characterise.constraint_tables(job, "setup")
     if listed is not None:
@@ -426,16 +428,13 @@ def test_point_that_works_at_every_swap_time_takes_the_low_end(monkeypatch, tmp_
 
 
 def test_condition_that_works_only_on_the_wrong_side_is_listed(monkeypatch, tmp_path):
-    model = CELLS["wa_pal2n_buf"].model
-    monkeypatch.setattr(characterise, "constraint_run",
-                        lambda job, kind, point, condition, value: ((point, condition, value), 0.0))
-    monkeypatch.setattr(characterise, "simulate", lambda job, runs: list(runs))
-    monkeypatch.setattr(characterise, "works",
-                        lambda job, kind, point, condition, trial, judged:
-                        trial[2] < 0 if condition.history == "other" else
-                        trial[2] >= 0.1 * reach(point))
-    job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), "setup", tmp_path)
-    _, listed = characterise.constraint_tables(job, "setup")
+    def passes(point, condition, value):
+        if condition.history == "other":
+            return value < 0
+        return value >= 0.1 * reach(point)
+
+    listed = []
+    search(monkeypatch, tmp_path, CELLS["wa_pal2n_buf"].model, None, listed, passes)
     assert listed and all(characterise.WORKS_WRONG_SIDE in entry[5] for entry in listed)
 
 

@@ -254,16 +254,22 @@ def table_points(group, name):
         raise LibertyError(f"{group.kind}: garbled {name}")
 
 
+def point_place(group, name, wanted):
+    """Place of an index value in a table's own index, or None."""
+    found = [number for number, point in enumerate(table_points(group, name))
+             if abs(point - wanted) <= 1e-9 * max(1.0, abs(wanted))]
+    return found[0] if found else None
+
+
 def table_entry(group, first, second):
     """The entry of a table at index values first and second, found by value."""
     values = group.values()
     places = []
     for name, wanted in (("index_1", first), ("index_2", second)):
-        found = [number for number, point in enumerate(table_points(group, name))
-                 if abs(point - wanted) <= 1e-9 * max(1.0, abs(wanted))]
-        if not found:
+        place = point_place(group, name, wanted)
+        if place is None:
             raise LibertyError(f"{group.kind} has no {name} point {wanted:g}")
-        places.append(found[0])
+        places.append(place)
     try:
         return values[places[0]][places[1]]
     except IndexError:

@@ -9,7 +9,8 @@ import textwrap
 from pathlib import Path
 
 from walc import cells, edge, spice
-from walc.liberty import LibertyError, read_library, table_entry, table_points
+from walc.liberty import (EDGE_WORDS, LibertyError, point_place, read_library, table_entry,
+                          table_points)
 
 # points of the datasheet tables, ns and pF; constraints at the 25 MHz edges
 DELAY_SLEWS = (0.51, 8.2, 205.0)
@@ -28,7 +29,7 @@ def arc(pin, kind, related=None):
 
 def point(group, first, second):
     """A table entry, or None where the table leaves that slew out."""
-    if first not in table_points(group, "index_1"):
+    if point_place(group, "index_1", first) is None:
         return None
     return table_entry(group, first, second)
 
@@ -68,7 +69,7 @@ def rows_of(cell, libraries):
                 delays.append((table, f"{name} {PAIR_SLEW:g} ns", values))
 
     items = []
-    word = "falling" if model.storing_edge == "fall" else "rising"
+    word = EDGE_WORDS[model.storing_edge]
     senses = ("rise",) if model.mirrored else ("rise", "fall")
     for pin, _ in model.pairs:
         for kind, title in ((f"setup_{word}", "Setup"), (f"hold_{word}", "Hold")):

@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from walc import function
-from walc.liberty import LibertyError, read_library, table_entry
+from walc.liberty import EDGE_WORDS, LibertyError, read_library, table_entry
 
 GENERATOR = "walc verilog"
 
@@ -81,7 +81,7 @@ def module_text(cell, model, library_cell, library_name):
 
     # setup and hold of the pair at the storing edge
     clock_edge = "negedge" if model.storing_edge == "fall" else "posedge"
-    word = "falling" if model.storing_edge == "fall" else "rising"
+    word = EDGE_WORDS[model.storing_edge]
     for name in model.inputs:
         pin = library_cell.one("pin", name)
         setup = timing(pin, clock, f"setup_{word}")
