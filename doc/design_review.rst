@@ -430,8 +430,9 @@ each fix, and M7 is open.
    * - M6
      - The operating point with PCy high settled in a mid-level state of the
        latch at mos_ss and gave 58 uW of leakage.
-     - Leakage with PCy high is taken at the end of a 200 ns high time
-       after an 8.2 ns edge, and with PCy low at the operating point.
+     - Leakage with PCy high is taken at the end of a 10 us high time
+       after an 8.2 ns edge, and with PCy low at the operating point. The
+       first 200 ns high time left a mux unsettled (Section 6, finding X3).
      - signoff arcs (leakage within a factor of 1.35)
    * - M7
      - The fall tables are taken with the input pair held until PCy is low,
@@ -518,6 +519,17 @@ run or test that covers each, and X4 and X5 are open.
      - Kept. The pins keep their names and port order, and lvs of the
        patched copy matched.
      - the faults check
+   * - X8
+     - An OpenROAD block reached every pin but kept one M2.b violation. The
+       IN1 and IN2 pads of wa_pal2nf_mux2 ended 0.18 um below its PCy
+       Metal2 strip, so the router's Via1 on either pad left 0.204 um to
+       the strip. A Via1 at a pad centre with its Metal2 along the strip
+       leaves 0.193 um, at IN1B too and at the same pads of wa_pal2n_mux2.
+     - The pad row of both multiplexers is 25 nm lower, so the Metal2 of a
+       Via1 at a pad centre ends 0.21 um short of the strip. The smallest
+       space at an input pad of any cell is now 0.217 um.
+     - test_every_input_pad_takes_a_via1, test_planted_pad_row_fails (a
+       planted copy), signoff drc, lvs, pex, lef, abutment and original
 
 
 7. Findings of the chain bench
@@ -764,7 +776,92 @@ items open at slow_1p08V_m40C are those of finding X4 (Section 6).
        test_library_tables_have_their_index_size
 
 
-10. Open rows
+10. Findings of the characterisation cost
+-----------------------------------------
+
+Cutting the characterisation of issue 20, and the tests of the figures that
+signoff does not simulate again, gave the findings in the following table,
+each with the test or run that covers it. The runs D1 to D4 are those of the
+study of the delay side states (study/characterisation), on the extraction
+of main a414ae1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - T1
+     - The two slow corners searched every setup and hold point from the
+       start, led by the same condition as the typical corner, and most of
+       the runs of a multiplexer search went to the conditions that failed
+       at the value of the first.
+     - A slow-corner search starts from the typical value and condition,
+       within a bracket of 64 search steps on the same grid, and widens
+       through the usual brackets where the outcome does not change inside
+       it. At the typical corner the other pair slews lead with the
+       condition that set the value of the middle one. A typical result
+       taken on another netlist stops the run.
+     - test_seeded_bracket_lies_on_the_search_grid,
+       test_seeded_search_finds_the_unseeded_value (seeds inside and
+       outside the bracket on both sides),
+       test_seed_leads_with_the_condition_that_set_the_value,
+       test_typical_corner_leads_with_the_middle_pair_slew,
+       test_typical_result_of_another_netlist_fails,
+       test_slow_corner_without_a_typical_result_fails
+   * - T2
+     - A delay run after a pulse of the same state moved no table entry of
+       wa_pal2n_mux2 by more than 0.060 % at typ_1p20V_25C (D1) and
+       0.238 % at slow_1p08V_125C (D2). At slow_1p08V_m40C every point at
+       which an output of either multiplexer fails to switch fails only
+       after such a pulse (D3, D4).
+     - The delay runs take only the other history at the typical and hot
+       corners, and both at the cold corner.
+     - test_cold_corner_keeps_both_histories, the study runs D1 to D4
+   * - T3
+     - At slow_1p08V_m40C the named delay states of Y missed the slowest
+       state of wa_pal2n_mux2 by 2.6 % (D3), and on wa_pal2nf_mux2 the one
+       state that fails to switch 10 fF at a 0.51 ns edge (D4). YB came
+       within 0.3 %.
+     - At that corner the multiplexers add the two other states that set Y
+       high (MUX_COLD).
+     - test_jobs_are_split_by_output_state_and_pin, the study runs D3
+       and D4
+   * - T4
+     - A job was one cell, corner and kind, so one multiplexer search ran
+       alone on one core for minutes at the end of a build.
+     - Delay jobs are split by output and state, setup and hold jobs by
+       pin and sense, and the longest start first. The delay runs are
+       merged into the tables after every job of a corner has ended.
+     - test_jobs_are_split_by_output_state_and_pin,
+       test_clock_capacitance_is_the_mean_over_the_delay_jobs (in both
+       orders), test_output_without_delay_runs_fails
+   * - T5
+     - A condition that stored the right state only with the swap on the
+       wrong side of the clock was listed as storing the wrong state at
+       every swap time when it was not the one that led the search.
+     - Such a condition is also tried at the low end of the reach and is
+       listed with its own reason.
+     - test_condition_that_works_only_on_the_wrong_side_is_listed
+   * - T6
+     - No test read max_capacitance, the specify entries by name, the
+       leakage or the PCy capacitance, which signoff compares only within a
+       factor of 1.35. The PCy capacitance holds the charge of the 1 fF load
+       on the rising output, which no document stated.
+     - tests/test_figures.py checks each against the Liberty writer or a
+       second simulation of its own, and each fails on a copy with a
+       planted mistake (tests/cases/planted). The datasheets state what the
+       PCy capacitance holds. It is now taken after a pulse of the other
+       state, which the delay runs keep at every corner.
+     - test_specify_entries_are_the_tables_they_name,
+       test_max_capacitance_switches_and_the_next_load_does_not,
+       test_leakage_agrees_with_the_operating_point,
+       test_clock_capacitance_agrees_with_meas and the planted cases
+
+
+11. Open rows
 -------------
 
 Each row that no test or run covers yet stands on the project's pending list

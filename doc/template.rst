@@ -199,28 +199,28 @@ wa_pal2n_mux2 (eight sites) and, after the slash, wa_pal2nf_mux2 (17 sites).
      - Notes
    * - IN1
      - Metal1
-     - (1.665, 0.70) / (5.985, 0.70)
+     - (1.665, 0.675) / (5.985, 0.675)
      - 0.30 um square pad under the lower NMOS, on the gate of NF1
    * - IN2
      - Metal1
-     - (2.175, 0.70) / (6.495, 0.70)
+     - (2.175, 0.675) / (6.495, 0.675)
      - pad on the gate of NF3
    * - S
      - Metal1, Metal2
-     - (1.155, 0.70) / (5.475, 0.70)
+     - (1.155, 0.675) / (5.475, 0.675)
      - pad on the gate of NF2, and a Metal2 crossing to the pad of NB4
    * - SB
      - Metal1, Metal2
-     - (2.685, 0.70) / (7.005, 0.70)
+     - (2.685, 0.675) / (7.005, 0.675)
      - pad on the gate of NF4, and a Metal2 crossing to the pad that the
        gate of NB2 rises to
    * - IN1B
      - Metal1
-     - (1.665, 6.86) / (5.985, 6.86)
+     - (1.665, 6.885) / (5.985, 6.885)
      - pad above the upper NMOS, on the gate of NB1
    * - IN2B
      - Metal1
-     - (2.685, 6.86) / (7.005, 6.86)
+     - (2.685, 6.885) / (7.005, 6.885)
      - pad on the gate of NB3
    * - Y
      - Metal1, Metal2
@@ -294,6 +294,17 @@ sides.
 
 The in-cell Via1 cuts are written into the LEF, in the port of the pin whose
 metal holds them, so that the router keeps its own vias clear of them.
+
+Every input pad leaves room for a router's Via1 at its centre. The kit's
+single-cut Via1 is a 0.19 um cut whose Metal2 is 0.29 um by 0.20 um, with
+the 0.05 um end caps (M2.c1) along x or along y. In either form that Metal2
+must keep 0.21 um (M2.b) from every other Metal2 shape of the cell, which a
+unit test measures on the built GDS. The IN1, IN2 and IN1B pads of the
+multiplexers end 5 nm beside the PCy strip, so the pad row sits low enough
+(Section 3) that the Metal2 of a Via1 at a pad centre ends 0.21 um short of
+the end of the strip. The smallest space measured is 0.217 um, at those
+pads. The output labels sit on 0.16 um strips, which hold no Via1, and
+each output carries Metal2 of its own.
 
 
 5. Rows in a block

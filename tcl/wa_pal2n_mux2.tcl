@@ -47,9 +47,9 @@ box values 0.580um 5.695um 0.710um 6.120um
 paint poly
 box values 0.580um 5.940um 0.710um 6.800um
 paint poly
-box values 1.005um 0.550um 1.305um 0.850um
+box values 1.005um 0.525um 1.305um 0.825um
 paint poly
-box values 1.005um 6.710um 1.305um 7.010um
+box values 1.005um 6.735um 1.305um 7.035um
 paint poly
 box values 1.090um 0.760um 1.220um 1.620um
 paint poly
@@ -59,15 +59,15 @@ box values 1.090um 4.820um 1.220um 5.680um
 paint poly
 box values 1.090um 5.940um 1.220um 6.800um
 paint poly
-box values 1.515um 0.550um 1.815um 0.850um
+box values 1.515um 0.525um 1.815um 0.825um
 paint poly
-box values 1.515um 6.710um 1.815um 7.010um
+box values 1.515um 6.735um 1.815um 7.035um
 paint poly
 box values 1.600um 0.760um 1.730um 1.620um
 paint poly
 box values 1.600um 5.940um 1.730um 6.800um
 paint poly
-box values 2.025um 0.550um 2.325um 0.850um
+box values 2.025um 0.525um 2.325um 0.825um
 paint poly
 box values 2.110um 0.760um 2.240um 1.620um
 paint poly
@@ -77,11 +77,11 @@ box values 2.110um 5.160um 2.750um 5.290um
 paint poly
 box values 2.110um 5.940um 2.240um 6.800um
 paint poly
-box values 2.535um 0.550um 2.835um 0.850um
+box values 2.535um 0.525um 2.835um 0.825um
 paint poly
 box values 2.535um 5.075um 2.835um 5.375um
 paint poly
-box values 2.535um 6.710um 2.835um 7.010um
+box values 2.535um 6.735um 2.835um 7.035um
 paint poly
 box values 2.620um 0.760um 2.750um 1.620um
 paint poly
@@ -197,21 +197,21 @@ paint pdc
 # pc
 box values 0.565um 4.690um 0.725um 4.850um
 paint pc
-box values 1.075um 0.620um 1.235um 0.780um
+box values 1.075um 0.595um 1.235um 0.755um
 paint pc
-box values 1.075um 6.780um 1.235um 6.940um
+box values 1.075um 6.805um 1.235um 6.965um
 paint pc
-box values 1.585um 0.620um 1.745um 0.780um
+box values 1.585um 0.595um 1.745um 0.755um
 paint pc
-box values 1.585um 6.780um 1.745um 6.940um
+box values 1.585um 6.805um 1.745um 6.965um
 paint pc
-box values 2.095um 0.620um 2.255um 0.780um
+box values 2.095um 0.595um 2.255um 0.755um
 paint pc
-box values 2.605um 0.620um 2.765um 0.780um
+box values 2.605um 0.595um 2.765um 0.755um
 paint pc
 box values 2.605um 5.145um 2.765um 5.305um
 paint pc
-box values 2.605um 6.780um 2.765um 6.940um
+box values 2.605um 6.805um 2.765um 6.965um
 paint pc
 box values 3.115um 2.710um 3.275um 2.870um
 paint pc
@@ -247,9 +247,9 @@ box values 0.820um 5.560um 3.275um 5.720um
 paint m1
 box values 0.820um 6.240um 0.980um 6.500um
 paint m1
-box values 1.005um 0.550um 1.305um 0.850um
+box values 1.005um 0.525um 1.305um 0.825um
 paint m1
-box values 1.005um 6.710um 1.305um 7.010um
+box values 1.005um 6.735um 1.305um 7.035um
 paint m1
 box values 1.330um 1.060um 1.490um 1.320um
 paint m1
@@ -265,9 +265,9 @@ box values 1.330um 5.980um 1.490um 6.370um
 paint m1
 box values 1.330um 6.240um 1.490um 6.500um
 paint m1
-box values 1.515um 0.550um 1.815um 0.850um
+box values 1.515um 0.525um 1.815um 0.825um
 paint m1
-box values 1.515um 6.710um 1.815um 7.010um
+box values 1.515um 6.735um 1.815um 7.035um
 paint m1
 box values 1.687um 6.305um 2.153um 6.465um
 paint m1
@@ -287,7 +287,7 @@ box values 1.840um 2.245um 2.510um 2.405um
 paint m1
 box values 1.840um 6.240um 2.000um 6.500um
 paint m1
-box values 2.025um 0.550um 2.325um 0.850um
+box values 2.025um 0.525um 2.325um 0.825um
 paint m1
 box values 2.350um 1.060um 2.510um 1.320um
 paint m1
@@ -299,11 +299,11 @@ box values 2.350um 5.980um 2.510um 6.370um
 paint m1
 box values 2.350um 6.240um 2.510um 6.500um
 paint m1
-box values 2.535um 0.550um 2.835um 0.850um
+box values 2.535um 0.525um 2.835um 0.825um
 paint m1
 box values 2.535um 5.075um 2.835um 5.375um
 paint m1
-box values 2.535um 6.710um 2.835um 7.010um
+box values 2.535um 6.735um 2.835um 7.035um
 paint m1
 box values 2.860um 1.060um 3.020um 1.320um
 paint m1
@@ -331,9 +331,9 @@ box values 0.545um 1.820um 0.745um 2.020um
 paint via1
 box values 0.545um 4.670um 0.745um 4.870um
 paint via1
-box values 1.055um 0.600um 1.255um 0.800um
+box values 1.055um 0.575um 1.255um 0.775um
 paint via1
-box values 1.055um 6.760um 1.255um 6.960um
+box values 1.055um 6.785um 1.255um 6.985um
 paint via1
 box values 1.820um 1.075um 2.020um 1.275um
 paint via1
@@ -343,7 +343,7 @@ box values 1.820um 5.135um 2.020um 5.335um
 paint via1
 box values 1.820um 6.285um 2.020um 6.485um
 paint via1
-box values 2.585um 0.600um 2.785um 0.800um
+box values 2.585um 0.575um 2.785um 0.775um
 paint via1
 box values 2.585um 5.125um 2.785um 5.325um
 paint via1
@@ -355,44 +355,44 @@ paint via1
 # m2
 box values 0.545um 1.775um 0.745um 4.915um
 paint m2
-box values 1.055um 0.555um 1.255um 7.005um
+box values 1.055um 0.530um 1.255um 7.030um
 paint m2
 box values 1.820um 1.030um 2.020um 5.380um
 paint m2
 box values 1.820um 2.180um 2.020um 6.530um
 paint m2
-box values 2.585um 0.555um 2.785um 5.370um
+box values 2.585um 0.530um 2.785um 5.370um
 paint m2
 box values 3.095um 2.645um 3.295um 5.785um
 paint m2
 
 # ports
-box values 1.585um 0.620um 1.745um 0.780um
+box values 1.585um 0.595um 1.745um 0.755um
 label IN1 FreeSans 0.1um 0 0 0 c metal1
 port make 1
 port use signal
 port class input
-box values 1.585um 6.780um 1.745um 6.940um
+box values 1.585um 6.805um 1.745um 6.965um
 label IN1B FreeSans 0.1um 0 0 0 c metal1
 port make 2
 port use signal
 port class input
-box values 2.095um 0.620um 2.255um 0.780um
+box values 2.095um 0.595um 2.255um 0.755um
 label IN2 FreeSans 0.1um 0 0 0 c metal1
 port make 3
 port use signal
 port class input
-box values 2.605um 6.780um 2.765um 6.940um
+box values 2.605um 6.805um 2.765um 6.965um
 label IN2B FreeSans 0.1um 0 0 0 c metal1
 port make 4
 port use signal
 port class input
-box values 1.075um 0.620um 1.235um 0.780um
+box values 1.075um 0.595um 1.235um 0.755um
 label S FreeSans 0.1um 0 0 0 c metal1
 port make 5
 port use signal
 port class input
-box values 2.605um 0.620um 2.765um 0.780um
+box values 2.605um 0.595um 2.765um 0.755um
 label SB FreeSans 0.1um 0 0 0 c metal1
 port make 6
 port use signal

@@ -121,9 +121,9 @@ box values 4.900um 5.695um 5.030um 6.120um
 paint poly
 box values 4.900um 5.940um 5.030um 6.800um
 paint poly
-box values 5.325um 0.550um 5.625um 0.850um
+box values 5.325um 0.525um 5.625um 0.825um
 paint poly
-box values 5.325um 6.710um 5.625um 7.010um
+box values 5.325um 6.735um 5.625um 7.035um
 paint poly
 box values 5.410um 0.760um 5.540um 1.620um
 paint poly
@@ -133,15 +133,15 @@ box values 5.410um 4.820um 5.540um 5.680um
 paint poly
 box values 5.410um 5.940um 5.540um 6.800um
 paint poly
-box values 5.835um 0.550um 6.135um 0.850um
+box values 5.835um 0.525um 6.135um 0.825um
 paint poly
-box values 5.835um 6.710um 6.135um 7.010um
+box values 5.835um 6.735um 6.135um 7.035um
 paint poly
 box values 5.920um 0.760um 6.050um 1.620um
 paint poly
 box values 5.920um 5.940um 6.050um 6.800um
 paint poly
-box values 6.345um 0.550um 6.645um 0.850um
+box values 6.345um 0.525um 6.645um 0.825um
 paint poly
 box values 6.430um 0.760um 6.560um 1.620um
 paint poly
@@ -151,11 +151,11 @@ box values 6.430um 5.160um 7.070um 5.290um
 paint poly
 box values 6.430um 5.940um 6.560um 6.800um
 paint poly
-box values 6.855um 0.550um 7.155um 0.850um
+box values 6.855um 0.525um 7.155um 0.825um
 paint poly
 box values 6.855um 5.075um 7.155um 5.375um
 paint poly
-box values 6.855um 6.710um 7.155um 7.010um
+box values 6.855um 6.735um 7.155um 7.035um
 paint poly
 box values 6.940um 0.760um 7.070um 1.620um
 paint poly
@@ -369,21 +369,21 @@ box values 3.625um 4.690um 3.785um 4.850um
 paint pc
 box values 4.885um 4.690um 5.045um 4.850um
 paint pc
-box values 5.395um 0.620um 5.555um 0.780um
+box values 5.395um 0.595um 5.555um 0.755um
 paint pc
-box values 5.395um 6.780um 5.555um 6.940um
+box values 5.395um 6.805um 5.555um 6.965um
 paint pc
-box values 5.905um 0.620um 6.065um 0.780um
+box values 5.905um 0.595um 6.065um 0.755um
 paint pc
-box values 5.905um 6.780um 6.065um 6.940um
+box values 5.905um 6.805um 6.065um 6.965um
 paint pc
-box values 6.415um 0.620um 6.575um 0.780um
+box values 6.415um 0.595um 6.575um 0.755um
 paint pc
-box values 6.925um 0.620um 7.085um 0.780um
+box values 6.925um 0.595um 7.085um 0.755um
 paint pc
 box values 6.925um 5.145um 7.085um 5.305um
 paint pc
-box values 6.925um 6.780um 7.085um 6.940um
+box values 6.925um 6.805um 7.085um 6.965um
 paint pc
 box values 7.435um 2.710um 7.595um 2.870um
 paint pc
@@ -511,9 +511,9 @@ box values 5.140um 5.560um 7.595um 5.720um
 paint m1
 box values 5.140um 6.240um 5.300um 6.500um
 paint m1
-box values 5.325um 0.550um 5.625um 0.850um
+box values 5.325um 0.525um 5.625um 0.825um
 paint m1
-box values 5.325um 6.710um 5.625um 7.010um
+box values 5.325um 6.735um 5.625um 7.035um
 paint m1
 box values 5.650um 1.060um 5.810um 1.320um
 paint m1
@@ -529,9 +529,9 @@ box values 5.650um 5.980um 5.810um 6.370um
 paint m1
 box values 5.650um 6.240um 5.810um 6.500um
 paint m1
-box values 5.835um 0.550um 6.135um 0.850um
+box values 5.835um 0.525um 6.135um 0.825um
 paint m1
-box values 5.835um 6.710um 6.135um 7.010um
+box values 5.835um 6.735um 6.135um 7.035um
 paint m1
 box values 6.007um 6.305um 6.473um 6.465um
 paint m1
@@ -553,7 +553,7 @@ box values 6.160um 2.245um 6.830um 2.405um
 paint m1
 box values 6.160um 6.240um 6.320um 6.500um
 paint m1
-box values 6.345um 0.550um 6.645um 0.850um
+box values 6.345um 0.525um 6.645um 0.825um
 paint m1
 box values 6.670um 1.060um 6.830um 1.320um
 paint m1
@@ -565,11 +565,11 @@ box values 6.670um 5.980um 6.830um 6.370um
 paint m1
 box values 6.670um 6.240um 6.830um 6.500um
 paint m1
-box values 6.855um 0.550um 7.155um 0.850um
+box values 6.855um 0.525um 7.155um 0.825um
 paint m1
 box values 6.855um 5.075um 7.155um 5.375um
 paint m1
-box values 6.855um 6.710um 7.155um 7.010um
+box values 6.855um 6.735um 7.155um 7.035um
 paint m1
 box values 7.180um 1.060um 7.340um 1.320um
 paint m1
@@ -631,9 +631,9 @@ box values 4.865um 1.820um 5.065um 2.020um
 paint via1
 box values 4.865um 4.670um 5.065um 4.870um
 paint via1
-box values 5.375um 0.600um 5.575um 0.800um
+box values 5.375um 0.575um 5.575um 0.775um
 paint via1
-box values 5.375um 6.760um 5.575um 6.960um
+box values 5.375um 6.785um 5.575um 6.985um
 paint via1
 box values 6.140um 1.075um 6.340um 1.275um
 paint via1
@@ -645,7 +645,7 @@ box values 6.140um 5.135um 6.340um 5.335um
 paint via1
 box values 6.140um 6.285um 6.340um 6.485um
 paint via1
-box values 6.905um 0.600um 7.105um 0.800um
+box values 6.905um 0.575um 7.105um 0.775um
 paint via1
 box values 6.905um 5.125um 7.105um 5.325um
 paint via1
@@ -671,44 +671,44 @@ box values 3.860um 1.145um 4.060um 6.415um
 paint m2
 box values 4.865um 1.775um 5.065um 4.915um
 paint m2
-box values 5.375um 0.555um 5.575um 7.005um
+box values 5.375um 0.530um 5.575um 7.030um
 paint m2
 box values 6.140um 1.030um 6.340um 5.380um
 paint m2
 box values 6.140um 2.855um 6.340um 6.530um
 paint m2
-box values 6.905um 0.555um 7.105um 5.370um
+box values 6.905um 0.530um 7.105um 5.370um
 paint m2
 box values 7.415um 2.645um 7.615um 5.785um
 paint m2
 
 # ports
-box values 5.905um 0.620um 6.065um 0.780um
+box values 5.905um 0.595um 6.065um 0.755um
 label IN1 FreeSans 0.1um 0 0 0 c metal1
 port make 1
 port use signal
 port class input
-box values 5.905um 6.780um 6.065um 6.940um
+box values 5.905um 6.805um 6.065um 6.965um
 label IN1B FreeSans 0.1um 0 0 0 c metal1
 port make 2
 port use signal
 port class input
-box values 6.415um 0.620um 6.575um 0.780um
+box values 6.415um 0.595um 6.575um 0.755um
 label IN2 FreeSans 0.1um 0 0 0 c metal1
 port make 3
 port use signal
 port class input
-box values 6.925um 6.780um 7.085um 6.940um
+box values 6.925um 6.805um 7.085um 6.965um
 label IN2B FreeSans 0.1um 0 0 0 c metal1
 port make 4
 port use signal
 port class input
-box values 5.395um 0.620um 5.555um 0.780um
+box values 5.395um 0.595um 5.555um 0.755um
 label S FreeSans 0.1um 0 0 0 c metal1
 port make 5
 port use signal
 port class input
-box values 6.925um 0.620um 7.085um 0.780um
+box values 6.925um 0.595um 7.085um 0.755um
 label SB FreeSans 0.1um 0 0 0 c metal1
 port make 6
 port use signal

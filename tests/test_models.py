@@ -311,7 +311,8 @@ def reach(point):
     return -characterise.search_range(point.pair_slew, point.clock_slew)[0]
 
 
-def search(monkeypatch, tmp_path, model, share, listed=None, passes=None):
+def search(monkeypatch, tmp_path, model, share, listed=None, passes=None, seeds=None,
+           spent=None):
     """Tables from a stand-in cell that works once the value passes share(condition) of the reach.
 
     share may also take the point, as share(condition, point), and passes,
@@ -331,9 +332,11 @@ def search(monkeypatch, tmp_path, model, share, listed=None, passes=None):
     monkeypatch.setattr(characterise, "works",
                         lambda job, kind, point, condition, trial, judged: passes(*trial))
     job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), "setup", tmp_path)
-    tables, unstored = characterise.constraint_tables(job, "setup")
+    tables, unstored = characterise.constraint_tables(job, "setup", seeds)
     if listed is not None:
         listed.extend(unstored)
+    if spent is not None:
+        spent.update(job.phases)
     return tables
 
 
@@ -466,6 +469,157 @@ def test_mux_select_takes_the_later_side_in_both_orders(monkeypatch, tmp_path, l
     assert 0.2 * reach(point) * 1e9 <= value <= (0.2 * reach(point) + step(point, 0.2)) * 1e9
     assert tables["SB"]["rise"]["values"][0][0] == value
     assert tables["IN1"]["rise"]["values"][0][0] < value
+
+
+# ------------------------------------------------------------------------
+# searches seeded from the typical corner
+# ------------------------------------------------------------------------
+
+def grid_points(model):
+    return [characterise.Point(pin, sense, a, c) for pin, _ in model.pairs
+            for sense in characterise.searched_senses(model)
+            for a in characterise.PAIR_SLEWS for c in characterise.CONSTRAINT_CLOCK_SLEWS]
+
+
+def grid_step(point):
+    return 2 * reach(point) / 4096
+
+
+@pytest.mark.parametrize("share", [0.0, 0.3, -0.999, 0.999])
+def test_seeded_bracket_lies_on_the_search_grid(share):
+    point = characterise.Point("A", "rise", 8.2, 0.51)
+    low, high, rounds = characterise.seeded_brackets(point, share * reach(point))[0]
+    assert high - low == pytest.approx(2 ** rounds * grid_step(point))
+    assert -reach(point) <= low and high <= reach(point) * (1 + 1e-12)
+    assert (low + reach(point)) / grid_step(point) == pytest.approx(
+        round((low + reach(point)) / grid_step(point)), abs=1e-6)
+
+
+def test_unseeded_brackets_are_the_usual_ones():
+    point = characterise.Point("A", "rise", 8.2, 0.51)
+    assert len(characterise.seeded_brackets(point, None)) == len(characterise.BRACKETS)
+
+
+def seeds_at(model, share, condition=0):
+    return {p: (share * reach(p), condition) for p in grid_points(model)}
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.005, -0.005, 0.2, -0.2])
+def test_seeded_search_finds_the_unseeded_value(monkeypatch, tmp_path, offset):
+    """A seed near the value, or outside its narrow bracket on either side, gives the same value."""
+    model = CELLS["wa_pal2n_buf"].model
+    shares = {"same": 0.1, "other": 0.13}
+    share = lambda condition: shares[condition.history]
+    plain = search(monkeypatch, tmp_path, model, share)
+    seeded = search(monkeypatch, tmp_path, model, share, seeds=seeds_at(model, 0.13 + offset))
+    for pin in plain:
+        for sense in plain[pin]:
+            assert seeded[pin][sense]["clock_slews"] == plain[pin][sense]["clock_slews"]
+            for row, seeded_row in zip(plain[pin][sense]["values"], seeded[pin][sense]["values"]):
+                assert seeded_row == pytest.approx(row, rel=1e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("deciding", characterise.HISTORIES)
+def test_seed_leads_with_the_condition_that_set_the_value(monkeypatch, tmp_path, deciding):
+    """Led by the deciding condition, no other condition is searched again."""
+    model = CELLS["wa_pal2n_buf"].model
+    share = lambda condition: 0.13 if condition.history == deciding else 0.1
+    index = [c.history for c in characterise.conditions(model, "A", "setup")].index(deciding)
+    spent = {}
+    search(monkeypatch, tmp_path, model, share, seeds=seeds_at(model, 0.13, index), spent=spent)
+    assert "again" not in spent
+    assert spent["lead"] == 9 * (2 + characterise.SEED_ROUNDS)
+
+
+def test_seed_of_an_unknown_condition_fails(monkeypatch, tmp_path):
+    model = CELLS["wa_pal2n_buf"].model
+    with pytest.raises(CharacteriseError, match="names condition"):
+        search(monkeypatch, tmp_path, model, lambda condition: 0.1, seeds=seeds_at(model, 0.1, 4))
+
+
+def test_typical_corner_leads_with_the_middle_pair_slew(monkeypatch, tmp_path):
+    """Only the middle pair slew searches the later condition again; the others lead with it."""
+    model = CELLS["wa_pal2n_buf"].model
+    share = lambda condition: 0.13 if condition.history == "same" else 0.1
+    assert characterise.conditions(model, "A", "setup")[0].history == "other"
+    spent = {}
+    search(monkeypatch, tmp_path, model, share, spent=spent)
+    assert spent["near"] == len(characterise.CONSTRAINT_CLOCK_SLEWS)
+
+
+def test_typical_result_of_another_netlist_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell a\n.ends\n")
+    result = {"netlist": characterise.netlist_digest(netlist), "seeds": [["A", "rise", 0.51, 0.51,
+                                                                         1e-10, 0]]}
+    seeds = characterise.seeds_from(result, netlist, "cell")
+    assert seeds == {characterise.Point("A", "rise", 0.51, 0.51): (1e-10, 0)}
+    netlist.write_text(".subckt cell a b\n.ends\n")
+    with pytest.raises(CharacteriseError, match="another netlist"):
+        characterise.seeds_from(result, netlist, "cell")
+
+
+def test_slow_corner_without_a_typical_result_fails(tmp_path):
+    cell = CELLS["wa_pal2n_buf"]
+    netlist = tmp_path / f"{cell.name}.spice"
+    netlist.write_text(f".subckt {cell.name} A AB Y YB PCy VDD VSS\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no setup runs"):
+        characterise.characterise([(cell.name, cell.model)], ["slow_1p08V_m40C"], tmp_path,
+                                  tmp_path / "build", 1, kinds=("setup",))
+
+
+def test_jobs_are_split_by_output_state_and_pin():
+    typical, cold = "typ_1p20V_25C", "slow_1p08V_m40C"
+    assert characterise.parts_of(MUX_MODEL, "delay", typical) == [
+        ("Y", "IN1 & IN2 & S"), ("Y", "IN1 & IN2 & !S"), ("YB", "!IN1 & IN2 & S"),
+        ("YB", "IN1 & !IN2 & !S")]
+    assert characterise.parts_of(MUX_MODEL, "delay", cold)[:4] == [
+        ("Y", "IN1 & IN2 & S"), ("Y", "IN1 & IN2 & !S"), ("Y", "!IN1 & IN2 & !S"),
+        ("Y", "IN1 & !IN2 & S")]
+    assert len(characterise.parts_of(MUX_MODEL, "delay", cold)) == 6
+    assert len(characterise.parts_of(MUX_MODEL, "hold", cold)) == 6
+    buffer = CELLS["wa_pal2n_buf"].model
+    assert characterise.parts_of(buffer, "delay", cold) == [("Y", "A")]
+    assert characterise.parts_of(buffer, "setup", typical) == [("A", "rise")]
+    assert characterise.parts_of(buffer, "pins", typical) == [()]
+
+
+def test_cold_corner_keeps_both_histories():
+    assert characterise.DELAY_HISTORIES["slow_1p08V_m40C"] == characterise.HISTORIES
+    assert set(characterise.DELAY_HISTORIES) == set(spice.CORNERS)
+    assert all("other" in histories for histories in characterise.DELAY_HISTORIES.values())
+
+
+# one run of Y at every slew and load
+DELAY_ROWS = [["Y", slew, load, sense, 1.0, 0.1] for slew in characterise.CLOCK_SLEWS
+              for load in characterise.LOADS for sense in ("rise", "fall")]
+
+
+@pytest.mark.parametrize("charges", [([5e-15], [7e-15]), ([7e-15], [5e-15])])
+def test_clock_capacitance_is_the_mean_over_the_delay_jobs(charges):
+    model = CELLS["wa_pal2n_buf"].model
+    results = [{"clock_charges": found, "delays": DELAY_ROWS} for found in charges]
+    merged = characterise.merge(results, "cell", model, "typ_1p20V_25C")
+    assert merged["capacitance"]["PCy"] == pytest.approx(6e-15)
+
+
+def test_merge_without_a_clock_charge_fails():
+    with pytest.raises(CharacteriseError, match="clock capacitance"):
+        characterise.merge([{"clock_charges": [], "delays": DELAY_ROWS}], "cell",
+                           CELLS["wa_pal2n_buf"].model, "typ_1p20V_25C")
+
+
+def test_jobs_of_different_netlists_fail():
+    results = [{"clock_charges": [5e-15], "delays": DELAY_ROWS, "netlist": name}
+               for name in ("one", "two")]
+    with pytest.raises(CharacteriseError, match="different netlists"):
+        characterise.merge(results, "cell", CELLS["wa_pal2n_buf"].model, "typ_1p20V_25C")
+
+
+def test_output_without_delay_runs_fails():
+    with pytest.raises(CharacteriseError, match="YB has no run"):
+        characterise.merge([{"clock_charges": [5e-15], "delays": DELAY_ROWS}], "cell", MUX_MODEL,
+                           "typ_1p20V_25C")
 
 
 def test_mux_conditions_are_the_deciding_sides():

@@ -31,10 +31,10 @@ module wa_pal2n_mux2 (Y, YB, IN1, IN1B, IN2, IN2B, S, SB, PCy);
     $setuphold (posedge PCy, negedge IN2, 0.5466, -0.3709);
     $setuphold (posedge PCy, posedge IN2B, 0.5466, -0.3709);
     $setuphold (posedge PCy, negedge IN2B, 0.7223, -0.6051);
-    $setuphold (posedge PCy, posedge S, 1.0736, -0.3709);
+    $setuphold (posedge PCy, posedge S, 1.0736, -0.3904);
     $setuphold (posedge PCy, negedge S, 1.1127, -0.3318);
     $setuphold (posedge PCy, posedge SB, 1.1127, -0.3318);
-    $setuphold (posedge PCy, negedge SB, 1.0736, -0.3709);
+    $setuphold (posedge PCy, negedge SB, 1.0736, -0.3904);
   endspecify
 endmodule
 `endcelldefine

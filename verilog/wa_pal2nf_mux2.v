@@ -19,8 +19,8 @@ module wa_pal2nf_mux2 (Y, YB, IN1, IN1B, IN2, IN2B, S, SB, PCz, PCy);
   assign YB = ~IQ & PCy;
 
   specify
-    (posedge PCy => (Y +: (IN1 & S) | (IN2 & ~S))) = 0.2773;
-    (negedge PCy => (Y +: 1'b0)) = 0.2566;
+    (posedge PCy => (Y +: (IN1 & S) | (IN2 & ~S))) = 0.2774;
+    (negedge PCy => (Y +: 1'b0)) = 0.2565;
     (posedge PCy => (YB +: ~((IN1 & S) | (IN2 & ~S)))) = 0.3273;
     (negedge PCy => (YB +: 1'b0)) = 0.3006;
     $setuphold (posedge PCy, posedge IN1, 0.3318, -0.1952);

@@ -44,6 +44,7 @@ class Model:
     storage: str = "flip-flop"
     mirrored: bool = False
     timing_states: tuple = ()
+    cold_states: tuple = ()
 
     def __post_init__(self):
         if not self.function:
@@ -85,12 +86,13 @@ class Model:
         names = [pair[0] for pair in self.pairs]
         return [dict(zip(names, bits)) for bits in product((0, 1), repeat=len(names))]
 
-    def delay_levels(self):
+    def delay_levels(self, cold=False):
+        """Named delay states, with those added at the cold corner, or every state."""
         if not self.timing_states:
             return self.levels()
         names = [pair[0] for pair in self.pairs]
         found = []
-        for text in self.timing_states:
+        for text in self.timing_states + (self.cold_states if cold else ()):
             levels = {}
             for term in text.split("&"):
                 term = term.strip()
@@ -170,13 +172,18 @@ MUX_FUNCTION = "(IN1 & S) | (IN2 & !S)"
 # devices are on. Over all eight states these came within 2.5% of the
 # slowest at every grid point (datasheet of wa_pal2n_mux2, Section 4).
 MUX_TIMING = ("IN1 & IN2 & S", "IN1 & IN2 & !S", "!IN1 & IN2 & S", "IN1 & !IN2 & !S")
+
+# At slow_1p08V_m40C the other two states that set Y high were slower by up
+# to 2.6 %, and one of them alone fails to switch 10 fF at a 0.51 ns edge
+# (study of the delay side states, runs D3 and D4), so they are added there.
+MUX_COLD = ("!IN1 & IN2 & !S", "IN1 & !IN2 & S")
 MUX_MODEL = Model(clock="PCy", pairs=MUX_PAIRS, outputs=("Y", "YB"), function=MUX_FUNCTION,
-                  timing_states=MUX_TIMING)
+                  timing_states=MUX_TIMING, cold_states=MUX_COLD)
 
 # The feedback stage on PCz drives only the feedback gates, as Z and ZB of
 # a feedback buffer, so the model holds PCz low for the same reason.
 MUX_F_MODEL = Model(clock="PCy", pairs=MUX_PAIRS, outputs=("Y", "YB"), function=MUX_FUNCTION,
-                    held=("PCz",), timing_states=MUX_TIMING)
+                    held=("PCz",), timing_states=MUX_TIMING, cold_states=MUX_COLD)
 
 
 # ------------------------------------------------------------------------
@@ -359,10 +366,6 @@ MUX_PINS = (("IN1", INPUT), ("IN1B", INPUT), ("IN2", INPUT), ("IN2B", INPUT),
             ("S", INPUT), ("SB", INPUT), ("Y", OUTPUT), ("YB", OUTPUT),
             ("PCy", INPUT), ("VDD", POWER), ("VSS", GROUND))
 
-# Input pads sit under the NMOS, clear of the contact strips (Cnt.e and
-# the Metal1 space), which leaves the channel free for the output bars.
-MUX_PAD      = 700
-
 # Metal1 bars across the channel: the output, and node c of the FB network
 # under it. The PCy vias sit at the strip ends so that both bars fit.
 OUTPUT_BAR   = 1920
@@ -370,6 +373,16 @@ NODE_BAR     = 1580
 NODE_TOP     = OUTPUT_BAR - t.CONTACT // 2 - t.METAL1_SPACE
 PCY_NMOS_VIA = 1175
 PCY_PMOS_VIA = 2325
+
+# Input pads sit under the NMOS, clear of the contact strips (Cnt.e and
+# the Metal1 space), which leaves the channel free for the output bars.
+# The IN1 and IN2 pads end 5 nm beside the PCy strip, so the pad row sits
+# low enough that a router's Via1 at a pad centre, whose Metal2 is 0.29 um
+# tall (0.19 um cut, 0.05 um end caps), ends M2.b below the strip's end.
+METAL2_SPACE = 210
+VIA1_METAL2  = 290
+MUX_PAD      = (PCY_NMOS_VIA - t.VIA // 2 - t.VIA_END
+                - METAL2_SPACE - VIA1_METAL2 // 2)
 
 # The via landing reaches under the output bar, beside the output's own
 # strip, so Metal1 fills the corner between them to leave no notch.

@@ -2,10 +2,11 @@
 # characterise.py  ngspice characterisation of adiabatic stages
 # ------------------------------------------------------------------------
 
+import hashlib
 import json
 import time as clock
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -23,14 +24,14 @@ class CharacteriseError(Exception):
 # grids and counts
 # ------------------------------------------------------------------------
 
-# power clock slews in ns, 400 MHz down to 1 MHz
+# clock slews, ns, 400 MHz down to 1 MHz
 CLOCK_SLEWS = (0.51, 1.28, 3.2, 8.2, 20.5, 51.2, 205.0)
 
-# output loads in pF, a stage input up to 20 fF
+# output loads, pF, a stage input up to 20 fF
 LOADS = (0.001, 0.002, 0.005, 0.01, 0.02)
 
-# constraint tables: input pair slew by power clock slew, in ns
-PAIR_SLEWS = (0.51, 8.2, 205.0)
+# constraint grid, ns
+PAIR_SLEWS             = (0.51, 8.2, 205.0)
 CONSTRAINT_CLOCK_SLEWS = (0.51, 8.2, 205.0)
 
 # Setup and hold searches start within a sixteenth of the reach of the two
@@ -40,47 +41,57 @@ CONSTRAINT_CLOCK_SLEWS = (0.51, 8.2, 205.0)
 # reach/2048, as 12 rounds over the whole reach gave.
 BRACKETS = ((1 / 16, 8), (1 / 4, 10), (1.0, 12))
 
-# A condition that fails at the value of the first is searched within a
-# sixteenth of the reach above it, in rounds that end at the same step.
+# condition failing at the value, same last step
 NEAR_BRACKET = 1 / 16
-NEAR_ROUNDS = 7
+NEAR_ROUNDS  = 7
 
-# stored-state rule of the arcs check, shares of vdd: each output ends
-# within END_LEVEL of its rail, and the one that ends low stays below GLITCH
+# The slow corners start from the typical value, within a 64th of the
+# whole search of two reaches, again in rounds that end at the same step.
+SEED_CORNER  = "typ_1p20V_25C"
+SEED_BRACKET = 1 / 64
+SEED_ROUNDS  = 6
+
+# stored-state rule of the arcs check, shares of vdd
 END_LEVEL = 0.3
 GLITCH    = 0.5
-
-# share of vdd above which the clock counts as high
 CLOCK_TOP = 0.95
 
-# Clock edge and high time of the leakage runs, ns. The inner nodes of a
-# mux settle for microseconds after the edge, and only the end is read, so
-# the time step is a fifth of the edge.
-LEAKAGE_SLEW = 8.2
-LEAKAGE_HOLD = 10000.0
+# The inner nodes of a mux settle for microseconds after the clock edge,
+# and only the end is read, so the leakage runs hold the clock high for
+# 10 us with a time step of a fifth of the edge.
+LEAKAGE_SLEW  = 8.2
+LEAKAGE_HOLD  = 10000.0
 LEAKAGE_STEPS = 5
 
-# edge of the input pins while the pin capacitance is measured, ns
-PIN_SLEW = 0.51
-
-# least high and low time of the clock in a delay run, and the edge of a pair swap, ns
-EVENT = 14.0
-PAIR_SWAP = 0.51
-
-# clock edge of the earlier pulse of a setup or hold run, ns
+# edges and plateaus, ns
+PIN_SLEW     = 0.51
+EVENT        = 14.0
+PAIR_SWAP    = 0.51
 EARLIER_SLEW = 0.07
+LEAD         = 1.0
+TAIL         = 2.0
 
-# state stored by the earlier pulse: the one the judged pulse must store, or the other
+# state of the earlier pulse against the stored one
 HISTORIES = ("same", "other")
 
-# load on the other output of a pair while one is measured, pF
+# The delay runs after a pulse of the same state moved no entry by more
+# than 0.24 % at the typical and hot corners, but at the cold corner every
+# output that fails to switch fails only after one, so that corner keeps
+# both histories, and a model's cold states are added there.
+DELAY_HISTORIES = {
+    "typ_1p20V_25C":   ("other",),
+    "slow_1p08V_125C": ("other",),
+    "slow_1p08V_m40C": HISTORIES,
+}
+COLD_CORNER = "slow_1p08V_m40C"
+
+# load on the other output, pF
 SIDE_LOADS = (0.0, 0.001)
 
-# settling before the first edge and after the last, ns
-LEAD = 1.0
-TAIL = 2.0
+# clock capacitance runs: history and other load
+CAPACITANCE_SIDE = ("other", SIDE_LOADS[-1])
 
-# steps per edge, at least
+# least time steps per edge
 STEPS_PER_EDGE = 50
 
 
@@ -236,6 +247,9 @@ class Job:
     kind: str
     folder: Path
     runs: int = 0
+    part: tuple = ()
+    seeds: dict = None
+    phases: dict = field(default_factory=dict)
 
 
 # ------------------------------------------------------------------------
@@ -258,21 +272,26 @@ def measured_outputs(model):
     return model.outputs[:1] if model.mirrored else model.outputs
 
 
+def job_outputs(job):
+    """Outputs of a delay job: the one its part names, or every measured output."""
+    return tuple(job.part[:1]) or measured_outputs(job.model)
+
+
 def deciding(model, levels):
     """True pins whose swap alone changes the state."""
     return [name for name in levels
             if model.state({**levels, name: 1 - levels[name]}) != model.state(levels)]
 
 
-def delay_states(model, output):
+def delay_states(model, output, cold=False):
     """States in which an output is high, each with a neighbour, one pair away, where it is low.
 
-    A model may name its delay states, one for each path of its networks;
-    otherwise every state is taken.
+    A model may name its delay states, one for each path of its networks,
+    and more for the cold corner; otherwise every state is taken.
     """
     wanted = 1 if output == model.outputs[0] else 0
     found = []
-    for levels in model.delay_levels():
+    for levels in model.delay_levels(cold):
         if model.state(levels) != wanted:
             continue
         moving = deciding(model, levels)
@@ -285,13 +304,23 @@ def delay_states(model, output):
     return found
 
 
+def corner_states(job, output):
+    """Delay states of an output at the job's corner, or the one that the job names."""
+    found = delay_states(job.model, output, job.corner == COLD_CORNER)
+    if len(job.part) > 1:
+        found = [state for state in found if when_text(state[0]) == job.part[1]]
+        if not found:
+            raise CharacteriseError(f"{job.cell}: no delay state {job.part[1]} of {output}")
+    return found
+
+
 def delay_runs(job):
     """An earlier pulse of the same or the other state, then the measured rise and fall."""
     vdd = spice.corner(job.corner).vdd
     model = job.model
     runs, keys = [], []
-    for output in measured_outputs(model):
-        for levels, other, moved in delay_states(model, output):
+    for output in job_outputs(job):
+        for levels, other, moved in corner_states(job, output):
             pair = next(pair for pair in model.pairs if pair[0] == moved)
             for slew in CLOCK_SLEWS:
                 length = edge.duration(slew * 1e-9)
@@ -300,7 +329,7 @@ def delay_runs(job):
                 swap = first + 2 * length + plateau + plateau / 2
                 start = first + 2 * length + 2 * plateau
                 pulses = [(first, slew * 1e-9, plateau), (start, slew * 1e-9, plateau)]
-                for history in HISTORIES:
+                for history in DELAY_HISTORIES[job.corner]:
                     sources = pin_levels(model, levels, vdd)
                     if history == "other":
                         sources[pair[0]], sources[pair[1]] = pair_swaps(
@@ -318,27 +347,57 @@ def delay_runs(job):
 
 
 def measure_delays(job, keys, waves):
-    """Delays and slews of each output from the clock, the worst over the side states."""
+    """Delays and slews by output, slew and load, the points that fail, and the clock charges."""
     vdd = spice.corner(job.corner).vdd
     clock_name = f"v({job.model.clock.lower()})"
     found = {}
     failed = set()
-    clock_charge = []
     for (output, slew, load, side, start), wave in zip(keys, waves):
-        time = wave["time"]
-        if not record(found, failed, (output, slew, load), time, wave[clock_name],
-                      wave[f"v({output.lower()})"], vdd, start):
-            continue
+        record(found, failed, (output, slew, load), wave["time"], wave[clock_name],
+               wave[f"v({output.lower()})"], vdd, start)
+    return found, failed, clock_charges(job, keys, waves)
 
-        # clock charge on the measured rise at the least loads
-        if slew == CLOCK_SLEWS[0] and load == LOADS[0] and side[1:] == ("same", SIDE_LOADS[-1]):
-            length = edge.duration(slew * 1e-9)
-            current = wave[f"i(v{job.model.clock.lower()})"]
-            clock_charge.append(charge(time, current, start - 1e-9, start + length + 1e-9) / vdd)
-    if not clock_charge:
+
+def delay_rows(found):
+    """found as rows of output, slew, load, sense, delay and slew, for a result file."""
+    return [[output, slew, load, sense, delay, transition]
+            for (output, slew, load), senses in sorted(found.items())
+            for sense in ("rise", "fall") for delay, transition in senses[sense]]
+
+
+def delay_tables(cell, model, corner, rows, missed):
+    """Delay and slew tables of the clock arcs from the rows of every delay job of a corner."""
+    found = {}
+    for output, slew, load, sense, delay, transition in rows:
+        entry = found.setdefault((output, slew, load), {"rise": [], "fall": []})
+        entry[sense].append((delay, transition))
+    failed = {tuple(point) for point in missed}
+    job = Job(cell, model, corner, None, (), "delay", None)
+    return arc_tables(job, model.clock, found, failed)
+
+
+def clock_charges(job, keys, waves):
+    """Charge per volt that the clock delivers over each measured rise at the least loads.
+
+    The rising output carries its 1 fF load and the other output 1 fF, so
+    the figure holds the charge of the 1 fF on the output that rises.
+    """
+    vdd = spice.corner(job.corner).vdd
+    found = []
+    for (output, slew, load, side, start), wave in zip(keys, waves):
+        if slew != CLOCK_SLEWS[0] or load != LOADS[0] or side[1:] != CAPACITANCE_SIDE:
+            continue
+        time = wave["time"]
+        try:
+            crossing(time, wave[f"v({output.lower()})"], vdd / 2, True, start)
+        except CharacteriseError:
+            continue
+        length = edge.duration(slew * 1e-9)
+        current = wave[f"i(v{job.model.clock.lower()})"]
+        found.append(charge(time, current, start - 1e-9, start + length + 1e-9) / vdd)
+    if not found:
         raise CharacteriseError(f"{job.cell} {job.corner}: no run for the clock capacitance")
-    arcs, listed, unswitched = arc_tables(job, job.model.clock, found, failed)
-    return arcs, sum(clock_charge) / len(clock_charge), listed, unswitched
+    return found
 
 
 def data_runs(job):
@@ -418,7 +477,7 @@ def arc_tables(job, related, found, failed):
     and listed, because no other slew's row tells what the cell does there.
     """
     arcs, unswitched = {}, set()
-    for output in measured_outputs(job.model):
+    for output in job_outputs(job):
         arcs[output] = {}
         for sense in ("rise", "fall"):
             kept = {"slews": [], "delay": [], "slew": []}
@@ -429,6 +488,9 @@ def arc_tables(job, related, found, failed):
                         delays.append(None)
                         slews.append(None)
                         continue
+                    if (output, slew, load) not in found:
+                        raise CharacteriseError(f"{job.cell} {job.corner}: {output} has no run "
+                                                f"at {slew} ns and {load} pF")
                     values = found[(output, slew, load)][sense]
                     delays.append(worst(v[0] for v in values) * 1e9)
                     slews.append(worst(v[1] for v in values) * 1e9)
@@ -713,27 +775,64 @@ STORES_WRONG     = "the wrong state is stored at every swap time of the search"
 WORKS_WRONG_SIDE = "the right state is stored only with the swap on the wrong side of the clock"
 
 
-def constraint_tables(job, kind):
-    """Bisect every point of the constraint grids of one kind, all points in each round.
+def constraint_points(job):
+    """Grid points of the job's pin and sense, or of every pin and sense of the cell."""
+    model = job.model
+    points = [Point(pin, sense, pair_slew, clock_slew)
+              for pin, _ in model.pairs for sense in searched_senses(model)
+              for pair_slew in PAIR_SLEWS for clock_slew in CONSTRAINT_CLOCK_SLEWS]
+    if job.part:
+        points = [point for point in points if (point.pin, point.sense) == tuple(job.part)]
+        if not points:
+            raise CharacteriseError(f"{job.cell}: no search of {' '.join(job.part)}")
+    return points
+
+
+def seeded_brackets(point, seed):
+    """Brackets of the first search at a point: a narrow one round a seed, then the usual ones.
+
+    The narrow bracket is moved onto the same grid of steps as the usual
+    ones, so a value whose outcome changes once inside it comes out as they
+    would give it.
+    """
+    usual = [(*search_range(point.pair_slew, point.clock_slew, share), count)
+             for share, count in BRACKETS]
+    if seed is None:
+        return usual
+    low, high = search_range(point.pair_slew, point.clock_slew)
+    width = (high - low) * SEED_BRACKET
+    step = width / 2 ** SEED_ROUNDS
+    start = low + round((seed - width / 2 - low) / step) * step
+    start = min(max(start, low), high - width)
+    return [(start, start + width, SEED_ROUNDS)] + usual
+
+
+def constraint_search(job, kind, seeds=None, points=None):
+    """Bisect every point of one kind, all points in each round.
 
     Each point is bisected in its first condition, then every other
     condition is tried at the value found, and only a condition that fails
-    there is bisected again, above it. The table takes the value at which
-    every condition works.
+    there is bisected again, above it. The value is the one at which every
+    condition works. seeds maps a point to the value and the condition that
+    set it at another corner, which then leads within a narrow bracket.
+    Returns the values, the listed conditions and the deciding condition of
+    each point.
     """
     model = job.model
-    points = [Point(pin, sense, a, c) for pin, _ in model.pairs for sense in searched_senses(model)
-              for a in PAIR_SLEWS for c in CONSTRAINT_CLOCK_SLEWS]
+    seeds = seeds or {}
+    spent = job.phases
+    points = constraint_points(job) if points is None else points
     lists = {pin: conditions(model, pin, kind) for pin, _ in model.pairs}
 
-    def outcomes(trials):
+    def outcomes(trials, phase):
         """trials: (point, condition, value) each; returns whether each works."""
         if not trials:
             return []
-        made = [constraint_run(job, kind, p, c, v) for p, c, v in trials]
+        spent[phase] = spent.get(phase, 0) + len(trials)
+        made = [constraint_run(job, kind, point, condition, v) for point, condition, v in trials]
         waves = simulate(job, [run for run, _ in made])
-        return [works(job, kind, p, c, wave, judged)
-                for (p, c, _), wave, (_, judged) in zip(trials, waves, made)]
+        return [works(job, kind, point, condition, wave, judged)
+                for (point, condition, _), wave, (_, judged) in zip(trials, waves, made)]
 
     def place(point):
         return (f"{job.cell} {job.corner} {kind} {point.pin} {point.sense} at slews "
@@ -744,117 +843,189 @@ def constraint_tables(job, kind):
         return (f"{place(point)} after a pulse of the {condition.history} state"
                 + (f" with {side}" if side else "") + f": {reason}")
 
-    def bisect(searches, rounds):
+    def bisect(searches, rounds, phase):
         """searches: key to (point, condition, low, high) with low failing and high working."""
         bounds = {key: [low, high] for key, (_, _, low, high) in searches.items()}
         for number in range(max(rounds.values(), default=0)):
             active = [key for key in searches if rounds[key] > number]
             trials = [(searches[key][0], searches[key][1], sum(bounds[key]) / 2) for key in active]
-            for key, (_, _, middle), passed in zip(active, trials, outcomes(trials)):
+            for key, (_, _, middle), passed in zip(active, trials, outcomes(trials, phase)):
                 bounds[key][1 if passed else 0] = middle
         return {key: high for key, (_, high) in bounds.items()}
 
-    def conditions_of(point):
-        return lists[next(pair[0] for pair in model.pairs if point.pin in pair)]
+    def true_pin(point):
+        return next(pair[0] for pair in model.pairs if point.pin in pair)
+
+    def ends(point):
+        return search_range(point.pair_slew, point.clock_slew)
+
+    # seeded condition first
+    order = {}
+    for point in points:
+        listed = lists[true_pin(point)]
+        first = seeds[point][1] if point in seeds else 0
+        if not 0 <= first < len(listed):
+            raise CharacteriseError(f"{place(point)}: the seed names condition {first} "
+                                    f"of {len(listed)}")
+        order[point] = [listed[first]] + listed[:first] + listed[first + 1:]
+
+    def leading(point):
+        return order[point][lead[point]]
 
     # The first condition is searched in the brackets in turn. A condition
     # that works at both ends of the whole reach needs no more than its low
     # end, which it keeps as its value. One that fails at the high end, or
     # works only at the low end, is listed and the next one leads.
     broken = []
-    lead = {p: 0 for p in points}
+    lead = {point: 0 for point in points}
+    ladders = {point: seeded_brackets(point, seeds[point][0] if point in seeds else None)
+               for point in points}
     brackets, rounds, always = {}, {}, {}
     waiting = list(points)
     while waiting:
         advanced = []
         pending = list(waiting)
-        for number, (share, count) in enumerate(BRACKETS):
-            for p in pending:
-                brackets[p] = search_range(p.pair_slew, p.clock_slew, share)
-                rounds[p] = count
-            trials = [(p, conditions_of(p)[lead[p]], brackets[p][0]) for p in pending]
-            trials += [(p, conditions_of(p)[lead[p]], brackets[p][1]) for p in pending]
-            results = outcomes(trials)
+        step = 0
+        while pending:
+            for point in pending:
+                *brackets[point], rounds[point] = ladders[point][step]
+            trials = [(point, leading(point), brackets[point][0]) for point in pending]
+            trials += [(point, leading(point), brackets[point][1]) for point in pending]
+            results = outcomes(trials, "lead")
             wider = []
-            for index, p in enumerate(pending):
+            for index, point in enumerate(pending):
                 low, high = results[index], results[index + len(pending)]
                 if high and not low:
                     continue
-                if number + 1 < len(BRACKETS):
-                    wider.append(p)
+                if step + 1 < len(ladders[point]):
+                    wider.append(point)
                 elif low and high:
-                    always[p] = brackets[p][0]
+                    always[point] = brackets[point][0]
                 else:
-                    broken.append((p, conditions_of(p)[lead[p]], WORKS_WRONG_SIDE if low
+                    broken.append((point, leading(point), WORKS_WRONG_SIDE if low
                                    else STORES_WRONG))
-                    lead[p] += 1
-                    advanced.append(p)
+                    lead[point] += 1
+                    advanced.append(point)
             pending = wider
-        waiting = [p for p in advanced if lead[p] < len(conditions_of(p))]
-    working = [p for p in points if lead[p] < len(conditions_of(p)) and p not in always]
-    found = bisect({p: (p, conditions_of(p)[lead[p]], *brackets[p]) for p in working}, rounds)
+            step += 1
+        waiting = [point for point in advanced if lead[point] < len(order[point])]
+        for point in waiting:
+            ladders[point] = seeded_brackets(point, None)
+    working = [point for point in points if lead[point] < len(order[point]) and point not in always]
+    found = bisect({point: (point, leading(point), *brackets[point]) for point in working},
+                   rounds, "lead")
     found.update(always)
+    deciding = {point: leading(point) for point in found}
 
     # every later condition at the value found
-    others = [(p, c) for p in found for c in conditions_of(p)[lead[p] + 1:]]
-    results = outcomes([(p, c, found[p]) for p, c in others])
-    failing = [(p, c) for (p, c), passed in zip(others, results) if not passed]
+    others = [(point, condition) for point in found
+              for condition in order[point][lead[point] + 1:]]
+    results = outcomes([(point, condition, found[point]) for point, condition in others], "others")
+    failing = [trial for trial, passed in zip(others, results) if not passed]
 
     # a failing condition is searched just above the value, then up to the whole reach
-    near = {(p, c): found[p] + search_range(p.pair_slew, p.clock_slew, NEAR_BRACKET)[1]
-            for p, c in failing}
-    tops = outcomes([(p, c, near[(p, c)]) for p, c in failing])
-    far = [(p, c) for (p, c), passed in zip(failing, tops) if not passed]
-    ends = outcomes([(p, c, search_range(p.pair_slew, p.clock_slew)[1]) for p, c in far])
-    broken += [(p, c, STORES_WRONG) for (p, c), passed in zip(far, ends) if not passed]
-    dropped = {(p, c) for p, c, _ in broken}
+    near = {(point, condition): found[point] + search_range(point.pair_slew, point.clock_slew,
+                                                            NEAR_BRACKET)[1]
+            for point, condition in failing}
+    tops = outcomes([(point, condition, near[(point, condition)])
+                     for point, condition in failing], "near")
+    far = [trial for trial, passed in zip(failing, tops) if not passed]
+    highs = outcomes([(point, condition, ends(point)[1]) for point, condition in far], "far")
+    stuck = [trial for trial, passed in zip(far, highs) if not passed]
+    lows = outcomes([(point, condition, ends(point)[0]) for point, condition in stuck], "far")
+    broken += [(point, condition, WORKS_WRONG_SIDE if low else STORES_WRONG)
+               for (point, condition), low in zip(stuck, lows)]
     searches, rounds = {}, {}
-    for p, c in failing:
-        if (p, c) in dropped:
+    for trial in failing:
+        point, condition = trial
+        if trial in stuck:
             continue
-        if (p, c) in far:
-            searches[(p, c)] = (p, c, near[(p, c)], search_range(p.pair_slew, p.clock_slew)[1])
-            rounds[(p, c)] = BRACKETS[-1][1]
+        if trial in far:
+            searches[trial] = (point, condition, near[trial], ends(point)[1])
+            rounds[trial] = BRACKETS[-1][1]
         else:
-            searches[(p, c)] = (p, c, found[p], near[(p, c)])
-            rounds[(p, c)] = NEAR_ROUNDS
-    for (p, c), value in bisect(searches, rounds).items():
-        found[p] = max(found[p], value)
+            searches[trial] = (point, condition, found[point], near[trial])
+            rounds[trial] = NEAR_ROUNDS
+    for (point, condition), value in bisect(searches, rounds, "again").items():
+        if value > found[point]:
+            found[point], deciding[point] = value, condition
 
     # A point with no working condition is listed, and its clock slew is left
     # out of the tables of its pin and sense, never filled from another slew.
-    listed = [[kind, p.pin, p.sense, p.pair_slew, p.clock_slew, describe(p, c, reason)]
-              for p, c, reason in broken]
-    for p in points:
-        if p not in found:
-            listed.append([kind, p.pin, p.sense, p.pair_slew, p.clock_slew,
-                           f"{place(p)}: no condition stores the right state, and the clock "
+    listed = [[kind, point.pin, point.sense, point.pair_slew, point.clock_slew,
+               describe(point, condition, reason)] for point, condition, reason in broken]
+    for point in points:
+        if point not in found:
+            listed.append([kind, point.pin, point.sense, point.pair_slew, point.clock_slew,
+                           f"{place(point)}: no condition stores the right state, and the clock "
                            f"slew is left out of the table"])
+    decided = {point: (found[point], lists[true_pin(point)].index(deciding[point]))
+               for point in found}
+    return found, listed, decided
 
-    # the partner of a pair swaps the other way in the same run
+
+def search_in_waves(job, kind, seeds=None):
+    """Seeded searches run at once; unseeded ones start with the middle pair slew.
+
+    Without seeds the points of the middle pair slew are searched first, and
+    each other point then leads with the condition that set the value at the
+    same clock slew, within the usual brackets.
+    """
+    if seeds is not None:
+        return constraint_search(job, kind, seeds)
+    points = constraint_points(job)
+    middle = PAIR_SLEWS[len(PAIR_SLEWS) // 2]
+    first = [point for point in points if point.pair_slew == middle]
+    found, listed, decided = constraint_search(job, kind, None, first)
+    led = {}
+    for point in points:
+        neighbour = Point(point.pin, point.sense, middle, point.clock_slew)
+        if point not in first and neighbour in decided:
+            led[point] = (None, decided[neighbour][1])
+    rest = [point for point in points if point not in first]
+    more_found, more_listed, more_decided = constraint_search(job, kind, led, rest)
+    return {**found, **more_found}, listed + more_listed, {**decided, **more_decided}
+
+
+def constraint_entries(model, found):
+    """Values by pin, sense and slews; the partner of a pair swaps the other way."""
     entries = {}
-    for p, value in found.items():
-        pair = next(pair for pair in model.pairs if p.pin in pair)
-        partner = pair[1] if p.pin == pair[0] else pair[0]
-        other = "fall" if p.sense == "rise" else "rise"
-        grid = (p.pair_slew, p.clock_slew)
-        entries.setdefault(p.pin, {}).setdefault(p.sense, {})[grid] = value * 1e9
+    for point, value in found.items():
+        pair = next(pair for pair in model.pairs if point.pin in pair)
+        partner = pair[1] if point.pin == pair[0] else pair[0]
+        other = "fall" if point.sense == "rise" else "rise"
+        grid = (point.pair_slew, point.clock_slew)
+        entries.setdefault(point.pin, {}).setdefault(point.sense, {})[grid] = value * 1e9
         entries.setdefault(partner, {}).setdefault(other, {})[grid] = value * 1e9
         if model.mirrored:
-            entries[p.pin].setdefault(other, {})[grid] = value * 1e9
-            entries[partner].setdefault(p.sense, {})[grid] = value * 1e9
+            entries[point.pin].setdefault(other, {})[grid] = value * 1e9
+            entries[partner].setdefault(point.sense, {})[grid] = value * 1e9
+    return entries
+
+
+def entry_tables(cell, corner, model, kind, entries):
+    """Constraint tables of every input, each on the clock slews at which every pair slew works."""
     tables = {}
     for pin in model.inputs:
         for sense in ("rise", "fall"):
             values = entries.get(pin, {}).get(sense, {})
-            kept = [c for c in CONSTRAINT_CLOCK_SLEWS if all((a, c) in values for a in PAIR_SLEWS)]
+            kept = [clock_slew for clock_slew in CONSTRAINT_CLOCK_SLEWS
+                    if all((pair_slew, clock_slew) in values for pair_slew in PAIR_SLEWS)]
             if not kept:
-                raise CharacteriseError(f"{job.cell} {job.corner} {kind} {pin} {sense}: no "
+                raise CharacteriseError(f"{cell} {corner} {kind} {pin} {sense}: no "
                                         f"condition stores the right state at any clock slew")
             tables.setdefault(pin, {})[sense] = {
                 "clock_slews": kept,
-                "values": [[values[(a, c)] for c in kept] for a in PAIR_SLEWS]}
-    return tables, listed
+                "values": [[values[(pair_slew, clock_slew)] for clock_slew in kept]
+                           for pair_slew in PAIR_SLEWS]}
+    return tables
+
+
+def constraint_tables(job, kind, seeds=None):
+    """Tables of every input of one kind, and the listed conditions."""
+    found, listed, _ = search_in_waves(job, kind, seeds)
+    entries = constraint_entries(job.model, found)
+    return entry_tables(job.cell, job.corner, job.model, kind, entries), listed
 
 
 # ------------------------------------------------------------------------
@@ -864,9 +1035,30 @@ def constraint_tables(job, kind):
 # a latch also has data runs, from its pair to its outputs
 KINDS = ("delay", "pins", "setup", "hold", "data")
 
+# searches whose slow corners start from the typical result
+SEARCHES = ("setup", "hold")
+
 
 def kinds_of(model):
     return KINDS if model.latch else KINDS[:-1]
+
+
+def parts_of(model, kind, corner):
+    """Jobs of one kind: delay by output and state, setup and hold by pin and sense."""
+    if kind == "delay":
+        return [(output, when_text(levels)) for output in measured_outputs(model)
+                for levels, _, _ in delay_states(model, output, corner == COLD_CORNER)]
+    if kind in SEARCHES:
+        return [(pin, sense) for pin, _ in model.pairs for sense in searched_senses(model)]
+    return [()]
+
+
+def netlist_digest(netlist):
+    return hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+
+
+def point_text(point):
+    return [point.pin, point.sense, point.pair_slew, point.clock_slew]
 
 
 def run_job(job):
@@ -874,10 +1066,9 @@ def run_job(job):
     job.folder.mkdir(parents=True, exist_ok=True)
     if job.kind == "delay":
         runs, keys = delay_runs(job)
-        arcs, clock_capacitance, failed, unswitched = measure_delays(job, keys,
-                                                                     simulate(job, runs))
-        result = {"arcs": arcs, "capacitance": {job.model.clock: clock_capacitance},
-                  "failed": failed, "unswitched": unswitched}
+        found, missed, charges = measure_delays(job, keys, simulate(job, runs))
+        result = {"delays": delay_rows(found), "missed": sorted(list(point) for point in missed),
+                  "clock_charges": charges}
     elif job.kind == "data":
         runs, keys = data_runs(job)
         arcs, failed, unswitched = measure_data(job, keys, simulate(job, runs))
@@ -888,49 +1079,113 @@ def run_job(job):
         capacitance, leakage = measure_pins(job, keys, simulate(job, runs))
         result = {"capacitance": capacitance, "leakage": leakage}
     else:
-        tables, failed = constraint_tables(job, job.kind)
-        result = {"constraints": {job.kind: tables}, "unstored": failed}
+        found, listed, decided = search_in_waves(job, job.kind, job.seeds)
+        result = {"values": {job.kind: [point_text(point) + [value]
+                                        for point, value in found.items()]},
+                  "unstored": listed,
+                  "seeds": [point_text(point) + [value, condition]
+                            for point, (value, condition) in decided.items()]}
     result["runs"] = job.runs
+    result["phases"] = job.phases
+    result["netlist"] = netlist_digest(job.netlist)
     (job.folder / "result.json").write_text(json.dumps(result, indent=1))
     return result, clock.monotonic() - began
 
 
-LISTS = ("leakage", "failed", "unstored", "unswitched")
+LISTS = ("leakage", "failed", "unstored", "unswitched", "clock_charges", "delays", "missed")
 
 
-def merge(results):
+def merge(results, cell, model, corner):
+    """One result of a cell at a corner from the results of its jobs."""
     merged = {"arcs": {}, "data": {}, "capacitance": {}, "leakage": [], "constraints": {},
-              "failed": [], "unstored": [], "unswitched": []}
+              "failed": [], "unstored": [], "unswitched": [], "clock_charges": [], "delays": [],
+              "missed": []}
+    if len({result.get("netlist") for result in results}) > 1:
+        raise CharacteriseError(f"{cell} {corner}: the jobs were run on different netlists; "
+                                f"run 'walc characterise {cell}'")
+    values = {}
     for result in results:
         for key, value in result.items():
-            if key == "runs":
+            if key in ("runs", "phases", "netlist", "seeds"):
                 continue
-            if key in LISTS:
+            if key == "values":
+                for kind, points in value.items():
+                    values.setdefault(kind, {}).update(
+                        {Point(pin, sense, pair_slew, clock_slew): found
+                         for pin, sense, pair_slew, clock_slew, found in points})
+            elif key in LISTS:
                 merged[key] += value
             else:
                 merged[key].update(value)
+
+    # clock arcs and capacitance over every delay job
+    rows, missed = merged.pop("delays"), merged.pop("missed")
+    if not rows:
+        raise CharacteriseError(f"{cell} {corner}: no delay runs")
+    arcs, failed, unswitched = delay_tables(cell, model, corner, rows, missed)
+    merged["arcs"] = arcs
+    merged["failed"] += failed
+    merged["unswitched"] += unswitched
+    charges = merged.pop("clock_charges")
+    if not charges:
+        raise CharacteriseError(f"{cell} {corner}: no run for the clock capacitance")
+    merged["capacitance"][model.clock] = sum(charges) / len(charges)
+    for kind, found in values.items():
+        merged["constraints"][kind] = entry_tables(cell, corner, model, kind,
+                                                   constraint_entries(model, found))
     return merged
 
 
-def job_folder(build, cell, corner, kind):
-    return Path(build) / "char" / cell / corner / kind
+def job_folder(build, cell, corner, kind, part=()):
+    folder = Path(build) / "char" / cell / corner / kind
+    name = "_".join(part).replace(" & ", "_").replace("!", "n")
+    return folder / name if part else folder
+
+
+def job_result(build, cell, corner, kind, part):
+    path = job_folder(build, cell, corner, kind, part) / "result.json"
+    if not path.is_file():
+        raise CharacteriseError(f"{cell} has no {kind} runs {' '.join(part)} at {corner}; "
+                                f"run 'walc characterise {cell}'")
+    return json.loads(path.read_text())
 
 
 def collect(build, cell, model, corner):
-    """The merged result of every kind of run of a cell at a corner."""
-    parts = []
-    for kind in kinds_of(model):
-        path = job_folder(build, cell, corner, kind) / "result.json"
-        if not path.is_file():
-            raise CharacteriseError(f"{cell} has no {kind} runs at {corner}; "
-                                    f"run 'walc characterise {cell}'")
-        parts.append(json.loads(path.read_text()))
-    return merge(parts)
+    """The merged result of every job of a cell at a corner."""
+    parts = [job_result(build, cell, corner, kind, part)
+             for kind in kinds_of(model) for part in parts_of(model, kind, corner)]
+    return merge(parts, cell, model, corner)
+
+
+def seeds_from(result, netlist, name):
+    """Seeds of a slow-corner search from the typical result of the same job."""
+    if result.get("netlist") != netlist_digest(netlist):
+        raise CharacteriseError(f"{name}: the typical result was taken on another netlist; "
+                                f"run the {SEED_CORNER} corner again")
+    return {Point(pin, sense, pair_slew, clock_slew): (value, condition)
+            for pin, sense, pair_slew, clock_slew, value, condition in result["seeds"]}
+
+
+def weight(job):
+    """Rough run count times cell size, so that the longest jobs start first."""
+    scale = len(job.model.inputs) + len(job.model.held)
+    if job.kind in SEARCHES:
+        runs = 100 if job.seeds else 170
+    elif job.kind == "delay":
+        runs = 70 * len(DELAY_HISTORIES[job.corner])
+    else:
+        runs = 70 if job.kind == "data" else 10
+    return runs * scale
 
 
 def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=print):
-    """Run the jobs of (cell name, model) pairs at each corner; each leaves its result.json."""
-    work = []
+    """Run the jobs of (cell name, model) pairs at each corner; each leaves its result.json.
+
+    A setup or hold job at a slow corner waits for the typical job of the
+    same part, whose values seed it. Run without the typical corner, it
+    reads the typical result already in the build folder.
+    """
+    work, waiting = [], {}
     for cell, model in targets:
         netlist = Path(netlists) / f"{cell}.spice"
         if not netlist.is_file():
@@ -944,21 +1199,66 @@ def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=pr
             for kind in kinds:
                 if kind not in kinds_of(model):
                     continue
-                folder = job_folder(build, cell, corner, kind)
-                result = folder / "result.json"
-                if result.exists():
-                    result.unlink()
-                work.append(Job(cell, model, corner, netlist, ports, kind, folder))
+                for part in parts_of(model, kind, corner):
+                    folder = job_folder(build, cell, corner, kind, part)
+                    result = folder / "result.json"
+                    if result.exists():
+                        result.unlink()
+                    job = Job(cell, model, corner, netlist, ports, kind, folder, part=part)
+                    if kind in SEARCHES and corner != SEED_CORNER:
+                        waiting[(cell, kind, part, corner)] = job
+                    else:
+                        work.append(job)
 
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
-        futures = [(job, pool.submit(run_job, job)) for job in work]
-        for number, (job, future) in enumerate(futures, 1):
-            result, seconds = future.result()
-            failed = "".join(f", {output} does not switch at {slew} ns and {load} pF"
-                             for output, slew, load in result.get("failed", []))
-            failed += "".join(f", {output} does not switch at a {slew} ns edge of {related} "
-                              f"with any load, and the row is left out"
-                              for related, output, slew in result.get("unswitched", []))
-            failed += "".join(f", {text}" for *_, text in result.get("unstored", []))
-            report(f"[{number}/{len(work)}] {job.cell} {job.corner} {job.kind}: "
-                   f"{result['runs']} runs, {seconds:.1f} s{failed}")
+    # slow searches whose typical result is already built
+    for (cell, kind, part, corner), job in list(waiting.items()):
+        if SEED_CORNER in corners:
+            continue
+        name = f"{cell} {kind} {' '.join(part)}"
+        seed_result = job_result(build, cell, SEED_CORNER, kind, part)
+        job.seeds = seeds_from(seed_result, job.netlist, name)
+        work.append(waiting.pop((cell, kind, part, corner)))
+
+    total = len(work) + len(waiting)
+    work.sort(key=weight, reverse=True)
+    done = 0
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, total))) as pool:
+        running = {}
+        while work or running:
+            while work and len(running) < max(1, jobs):
+                job = work.pop(0)
+                running[pool.submit(run_job, job)] = job
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                job = running.pop(future)
+                result, seconds = future.result()
+                done += 1
+                report(f"[{done}/{total}] {job.cell} {job.corner} {job.kind}"
+                       f"{''.join(' ' + name for name in job.part)}: "
+                       f"{result['runs']} runs{phase_text(result)}, {seconds:.1f} s"
+                       f"{listing(result)}")
+                if job.kind in SEARCHES and job.corner == SEED_CORNER:
+                    for corner in corners:
+                        slow = waiting.pop((job.cell, job.kind, job.part, corner), None)
+                        if slow is None:
+                            continue
+                        slow.seeds = seeds_from(result, slow.netlist, job.cell)
+                        work.append(slow)
+                    work.sort(key=weight, reverse=True)
+    if waiting:
+        raise CharacteriseError(f"{len(waiting)} slow searches had no typical result")
+
+
+def phase_text(result):
+    phases = result.get("phases") or {}
+    return f" ({', '.join(f'{name} {count}' for name, count in phases.items())})" if phases else ""
+
+
+def listing(result):
+    """Points listed by a job, for its line of the report."""
+    text = "".join(f", {output} does not switch at {slew} ns and {load} pF"
+                   for output, slew, load in result.get("failed", []) + result.get("missed", []))
+    text += "".join(f", {output} does not switch at a {slew} ns edge of {related} "
+                    f"with any load, and the row is left out"
+                    for related, output, slew in result.get("unswitched", []))
+    return text + "".join(f", {reason}" for *_, reason in result.get("unstored", []))

@@ -104,6 +104,10 @@ def command_characterise(arguments):
         entries = [(cell.name, cell.area, cell.model,
                     characterise.collect(build, cell.name, cell.model, corner))
                    for cell in library]
+        for name, _, _, result in entries:
+            for related, output, slew in result["unswitched"]:
+                print(f"{name} {corner}: {output} does not switch at a {slew} ns edge of "
+                      f"{related} with any load, and the row is left out")
         print(liberty.write_library(corner, entries, build / "lib"))
 
 

@@ -254,6 +254,12 @@ pin capacitances and the leakage are given in the following table. The cell is
 its own image under the turn that exchanges A with AB and Y with YB, so a fall
 of A has the constraints of a rise. The last row gives the clock frequency of
 the fastest PCy slew at which every output table has a row.
+The capacitance of PCy is the charge per volt that PCy delivers while it rises
+at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
+1 fF load on the output that rises (about 1 fF of the figure).
+The rising edge follows a clock pulse of the other state, which the delay
+runs keep at every corner, and no longer one of the same state, which moved
+the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -280,9 +286,9 @@ the fastest PCy slew at which every output table has a row.
      - 0.83283
      - 0.83746
    * - Capacitance of PCy (fF)
-     - 5.7613
-     - 5.8183
-     - 5.689
+     - 5.9692
+     - 6.0271
+     - 5.9785
    * - cell_leakage_power (pW)
      - 43.183
      - 282.86

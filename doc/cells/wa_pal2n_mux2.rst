@@ -143,11 +143,24 @@ state the complement of the deciding pin is low, so the fewest parallel FB
 devices are on. A run of the delay runs of walc characterise in all eight
 states, on the extracted netlist at typ_1p20V_25C, found these states within
 2.5% of the slowest state at every slew and load, where the arcs check allows
-5%.
+5%. At slow_1p08V_m40C the same survey (run D3 of the study of the delay side
+states) found !IN1 & IN2 & !S slower than the named states of Y by up to
+2.6 %, and on wa_pal2nf_mux2 (run D4) IN1 & !IN2 & S alone failed to switch
+10 fF at a 0.51 ns edge. At that corner Y is therefore taken in all four
+states that set it high, and YB, whose named states came within 0.3 % of
+all four, keeps its two.
+
+The delay runs start with a clock pulse of the other state at
+typ_1p20V_25C and slow_1p08V_125C, where a pulse of the same state moved no
+table entry by more than 0.24 % (runs D1 and D2). At slow_1p08V_m40C both
+histories are kept, because every point at which an output fails to switch
+fails only after a pulse of the same state.
+
 The setup and hold of S are searched with IN1 and IN2 unequal in both ways,
 and those of IN1 and IN2 with S selecting them and the other data pair
 either way, each after an earlier pulse of either state. The tables take the
-largest value.
+largest value. The searches at the two slow corners start from the typical
+value, led by the condition that set it.
 
 
 5. Characterised values
@@ -169,33 +182,33 @@ of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
    * - cell_rise
      - PCy 0.51 ns
      - 0.19637
-     - 0.29109
-     - 0.39792
+     - 0.29111
+     - 0.39975
    * - cell_rise
      - PCy 8.2 ns
-     - 0.2154
-     - 0.50608
-     - 2.8002
+     - 0.21536
+     - 0.50607
+     - 2.8154
    * - cell_rise
      - PCy 205 ns
-     - 0.2141
-     - 0.48178
-     - 5.5908
+     - 0.21408
+     - 0.48171
+     - 5.6369
    * - cell_fall
      - PCy 0.51 ns
-     - 0.1358
-     - 0.20604
-     - 0.27406
+     - 0.13578
+     - 0.206
+     - 0.27541
    * - cell_fall
      - PCy 8.2 ns
-     - 0.20646
-     - 0.43111
-     - 1.5441
+     - 0.20648
+     - 0.43107
+     - 1.5536
    * - cell_fall
      - PCy 205 ns
-     - 0.21362
-     - 0.47826
-     - 5.4631
+     - 0.2136
+     - 0.47822
+     - 5.5064
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -204,6 +217,12 @@ build/extracted/wa_pal2n_mux2.spice) and printed by python -m walc.tables.
 The constraints, the pin capacitances and the leakage are given in the
 following table. The last row gives the clock frequency of the fastest PCy
 slew at which every output table has a row.
+The capacitance of PCy is the charge per volt that PCy delivers while it rises
+at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
+1 fF load on the output that rises (about 1 fF of the figure).
+The rising edge follows a clock pulse of the other state, which the delay
+runs keep at every corner, and no longer one of the same state, which moved
+the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +251,7 @@ slew at which every output table has a row.
    * - Setup of IN2 rise (ns)
      - 0.72227
      - 0.74179
-     - 0.34162
+     - 0.35138
    * - Setup of IN2 fall (ns)
      - 0.54658
      - 0.54658
@@ -248,13 +267,13 @@ slew at which every output table has a row.
    * - Setup of S rise (ns)
      - 1.0736
      - 1.1713
-     - 1.2682
+     - 1.2689
    * - Setup of S fall (ns)
      - 1.1127
      - 1.2103
      - 0.73874
    * - Hold of S rise (ns)
-     - -0.3709
+     - -0.39042
      - -0.33185
      - -0.11713
    * - Hold of S fall (ns)
@@ -262,37 +281,37 @@ slew at which every output table has a row.
      - -0.35138
      - -0.23425
    * - Capacitance of IN1 (fF)
-     - 0.91737
-     - 0.88139
-     - 0.88004
+     - 0.92302
+     - 0.88699
+     - 0.88564
    * - Capacitance of IN1B (fF)
-     - 0.89728
-     - 0.86107
-     - 0.86342
+     - 0.90035
+     - 0.86407
+     - 0.86641
    * - Capacitance of IN2 (fF)
-     - 0.93614
-     - 0.89676
-     - 0.92104
+     - 0.94173
+     - 0.90239
+     - 0.92654
    * - Capacitance of IN2B (fF)
-     - 0.81614
-     - 0.77965
-     - 0.77313
+     - 0.8212
+     - 0.78474
+     - 0.77815
    * - Capacitance of S (fF)
-     - 2.8279
-     - 2.7686
-     - 2.7074
+     - 2.8438
+     - 2.7848
+     - 2.7228
    * - Capacitance of SB (fF)
-     - 2.8237
-     - 2.7602
-     - 2.7013
+     - 2.8315
+     - 2.7682
+     - 2.7086
    * - Capacitance of PCy (fF)
-     - 9.825
-     - 9.842
-     - 9.4869
+     - 9.957
+     - 9.9734
+     - 9.5506
    * - cell_leakage_power (pW)
      - 73.283
      - 316.99
-     - 4.5236
+     - 4.5235
    * - max_capacitance of Y (fF)
      - 20
      - 20
@@ -336,6 +355,14 @@ list until the mux bench sets the sizes again.
 3. From power-up with PCy low, Y floats at 0.238 V, where the logic check
    allows 0.108 V. No device holds Y low while YB is low, so leakage alone
    sets its level.
+4. The delays of Y at that corner take the two added states of Section 4,
+   which made 16 entries slower by 1.1 % to 2.7 % than the tables of
+   main a414ae1. The hold of IN2 at a 205 ns pair edge and an 8.2 ns clock
+   edge reads -10.9 ns, where the search that did not start from the
+   typical value gave 236.3 ns, and that of S 216.2 ns against 229.2 ns.
+   The outcome of a condition there is not monotonic in the swap time, so
+   the two searches found different changes of outcome (study of the delay
+   side states, Section 6). Both points stand with the open hold items.
 
 7. Pipeline screen
 ------------------

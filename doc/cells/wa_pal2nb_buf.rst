@@ -238,12 +238,12 @@ is high.
      - slow_1p08V_m40C
    * - cell_rise
      - PCy 0.51 ns
-     - 0.073787
+     - 0.073786
      - 0.12347
      - 0.19104
    * - cell_rise
      - PCy 8.2 ns
-     - 0.08983
+     - 0.089829
      - 0.19752
      - 0.99237
    * - cell_rise
@@ -253,7 +253,7 @@ is high.
      - 2.3341
    * - cell_fall
      - PCy 0.51 ns
-     - 0.07255
+     - 0.072511
      - 0.12113
      - 0.19302
    * - cell_fall
@@ -286,6 +286,12 @@ pin capacitances and the leakage are given in the following table. The cell is
 its own image under the turn that exchanges A with AB and Y with YB, so a fall
 of A has the constraints of a rise. The last row gives the clock frequency of
 the fastest PCy slew at which every output table has a row.
+The capacitance of PCy is the charge per volt that PCy delivers while it rises
+at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
+1 fF load on the output that rises (about 1 fF of the figure).
+The rising edge follows a clock pulse of the other state, which the delay
+runs keep at every corner, and no longer one of the same state, which moved
+the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -312,9 +318,9 @@ the fastest PCy slew at which every output table has a row.
      - 2.4274
      - 2.4321
    * - Capacitance of PCy (fF)
-     - 6.4865
-     - 6.6
-     - 6.4994
+     - 6.487
+     - 6.5998
+     - 6.4988
    * - cell_leakage_power (pW)
      - 62.678
      - 463.52

@@ -169,12 +169,12 @@ of an 8.2 ns edge on both A and PCy (a 25 MHz clock).
      - 2.4316
    * - cell_fall
      - PCy 0.51 ns
-     - 0.074042
+     - 0.074017
      - 0.12016
      - 0.18684
    * - cell_fall
      - PCy 8.2 ns
-     - 0.095782
+     - 0.095776
      - 0.20485
      - 0.98111
    * - cell_fall
@@ -190,6 +190,12 @@ build/extracted/wa_pal2nf_buf_1.spice) and printed by python -m walc.tables.
 The constraints, the pin capacitances and the leakage are given in the
 following table. The last row gives the clock frequency of the fastest PCy
 slew at which every output table has a row.
+The capacitance of PCy is the charge per volt that PCy delivers while it rises
+at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
+1 fF load on the output that rises (about 1 fF of the figure).
+The rising edge follows a clock pulse of the other state, which the delay
+runs keep at every corner, and no longer one of the same state, which moved
+the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -224,9 +230,9 @@ slew at which every output table has a row.
      - 0.98676
      - 0.9897
    * - Capacitance of PCy (fF)
-     - 8.2919
-     - 8.4147
-     - 8.1959
+     - 8.594
+     - 8.7136
+     - 8.6348
    * - cell_leakage_power (pW)
      - 70.704
      - 529.12

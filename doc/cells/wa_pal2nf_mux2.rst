@@ -173,34 +173,34 @@ of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
      - slow_1p08V_m40C
    * - cell_rise
      - PCy 0.51 ns
-     - 0.20833
+     - 0.20834
      - 0.29689
-     - 0.3877
+     - 0.38926
    * - cell_rise
      - PCy 8.2 ns
-     - 0.27734
-     - 0.66766
-     - 2.7682
+     - 0.27736
+     - 0.66765
+     - 2.7803
    * - cell_rise
      - PCy 205 ns
-     - 0.26927
-     - 0.60398
-     - 7.095
+     - 0.26925
+     - 0.60394
+     - 7.1392
    * - cell_fall
      - PCy 0.51 ns
-     - 0.15579
-     - 0.23001
-     - 0.2948
+     - 0.15578
+     - 0.22999
+     - 0.29611
    * - cell_fall
      - PCy 8.2 ns
-     - 0.25664
-     - 0.52183
-     - 1.6648
+     - 0.25652
+     - 0.52179
+     - 1.6758
    * - cell_fall
      - PCy 205 ns
-     - 0.26859
+     - 0.26857
      - 0.59866
-     - 6.5342
+     - 6.5823
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -209,6 +209,12 @@ build/extracted/wa_pal2nf_mux2.spice) and printed by python -m walc.tables.
 The constraints, the pin capacitances and the leakage are given in the
 following table. The last row gives the clock frequency of the fastest PCy
 slew at which every output table has a row.
+The capacitance of PCy is the charge per volt that PCy delivers while it rises
+at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
+1 fF load on the output that rises (about 1 fF of the figure).
+The rising edge follows a clock pulse of the other state, which the delay
+runs keep at every corner, and no longer one of the same state, which moved
+the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +259,7 @@ slew at which every output table has a row.
    * - Setup of S rise (ns)
      - 1.1517
      - 1.3274
-     - 1.6086
+     - 1.6202
    * - Setup of S fall (ns)
      - 0.78084
      - 0.85892
@@ -267,45 +273,45 @@ slew at which every output table has a row.
      - -0.58563
      - -0.3709
    * - Capacitance of IN1 (fF)
-     - 0.91762
-     - 0.88086
-     - 0.88025
+     - 0.92317
+     - 0.88643
+     - 0.88587
    * - Capacitance of IN1B (fF)
-     - 0.89752
-     - 0.86113
-     - 0.86344
+     - 0.90045
+     - 0.86408
+     - 0.86645
    * - Capacitance of IN2 (fF)
-     - 0.93534
-     - 0.89421
-     - 0.92192
+     - 0.94112
+     - 0.89984
+     - 0.9275
    * - Capacitance of IN2B (fF)
-     - 0.81895
-     - 0.78294
-     - 0.77753
+     - 0.82413
+     - 0.78801
+     - 0.78259
    * - Capacitance of S (fF)
-     - 2.8989
-     - 2.8422
-     - 2.7705
+     - 2.9146
+     - 2.8579
+     - 2.7864
    * - Capacitance of SB (fF)
-     - 2.8653
-     - 2.8051
-     - 2.7372
+     - 2.873
+     - 2.8128
+     - 2.7452
    * - Capacitance of PCz (fF)
-     - 3.7118
+     - 3.7121
      - 3.0154
      - 2.796
    * - Capacitance of PCy (fF)
-     - 14.21
-     - 14.227
-     - 13.802
+     - 14.463
+     - 14.485
+     - 13.641
    * - cell_leakage_power (pW)
      - 82.986
      - 456.67
-     - 5.0078
+     - 5.0077
    * - max_capacitance of Y (fF)
      - 20
      - 20
-     - 10
+     - 5
    * - max_capacitance of YB (fF)
      - 20
      - 20
@@ -349,6 +355,12 @@ list until the mux bench sets the sizes again.
 3. From power-up with PCy low, Y floats at 0.238 V, where the logic check
    allows 0.108 V. No device holds Y low while YB is low, so leakage alone
    sets its level.
+4. The delays of Y at that corner take the two states added in
+   wa_pal2n_mux2 (its Section 4). With IN1 & !IN2 & S, Y does not switch
+   10 fF at a 0.51 ns edge after a pulse of the same state, so
+   max_capacitance of Y is 5 fF there, where main a414ae1 gave 10 fF, and
+   11 delay and slew entries of Y are slower by 1.1 % to 7.1 % (study of
+   the delay side states, Section 6).
 
 7. Pipeline screen
 ------------------

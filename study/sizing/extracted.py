@@ -1,6 +1,6 @@
-# ---------------------------------------------------------------------------
-# extracted.py : extracted against schematic chain of the drawn cells
-# ---------------------------------------------------------------------------
+# ------------------------------------------------------------------------
+# extracted.py  Extracted against schematic chain of the drawn cells
+# ------------------------------------------------------------------------
 
 import argparse
 import csv
@@ -13,9 +13,9 @@ import measure
 import sweep
 from tables import render
 
-ROOT = os.path.dirname(os.path.dirname(sweep.HERE))
-CELLS = ('wa_pal2n_buf', 'wa_pal2nb_buf')
-VIEWS = ('extracted', 'schematic')
+ROOT   = os.path.dirname(os.path.dirname(sweep.HERE))
+CELLS  = ('wa_pal2n_buf', 'wa_pal2nb_buf')
+VIEWS  = ('extracted', 'schematic')
 STAGES = (1, 2, 3)
 FIELDS = ['corner', 'freq_mhz', 'view', 'stage', 'level0', 'hold0', 'idle', 'droop1', 'works']
 
@@ -39,15 +39,15 @@ def cells_text(view):
 
 
 def simulate(job):
-    corner, freq, view, keep = job
-    folder = os.path.join(sweep.BUILD, 'extracted_%s_%gMHz_%s' % (corner, freq / 1e6, view))
+    corner, frequency, view, keep = job
+    folder = os.path.join(sweep.BUILD, 'extracted_%s_%gMHz_%s' % (corner, frequency / 1e6, view))
     figures = os.path.join(folder, 'figures.csv')
 
     if not os.path.exists(figures):
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, 'cells.inc'), 'w') as handle:
             handle.write(cells_text(view))
-        if not sweep.run_deck(folder, sweep.deck_text('extracted.sp', corner, freq, 'w05')):
+        if not sweep.run_deck(folder, sweep.deck_text('extracted.sp', corner, frequency, 'w05')):
             return []
 
         vdd = sweep.CORNERS[corner][1]
@@ -55,8 +55,8 @@ def simulate(job):
         data = measure.load(waves)
         rows = []
         for stage in STAGES:
-            row = dict(corner=corner, freq_mhz='%g' % (freq / 1e6), view=view, stage=stage)
-            for key, value in measure.stage_figures(data, stage, vdd, freq).items():
+            row = dict(corner=corner, freq_mhz='%g' % (frequency / 1e6), view=view, stage=stage)
+            for key, value in measure.stage_figures(data, stage, vdd, frequency).items():
                 row[key] = round(value, 4)
             rows.append(row)
         with open(figures, 'w', newline='') as handle:
@@ -74,7 +74,7 @@ def simulate(job):
 
 
 def table(rows):
-    lookup = {(r['corner'], r['freq_mhz'], r['stage'], r['view']): r for r in rows}
+    lookup = {(row['corner'], row['freq_mhz'], row['stage'], row['view']): row for row in rows}
     header = ['Corner', 'Clock', 'Stage', 'Logic-0 E', 'Logic-0 S', 'Hold E', 'Hold S',
               'Idle E', 'Idle S', 'Works E/S']
     body = []
@@ -86,23 +86,25 @@ def table(rows):
                     continue
                 line = [corner, mhz + ' MHz', stage]
                 for key in ('level0', 'hold0', 'idle'):
-                    line += ['%.3f' % float(r[key]) for r in pair]
-                line.append('/'.join(r['works'] for r in pair))
+                    line += ['%.3f' % float(row[key]) for row in pair]
+                line.append('/'.join(row['works'] for row in pair))
                 body.append(line)
 
     return render(header, body)
 
 
 def devices_table(rows):
-    lookup = {(r['corner'], r['freq_mhz'], r['stage'], r['view']): r for r in rows}
+    lookup = {(row['corner'], row['freq_mhz'], row['stage'], row['view']): row for row in rows}
     header = ['Corner', 'Clock', 'Stage', 'Schematic', 'Devices', 'Extracted']
     body = []
     for corner in ('typ', 'hot', 'cold'):
         for mhz in ('10', '100'):
             for stage in map(str, STAGES):
-                trio = [lookup.get((corner, mhz, stage, view)) for view in ('schematic', 'devices', 'extracted')]
+                trio = [lookup.get((corner, mhz, stage, view))
+                        for view in ('schematic', 'devices', 'extracted')]
                 if None not in trio:
-                    body.append([corner, mhz + ' MHz', stage] + ['%.3f' % float(r['level0']) for r in trio])
+                    body.append([corner, mhz + ' MHz', stage]
+                                + ['%.3f' % float(row['level0']) for row in trio])
     return render(header, body)
 
 
@@ -113,11 +115,11 @@ def main():
     parser.add_argument('--views', nargs='+', default=list(VIEWS))
     parser.add_argument('--jobs', type=int, default=3)
     parser.add_argument('--keep', action='store_true', help='keep compressed waveforms')
-    args = parser.parse_args()
+    arguments = parser.parse_args()
 
-    jobs = [(corner, mhz * 1e6, view, args.keep)
-            for corner in args.corners for mhz in args.freqs for view in args.views]
-    with Pool(min(args.jobs, 3)) as pool:
+    jobs = [(corner, mhz * 1e6, view, arguments.keep)
+            for corner in arguments.corners for mhz in arguments.freqs for view in arguments.views]
+    with Pool(min(arguments.jobs, 3)) as pool:
         results = pool.map(simulate, jobs, chunksize=1)
 
     rows = [row for batch in results for row in batch]
@@ -126,7 +128,7 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
     print(table(rows))
-    if 'devices' in args.views:
+    if 'devices' in arguments.views:
         print()
         print(devices_table(rows))
 

@@ -1,11 +1,12 @@
-# ---------------------------------------------------------------------------
-# measure.py : logic-0, hold and idle levels of chain outputs
-# ---------------------------------------------------------------------------
+# ------------------------------------------------------------------------
+# measure.py  Logic-0, hold and idle levels of chain outputs
+# ------------------------------------------------------------------------
 
 import sys
 
 import numpy as np
 
+# settling and judged cycles
 SETTLE = 4
 CYCLES = 8
 
@@ -23,8 +24,8 @@ def window_max(time, wave, start, stop):
     return max(wave[inside].max(initial=-1.0), edges.max())
 
 
-def stage_figures(waves, stage, vdd, freq, bit=lambda c: c % 2):
-    period = 1.0 / freq
+def stage_figures(waves, stage, vdd, frequency, bit=lambda cycle: cycle % 2):
+    period = 1.0 / frequency
     phase = (stage - 1) % 4
     time = waves['time']
     clock = waves['v(pc%d)' % phase]
@@ -55,12 +56,13 @@ def stage_figures(waves, stage, vdd, freq, bit=lambda c: c % 2):
 
 
 def main():
-    path, vdd, freq, stages = sys.argv[1], float(sys.argv[2]), float(sys.argv[3]), int(sys.argv[4])
+    path, vdd = sys.argv[1], float(sys.argv[2])
+    frequency, stages = float(sys.argv[3]), int(sys.argv[4])
     waves = load(path)
     print('stage  level0  hold0   idle    droop1   works')
     for stage in range(1, stages + 1):
-        figures = stage_figures(waves, stage, vdd, freq)
-        print('%5d  %6.3f  %6.3f  %6.3f  %7.3f  %d' % (stage, *(figures[k] for k in
+        figures = stage_figures(waves, stage, vdd, frequency)
+        print('%5d  %6.3f  %6.3f  %6.3f  %7.3f  %d' % (stage, *(figures[key] for key in
                                                        ('level0', 'hold0', 'idle', 'droop1', 'works'))))
 
 

@@ -1,6 +1,6 @@
-# ---------------------------------------------------------------------------
-# sweep.py : chain sizing sweep over corners and clocks
-# ---------------------------------------------------------------------------
+# ------------------------------------------------------------------------
+# sweep.py  Chain sizing sweep over corners and clocks
+# ------------------------------------------------------------------------
 
 import argparse
 import csv
@@ -12,8 +12,8 @@ from multiprocessing import Pool
 
 import measure
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-BUILD = os.path.join(HERE, 'build', 'runs')
+HERE      = os.path.dirname(os.path.abspath(__file__))
+BUILD     = os.path.join(HERE, 'build', 'runs')
 SPICEINIT = os.path.join(os.environ.get('PDK_ROOT', ''), 'ihp-sg13g2', 'libs.tech', 'ngspice', '.spiceinit')
 
 FORMS = {
@@ -28,7 +28,7 @@ CORNERS = {
     'hot':  ('mos_ss', 1.08, 125),
 }
 
-FREQS = [10e6, 25e6, 50e6, 100e6, 200e6]
+FREQUENCIES = [10e6, 25e6, 50e6, 100e6, 200e6]
 
 # inner stages (wn wp wc wf), loaded stage (wn wp wc wf), in um
 WIDTHS = {
@@ -47,18 +47,19 @@ WIDTHS = {
 FIELDS = ['form', 'corner', 'freq_mhz', 'widths', 'group', 'level0', 'hold0', 'idle', 'droop1', 'works']
 
 
-def deck_text(deck, corner, freq, widths, extra=None):
+def deck_text(deck, corner, frequency, widths, extra=None):
     text = open(os.path.join(HERE, deck)).read()
-    section, vdd, temp = CORNERS[corner]
-    inner, out = WIDTHS[widths]
-    values = dict(extra or {}, vdd=vdd, freq=freq)
-    for name, w in zip(('wn', 'wp', 'wc', 'wf'), inner):
-        values[name] = '%gu' % w
-    for name, w in zip(('wn_out', 'wp_out', 'wc_out', 'wf_out'), out):
-        values[name] = '%gu' % w
+    section, vdd, temperature = CORNERS[corner]
+    inner, loaded = WIDTHS[widths]
+    values = dict(extra or {}, vdd=vdd, freq=frequency)
+    for name, width in zip(('wn', 'wp', 'wc', 'wf'), inner):
+        values[name] = '%gu' % width
+    for name, width in zip(('wn_out', 'wp_out', 'wc_out', 'wf_out'), loaded):
+        values[name] = '%gu' % width
 
+    # corner, temperature and sizes
     text = re.sub(r'(?m)^\.lib cornerMOSlv\.lib \w+', '.lib cornerMOSlv.lib ' + section, text)
-    text = re.sub(r'(?m)^\.temp .*', '.temp %g' % temp, text)
+    text = re.sub(r'(?m)^\.temp .*', '.temp %g' % temperature, text)
     lines = []
     for line in text.splitlines():
         if line.startswith('.param'):
@@ -78,9 +79,9 @@ def run_deck(folder, text):
         shutil.copy(os.path.join(HERE, 'stages.inc'), folder)
         shutil.copy(SPICEINIT, folder)
 
-        env = dict(os.environ, PDK='ihp-sg13g2', OMP_NUM_THREADS='1')
+        environment = dict(os.environ, PDK='ihp-sg13g2', OMP_NUM_THREADS='1')
         with open(log, 'w') as handle:
-            subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=folder, env=env,
+            subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=folder, env=environment,
                            stdout=handle, stderr=subprocess.STDOUT, check=False)
 
     # ngspice can stop a transient early and still write the rows it has
@@ -88,30 +89,32 @@ def run_deck(folder, text):
 
 
 def simulate(job):
-    form, corner, freq, widths = job
-    name = '%s_%s_%gMHz_%s' % (form, corner, freq / 1e6, widths)
+    form, corner, frequency, widths = job
+    name = '%s_%s_%gMHz_%s' % (form, corner, frequency / 1e6, widths)
     folder = os.path.join(BUILD, name)
     waves = os.path.join(folder, 'waves.txt')
 
-    if not run_deck(folder, deck_text(FORMS[form][0], corner, freq, widths)):
-        return [dict(form=form, corner=corner, freq_mhz=freq / 1e6, widths=widths,
+    if not run_deck(folder, deck_text(FORMS[form][0], corner, frequency, widths)):
+        return [dict(form=form, corner=corner, freq_mhz=frequency / 1e6, widths=widths,
                      group='failed', level0='', hold0='', idle='', droop1='', works=0)]
 
     vdd = CORNERS[corner][1]
     data = measure.load(waves)
     stages = FORMS[form][1]
-    per_stage = {s: measure.stage_figures(data, s, vdd, freq) for s in range(1, stages + 1)}
+    per_stage = {stage: measure.stage_figures(data, stage, vdd, frequency)
+                 for stage in range(1, stages + 1)}
 
+    # worst stage of each group
     groups = {'first': [1], 'inner': [2, 3, 4], 'out': [5]}
     if stages == 6:
         groups['feedback'] = [6]
 
     rows = []
     for group, members in groups.items():
-        row = dict(form=form, corner=corner, freq_mhz=freq / 1e6, widths=widths, group=group)
+        row = dict(form=form, corner=corner, freq_mhz=frequency / 1e6, widths=widths, group=group)
         for key in ('level0', 'hold0', 'idle', 'droop1'):
-            row[key] = round(max(per_stage[s][key] for s in members), 4)
-        row['works'] = min(per_stage[s]['works'] for s in members)
+            row[key] = round(max(per_stage[stage][key] for stage in members), 4)
+        row['works'] = min(per_stage[stage]['works'] for stage in members)
         rows.append(row)
     return rows
 
@@ -120,29 +123,32 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('--forms', nargs='+', default=list(FORMS))
     parser.add_argument('--corners', nargs='+', default=list(CORNERS))
-    parser.add_argument('--freqs', nargs='+', type=float, default=[f / 1e6 for f in FREQS])
+    parser.add_argument('--freqs', nargs='+', type=float,
+                        default=[frequency / 1e6 for frequency in FREQUENCIES])
     parser.add_argument('--widths', nargs='+', default=list(WIDTHS))
     parser.add_argument('--jobs', type=int, default=3)
     parser.add_argument('--out', default=os.path.join(HERE, 'build', 'sweep.csv'))
-    args = parser.parse_args()
+    arguments = parser.parse_args()
 
     jobs = [(form, corner, mhz * 1e6, widths)
-            for form in args.forms for corner in args.corners
-            for mhz in args.freqs for widths in args.widths]
+            for form in arguments.forms for corner in arguments.corners
+            for mhz in arguments.freqs for widths in arguments.widths]
 
-    with Pool(args.jobs) as pool:
+    with Pool(arguments.jobs) as pool:
         results = pool.map(simulate, jobs, chunksize=1)
 
     rows = [row for batch in results for row in batch]
-    new = not os.path.exists(args.out)
-    with open(args.out, 'a', newline='') as handle:
+
+    # append to the CSV
+    new = not os.path.exists(arguments.out)
+    with open(arguments.out, 'a', newline='') as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS)
         if new:
             writer.writeheader()
         writer.writerows(rows)
 
     for row in rows:
-        print('%-8s %-5s %5g  %-9s %-8s  %6s  %6s  %6s  %6s  %s' % tuple(row[k] for k in FIELDS))
+        print('%-8s %-5s %5g  %-9s %-8s  %6s  %6s  %6s  %6s  %s' % tuple(row[field] for field in FIELDS))
 
 
 if __name__ == '__main__':

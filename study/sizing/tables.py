@@ -1,14 +1,14 @@
-# ---------------------------------------------------------------------------
-# tables.py : reStructuredText tables from the sweep results
-# ---------------------------------------------------------------------------
+# ------------------------------------------------------------------------
+# tables.py  reStructuredText tables from the sweep results
+# ------------------------------------------------------------------------
 
 import argparse
 import csv
 import os
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-FREQS = ['10', '25', '50', '100', '200']
-CORNERS = ['typ', 'hot', 'cold']
+HERE        = os.path.dirname(os.path.abspath(__file__))
+FREQUENCIES = ['10', '25', '50', '100', '200']
+CORNERS     = ['typ', 'hot', 'cold']
 
 
 def cell(row, key):
@@ -21,24 +21,26 @@ def cell(row, key):
 
 
 def table(rows, form, group, widths, key):
-    lookup = {(r['widths'], r['corner'], '%g' % float(r['freq_mhz'])): r
-              for r in rows if r['form'] == form and r['group'] in (group, 'failed')}
-    header = ['Widths', 'Corner'] + ['%s MHz' % f for f in FREQS]
+    lookup = {(row['widths'], row['corner'], '%g' % float(row['freq_mhz'])): row
+              for row in rows if row['form'] == form and row['group'] in (group, 'failed')}
+    header = ['Widths', 'Corner'] + ['%s MHz' % mhz for mhz in FREQUENCIES]
     body = []
-    for w in widths:
+    for name in widths:
         for corner in CORNERS:
-            body.append([w, corner] + [cell(lookup.get((w, corner, f)), key) for f in FREQS])
+            body.append([name, corner] + [cell(lookup.get((name, corner, mhz)), key)
+                                          for mhz in FREQUENCIES])
 
     return render(header, body)
 
 
 def render(header, body):
     sizes = [max(len(line[i]) for line in [header] + body) for i in range(len(header))]
-    rule = '  '.join('=' * s for s in sizes)
-    out = [rule, '  '.join(h.ljust(s) for h, s in zip(header, sizes)), rule]
-    out += ['  '.join(c.ljust(s) for c, s in zip(line, sizes)).rstrip() for line in body]
-    out.append(rule)
-    return '\n'.join(out)
+    rule = '  '.join('=' * size for size in sizes)
+    lines = [rule, '  '.join(title.ljust(size) for title, size in zip(header, sizes)), rule]
+    lines += ['  '.join(text.ljust(size) for text, size in zip(line, sizes)).rstrip()
+              for line in body]
+    lines.append(rule)
+    return '\n'.join(lines)
 
 
 def main():
@@ -48,10 +50,10 @@ def main():
     parser.add_argument('widths', nargs='+')
     parser.add_argument('--key', default='level0')
     parser.add_argument('--csv', default=os.path.join(HERE, 'build', 'sweep.csv'))
-    args = parser.parse_args()
+    arguments = parser.parse_args()
 
-    rows = list(csv.DictReader(open(args.csv)))
-    print(table(rows, args.form, args.group, args.widths, args.key))
+    rows = list(csv.DictReader(open(arguments.csv)))
+    print(table(rows, arguments.form, arguments.group, arguments.widths, arguments.key))
 
 
 if __name__ == '__main__':

@@ -27,6 +27,11 @@ pipeline screen on the extracted netlists. A cell is signed off only when
 the last line of that run reads SIGNOFF PASS. SIGNOFF OPEN means that every
 failing item stands in signoff/pending with its reason.
 
+The setup and hold searches of the two slow corners start from the result of
+the typical corner, so `walc characterise --corner` with a slow corner alone
+reads the typical result already in build/char/ and stops if it was taken on
+another netlist.
+
 After a change to a cell description, `make update` copies the built Tcl,
 LEF, Liberty, Verilog and bench decks over the committed views, which
 sign-off compares with every build.
@@ -98,7 +103,7 @@ The source folders are given in the following table.
 | benches/ | generated ngspice bench decks, run by sign-off |
 | signoff/ | sign-off configuration, the specification's limits and the open items |
 | doc/ | template, design review record, CI time budget and cell datasheets (doc/cells/) |
-| tests/ | unit tests, with their inputs in tests/cases |
+| tests/ | unit tests, with their inputs in tests/cases and the planted mistakes of their copies in tests/cases/planted |
 | study/ | design studies with their decks and scripts |
 
 ## 5. Documents
@@ -114,3 +119,4 @@ The project keeps the following documents beside the code.
 | Bench report of the WALC cells | doc/ | the chain bench, its figures at every clock and corner, and the sizing it set |
 | Pipeline screen of the WALC cells | doc/ | every drawn cell between library stages, where its tables hold, and its highest clock at each corner |
 | Schematic sizing study of the WALC buffer stages | study/sizing/ | widths of the buffer stages and the runs behind them |
+| Side-state check of the multiplexer delay tables | study/characterisation/ | which delay histories and states the characterisation can leave out, and the Liberty with the cuts against the one without them |
