@@ -122,6 +122,22 @@ pinned to two cores of the same machine with taskset.
      - 2351 s
      - 818 s
      - 3169 s
+   * - commit a414ae1, the landed run of issue 19
+     - 8
+     - 1698 s
+     - 418 s
+     - 2116 s
+   * - commit 3325276, the characterisation cut of issue 20, 428 unit
+       tests
+     - 8
+     - 1042 s
+     - 423 s
+     - 1466 s
+   * - the same, pinned to 2 cores
+     - 2
+     - @BUILD2@ s
+     - @TEST2@ s
+     - @TOTAL2@ s
 
 In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
 ``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
@@ -221,3 +237,114 @@ cold multiplexer setups. In the 8-core run of commit a538c56 the 63 jobs ran
 run of commit 3436943, so the job times of the two runs do not compare. The
 2-core estimate stays above 60 minutes, and the cut of issue 20 must also
 take these searches.
+
+The characterisation cut of issue 20 (the design review record, Section 10)
+splits the jobs by output and state and by pin and sense, starts the
+setup and hold searches of the two slow corners from the typical result,
+drops the delay runs after a pulse of the same state at the typical and hot
+corners, and adds two delay states of Y at the cold corner. The delay
+histories and states follow the runs D1 to D4 of the study of the delay side
+states (study/characterisation, Sections 3 to 5), on wa_pal2n_mux2 at the
+three corners and on both multiplexers at slow_1p08V_m40C. In the 8-core run
+of commit 3325276 the 145 jobs ran 17469 runs, against 23499 in 63 jobs at
+commit a414ae1, in 8049 s of job time (134 core-minutes). The build took
+1042 s, and its job time over eight workers shows that the characterisation
+kept all eight busy for at least 1006 s of it, so no job ran alone at the
+end. The runs and job time of each cell are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Cell
+     - Runs
+     - Job time
+   * - wa_pal2n_buf
+     - 863
+     - 175 s
+   * - wa_pal2nb_buf
+     - 1257
+     - 281 s
+   * - wa_pal2nf_buf_1
+     - 885
+     - 227 s
+   * - wa_pal2n_mux2
+     - 7318
+     - 2844 s
+   * - wa_pal2nf_mux2
+     - 7146
+     - 4522 s
+   * - All five
+     - 17469
+     - 8049 s
+
+The runs by corner show where the rest lies. The typical corner ran 5540
+runs, slow_1p08V_125C 3916 and slow_1p08V_m40C 8013. At the hot corner the
+seeded searches of a multiplexer take about 100 runs for each pin and sense,
+against about 160 at the typical corner. At the cold corner the condition
+that set the typical value is often not the one that sets the value there.
+The other conditions then fail at its value and again a sixteenth of the
+reach above it, and are searched up to the whole reach, most in 12 rounds:
+2157 of the 5809 search runs at that corner are such searches. A search
+that widens in the usual brackets from the value, or that starts from the
+condition that set the value at the hot corner, would save most of them,
+and is the next cut.
+
+With the cut the characterisation still takes about 2.2 times the 60
+core-minutes that issue 20 sets for the five drawn cells, and the item stands
+on the pending list (ci:characterisation_core_minutes). At commit a414ae1 the
+same cells took 9516 s of job time (159 core-minutes). The job time of a run
+also depends on the host: in a run of this issue that shared the host with
+a second characterisation, the jobs of wa_pal2nf_mux2 took 9316 s against
+4522 s, so the two figures compare only roughly.
+
+
+3. Release 2 projection
+-----------------------
+
+Release 2 adds wa_a2c_lat, wa_pal2nf_buf_2, wa_pal2nc_buf and wa_c2a_in,
+which are characterised as buffers are, and wa_pal2nf_and2, wa_pal2nf_or2
+and wa_pal2nf_xor2, which have the feedback stage of wa_pal2nf_mux2 and two
+pairs where it has three. The projection below is taken from the 8-core run
+of commit 3325276. It counts each of the four as the mean of the three drawn
+buffers (228 s of job time) and each of the three as two thirds of
+wa_pal2nf_mux2 (3015 s), since a search has a point for each pair. The
+sign-off run took 351 s of that run's 423 s of tests. It is scaled by about
+2.2, the growth of its benches (the chain bench, a screen of 11 cells, the
+mux bench counted as a second chain bench and a small converter bench, 6327 s
+of job time against 2911 s) and of its checks of each cell (12 cells against
+5). The routed block has no measured run yet, and the 4 minutes of the
+plan's estimate stand for it. The projection is given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Step
+     - Job time
+     - Wall time on 8 cores
+   * - Installation, cells and extraction
+     - not counted
+     - 60 s
+   * - Characterisation of 12 cells
+     - 18006 s
+     - 2251 s
+   * - Unit tests
+     - not counted
+     - 100 s
+   * - Sign-off checks and benches
+     - not counted
+     - 780 s
+   * - Routed block (plan estimate)
+     - not counted
+     - 240 s
+   * - Total
+     - not counted
+     - 3431 s (57 minutes)
+
+The projection of 57 minutes is over the 45 minutes that issue 20 sets for
+release 2 on 8 cores, and with the three two-input cells counted as whole
+multiplexers it is 67 minutes. The characterisation is two thirds of it,
+so the next cut of the cold-corner searches (Section 2) comes first. The
+item stands on the pending list with the core-minutes of the five cells.
