@@ -285,10 +285,12 @@ against about 160 at the typical corner. At the cold corner the condition
 that set the typical value is often not the one that sets the value there.
 The other conditions then fail at its value and again a sixteenth of the
 reach above it, and are searched up to the whole reach, most in 12 rounds:
-2157 of the 5809 search runs at that corner are such searches. A search
-that widens in the usual brackets from the value, or that starts from the
-condition that set the value at the hot corner, would save most of them,
-and is the next cut.
+2157 of the 5809 search runs at that corner are such searches. A trial
+outside this commit searched those conditions one after another, each only
+above the value of the last, and cut the cold search runs of the two
+multiplexers from 5159 to 4884 with every table entry within 1 %, because
+most of them change outcome at values of their own. The order of the
+conditions is therefore not where the remaining time lies.
 
 With the cut the characterisation still takes about 2.2 times the 60
 core-minutes that issue 20 sets for the five drawn cells, and the item stands
@@ -345,6 +347,6 @@ table.
 
 The projection of 57 minutes is over the 45 minutes that issue 20 sets for
 release 2 on 8 cores, and with the three two-input cells counted as whole
-multiplexers it is 67 minutes. The characterisation is two thirds of it,
-so the next cut of the cold-corner searches (Section 2) comes first. The
-item stands on the pending list with the core-minutes of the five cells.
+multiplexers it is 67 minutes. The characterisation is two thirds of it.
+The item stands on the pending list with the core-minutes of the five
+cells.

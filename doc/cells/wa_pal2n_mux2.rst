@@ -329,6 +329,12 @@ From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
 build/extracted/wa_pal2n_mux2.spice) and printed by python -m walc.tables.
 
+The input pad row lies 25 nm lower than in main a414ae1, so that a router's
+Via1 fits on every input pad (design review record, finding X8). On the new
+extraction four hold entries of IN2 and IN2B at the two slow corners moved by
+1.0 % to 1.6 %, and every other entry by less than 1 % or one search step,
+against a characterisation of the old extraction with the same code.
+
 
 6. Cold corner
 --------------

@@ -325,6 +325,11 @@ From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
 build/extracted/wa_pal2nf_mux2.spice) and printed by python -m walc.tables.
 
+The input pad row lies 25 nm lower than in main a414ae1, so that a router's
+Via1 fits on every input pad (design review record, finding X8). On the new
+extraction no entry moved by more than 1 % or one search step against a
+characterisation of the old extraction with the same code.
+
 
 6. Cold corner
 --------------
