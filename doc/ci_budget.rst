@@ -135,9 +135,9 @@ pinned to two cores of the same machine with taskset.
      - 1466 s
    * - the same, pinned to 2 cores
      - 2
-     - @BUILD2@ s
-     - @TEST2@ s
-     - @TOTAL2@ s
+     - 4665 s
+     - 1199 s
+     - 5864 s
 
 In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
 ``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
@@ -299,6 +299,13 @@ same cells took 9516 s of job time (159 core-minutes). The job time of a run
 also depends on the host: in a run of this issue that shared the host with
 a second characterisation, the jobs of wa_pal2nf_mux2 took 9316 s against
 4522 s, so the two figures compare only roughly.
+
+Pinned to 2 cores the same commit took 5864 s (98 minutes), of which the
+build took 4665 s and the tests and sign-off 1199 s. Its characterisation
+ran the same 17469 runs in 9257 s of job time, 15 % more than on 8 cores,
+and the spec check, which runs the chain bench and the pipeline screen, ran
+for 1055 s of the sign-off. The 2-core CI stays over its 60 minutes
+(pending row ci:two_core_minutes).
 
 
 3. Release 2 projection
