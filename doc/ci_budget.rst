@@ -243,8 +243,7 @@ splits the jobs by output and state and by pin and sense, starts the
 setup and hold searches of the two slow corners from the typical result,
 drops the delay runs after a pulse of the same state at the typical and hot
 corners, and adds two delay states of Y at the cold corner. The delay
-histories and states follow the runs D1 to D4 of the study of the delay side
-states (study/characterisation, Sections 3 to 5), on wa_pal2n_mux2 at the
+histories and states follow the runs D1 to D4 of the study of the characterisation cuts (study/characterisation, Sections 3 to 5), on wa_pal2n_mux2 at the
 three corners and on both multiplexers at slow_1p08V_m40C. In the 8-core run
 of commit 3325276 the 145 jobs ran 17469 runs, against 23499 in 63 jobs at
 commit a414ae1, in 8049 s of job time (134 core-minutes). The build took
@@ -307,6 +306,21 @@ and the spec check, which runs the chain bench and the pipeline screen, ran
 for 1055 s of the sign-off. The 2-core CI stays over its 60 minutes
 (pending row ci:two_core_minutes).
 
+
+The second cut of issue 20 (the design review record, Section 10, T7 to
+T10) starts each setup and hold run from the state that its earlier pulse
+leaves, takes a largest time step of a fifth of the slowest edge, keeps one
+ngspice for the rounds of a search job, and starts each search from the
+value and condition that the last characterisation of the same netlist kept
+in lib/. The runs C1 to C4 of the study of the characterisation cuts
+(study/characterisation, Section 7) measured it on the extraction of main
+360d6b3, each with 8 workers on an idle host. Without seeds (C1) the 145
+jobs took 6206 s of job time (103 core-minutes), and with the seeds that the
+same code wrote (C3) 2818 s (47 core-minutes) for 8200 runs, of which the
+delay runs took 1520 s and the searches 1220 s. A cell whose netlist changes
+is searched without seeds on its first build, at about the cost of C1 for
+its searches. The CI runs of the commit that holds the cut are given in the
+table above.
 
 3. Release 2 projection
 -----------------------

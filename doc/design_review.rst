@@ -782,7 +782,7 @@ items open at slow_1p08V_m40C are those of finding X4 (Section 6).
 Cutting the characterisation of issue 20, and the tests of the figures that
 signoff does not simulate again, gave the findings in the following table,
 each with the test or run that covers it. The runs D1 to D4 are those of the
-study of the delay side states (study/characterisation), on the extraction
+study of the characterisation cuts (study/characterisation), on the extraction
 of main a414ae1.
 
 .. list-table::
@@ -859,6 +859,49 @@ of main a414ae1.
        test_max_capacitance_switches_and_the_next_load_does_not,
        test_leakage_agrees_with_the_operating_point,
        test_clock_capacitance_agrees_with_meas and the planted cases
+   * - T7
+     - Every run of a setup or hold search simulated the earlier pulse
+       again, at the time step of its own pair and clock slews, although
+       everything before the judged pulse is the same for every value and
+       slew of one condition.
+     - The earlier pulse of each condition is simulated once at the time
+       step of the 0.51 ns pair swap, and each run starts at its judged
+       time from the node voltages that it left, held by a conductance
+       that is released over the first picosecond.
+     - test_run_from_the_state_of_the_earlier_pulse_follows_the_whole_run
+       (setup and hold), test_state_that_is_never_released_is_caught
+       (planted), test_deck_holds_each_node_at_its_state_until_released,
+       test_state_holds_the_nodes_that_no_source_drives
+   * - T8
+     - The largest time step was a 50th of the slowest edge of a run, so
+       a run of 0.51 ns edges took a step of 25 ps through its plateaus.
+     - The largest step is a fifth of the slowest edge. Each edge is a PWL
+       of 20 segments whose corners ngspice stops at, so the edges keep
+       their points.
+     - compare_liberty.py runs of study/characterisation, Section 7
+   * - T9
+     - A search at the typical corner started from the whole reach, and
+       a slow-corner search from the typical value, although the last
+       characterisation of the same netlist had found every value.
+     - The values and deciding conditions of the searches are kept in
+       lib/ beside each Liberty file, with the digest of the netlist they
+       were taken on. A search whose netlist is unchanged first tries its
+       value as a bracket of one step, then the narrow bracket and the
+       usual ones; ``walc characterise --fresh`` leaves the seeds out.
+     - test_exact_seed_is_tried_as_one_step_first (on the value and one
+       step off it on both sides), test_seeds_are_read_as_they_were_written,
+       test_seeds_of_another_netlist_are_not_taken,
+       test_seeds_with_a_missing_point_are_not_taken,
+       test_garbled_seed_line_fails,
+       test_slow_corner_with_seeds_of_its_own_runs_alone
+   * - T10
+     - Each round of a search started ngspice again and read the kit's
+       models, about 0.3 s a round over some 30 rounds a job.
+     - A search job keeps one ngspice in pipe mode that holds its circuit
+       for every round from a stored state.
+     - test_session_keeps_its_circuit_between_batches,
+       test_session_batch_with_an_error_or_an_end_fails (an error line, and
+       ngspice ending in the batch)
 
 
 11. Open rows

@@ -119,3 +119,38 @@ def test_constraint_point(tmp_path, cell, kind, timing_type, sense, pair_slew, c
                                                                       wave, judged)
     assert all(works for (_, shift), works in outcomes.items() if shift == 0.0), outcomes
     assert not all(works for (_, shift), works in outcomes.items() if shift != 0.0), outcomes
+
+
+# ------------------------------------------------------------------------
+# ngspice sessions
+# ------------------------------------------------------------------------
+
+DIVIDER = ["* divider", "va a 0 1.2", "r1 a b 1k", "r2 b 0 1k"]
+
+
+def session(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the PATH")
+    return spice.Session(list(DIVIDER), tmp_path)
+
+
+def test_session_keeps_its_circuit_between_batches(tmp_path):
+    held = session(tmp_path)
+    try:
+        first = held.run(["op", "print v(b)"])
+        second = held.run(["alter va = 0.6", "op", "print v(b)"])
+    finally:
+        held.close()
+    assert re.search(r"v\(b\) = 6\.0+e-01", first), first
+    assert re.search(r"v\(b\) = 3\.0+e-01", second), second
+    assert "v(b) = 3" in (tmp_path / "session.log").read_text()
+
+
+@pytest.mark.parametrize("command, reason", [("alter nosuch = 1", "rror"), ("quit", "ended")])
+def test_session_batch_with_an_error_or_an_end_fails(tmp_path, command, reason):
+    held = session(tmp_path)
+    try:
+        with pytest.raises(spice.SpiceError, match=reason):
+            held.run([command])
+    finally:
+        held.close()

@@ -587,3 +587,50 @@ def test_clock_capacitance_holds_the_rising_load(tmp_path, own_clock_charge):
 def test_planted_clock_capacitance_fault_is_caught(tmp_path, own_clock_charge):
     top = patched_copy(tmp_path, "characterise_clock_charge_halved.patch")
     assert clock_faults(in_copy(top, product_clock_charges, tmp_path / "run"), own_clock_charge)
+
+
+# ------------------------------------------------------------------------
+# runs from the state of the earlier pulse
+# ------------------------------------------------------------------------
+
+# The searches start each run at its judged time from the node voltages
+# that the earlier pulse leaves. The outputs of such a run must follow
+# those of the whole run within 0.5 % of vdd, read on the whole run's time
+# points (the two take different steps on the fast edges), and the
+# earlier pulse of one condition is simulated once for every value.
+STATE_CELL  = "wa_pal2n_buf"
+STATE_POINT = ("A", "rise", 0.51, 8.2)
+STATE_SHARE = 0.005
+
+
+def state_difference(folder, kind):
+    """Largest difference in volts of Y and YB, from a state against whole runs, and state runs."""
+    job = job_of(STATE_CELL, TYPICAL, kind, folder)
+    point = characterise.Point(*STATE_POINT)
+    listed = characterise.conditions(job.model, "A", kind)
+    made = [characterise.constraint_run(job, kind, point, condition, value)
+            for condition in listed for value in (0.0, 0.3e-9)]
+    whole = characterise.simulate(job, [run for run, _ in made])
+    started = characterise.simulate(job, characterise.from_states(job, made))
+    largest = 0.0
+    for (_, judged), full, part in zip(made, whole, started):
+        if abs(part["time"][0] - judged) > 1e-15:
+            return [float("inf"), job.phases.get("state", 0), len(listed)]
+        inside = full["time"] >= judged
+        for output in ("v(y)", "v(yb)"):
+            follows = np.interp(full["time"][inside], part["time"], part[output])
+            largest = max(largest, float(np.max(np.abs(follows - full[output][inside]))))
+    return [largest, job.phases.get("state", 0), len(listed)]
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_run_from_the_state_of_the_earlier_pulse_follows_the_whole_run(tmp_path, kind):
+    largest, states, conditions = state_difference(tmp_path, kind)
+    assert states == conditions
+    assert largest < STATE_SHARE * spice.corner(TYPICAL).vdd
+
+
+def test_state_that_is_never_released_is_caught(tmp_path):
+    top = patched_copy(tmp_path, "characterise_state_held.patch")
+    largest, _, _ = in_copy(top, state_difference, tmp_path / "run", "setup")
+    assert largest >= STATE_SHARE * spice.corner(TYPICAL).vdd

@@ -440,6 +440,7 @@ def built_views(build, names):
     (build / "lib").mkdir(exist_ok=True)
     for corner in spice.CORNERS:
         (build / "lib" / f"walc_{corner}.lib").write_text(f"{corner}\n")
+        (build / "lib" / f"walc_{corner}_seeds.tsv").write_text(f"{corner} seeds\n")
     (build / "benches").mkdir(exist_ok=True)
     (build / "benches" / "chain.sp").write_text("chain bench\n")
     (build / "benches" / "screen.sp").write_text("pipeline screen\n")
@@ -453,7 +454,8 @@ def test_update_copies_the_library_cells_only(tmp_path, monkeypatch):
     assert (tmp_path / "lef" / "walc_site.lef").is_file()
     modelled = sorted(name for name, cell in cells.CELLS.items() if cell.model)
     assert sorted(p.stem for p in (tmp_path / "verilog").iterdir()) == modelled
-    assert len(list((tmp_path / "lib").iterdir())) == len(spice.CORNERS)
+    assert len(list((tmp_path / "lib").glob("*.lib"))) == len(spice.CORNERS)
+    assert len(list((tmp_path / "lib").glob("*_seeds.tsv"))) == len(spice.CORNERS)
     assert (tmp_path / "benches" / "chain.sp").read_text() == "chain bench\n"
     assert (tmp_path / "benches" / "screen.sp").read_text() == "pipeline screen\n"
 

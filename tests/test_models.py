@@ -2,9 +2,11 @@
 # test_models.py  Edge, raw reader, characteriser rules and Liberty
 # ------------------------------------------------------------------------
 
+import json
 import math
 import struct
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -265,6 +267,67 @@ def test_clock_that_never_reaches_its_top_fails():
 
 
 # ------------------------------------------------------------------------
+# runs from a stored state
+# ------------------------------------------------------------------------
+
+SOURCE = [(0.0, 0.0), (1.0, 0.0), (2.0, 1.2), (3.0, 1.2)]
+
+
+def test_source_up_to_a_time_ends_at_its_level_there():
+    assert characterise.truncated(SOURCE, 1.5) == [(0.0, 0.0), (1.0, 0.0), (1.5, 0.6)]
+    assert characterise.truncated(SOURCE, 1.0) == [(0.0, 0.0), (1.0, 0.0)]
+
+
+def test_source_from_a_time_starts_at_its_level_there():
+    assert characterise.shifted(SOURCE, 1.5) == [(0.0, 0.6), (0.5, 1.2), (1.5, 1.2)]
+    assert characterise.shifted(SOURCE, 0.0) == SOURCE
+
+
+def floating_wave():
+    last = np.array([0.0, 1.0])
+    return {"time": last, "y": last * 0.9, "v(yb)": last * 0.1, "xdut.a": last * 0.5,
+            "a": last, "ab": last, "pcy": last, "vdd": last, "vss": last,
+            "vpcy#branch": last, "i(va)": last, "n.xdut.x0.nsg13_lv_nmos#gp": last}
+
+
+def test_state_holds_the_nodes_that_no_source_drives():
+    job = characterise.Job("cell", BUFFER, "typ_1p20V_25C", None, (), "setup", None)
+    assert characterise.floating_nodes(job, floating_wave()) == (
+        ("xdut.a", 0.5), ("y", 0.9), ("yb", 0.1))
+
+
+def test_run_without_a_floating_node_fails():
+    job = characterise.Job("cell", BUFFER, "typ_1p20V_25C", None, (), "setup", None)
+    wave = {name: values for name, values in floating_wave().items()
+            if name not in ("y", "v(yb)", "xdut.a")}
+    with pytest.raises(CharacteriseError, match="no node to start from"):
+        characterise.floating_nodes(job, wave)
+
+
+def state_deck(tmp_path, states):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A AB Y YB PCy VDD VSS\n.ends\n")
+    sources = {pin: [(0.0, 0.0), (1e-9, 0.0)] for pin in ("A", "AB", "PCy")}
+    runs = [characterise.Run(sources, {"Y": 1e-15, "YB": 1e-15}, 2e-9, 1e-11, 0.5e-9, state)
+            for state in states]
+    return characterise.deck("cell", BUFFER, "typ_1p20V_25C", netlist, runs,
+                             ("A", "AB", "Y", "YB", "PCy", "VDD", "VSS"))
+
+
+def test_deck_holds_each_node_at_its_state_until_released(tmp_path):
+    text = state_deck(tmp_path, [(("y", 0.9), ("yb", 0.1)), (("y", 0.8), ("yb", 0.2))])
+    assert "bhold1 yb 0 i = 1000 * v(hold) * (v(yb) - v(level1))" in text
+    assert text.count("alter @vhold[pwl] = [ 0 1 1.000e-12 0 ]") == 2
+    assert "alter @vlevel0[dc] = 0.8" in text
+    assert "tran 1.0000e-11 1.500000e-09 0 1.0000e-11" in text
+
+
+def test_deck_of_states_on_different_nodes_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="different nodes"):
+        state_deck(tmp_path, [(("y", 0.9), ("yb", 0.1)), (("y", 0.9), ("xdut.a", 0.1))])
+
+
+# ------------------------------------------------------------------------
 # history of the constraint runs
 # ------------------------------------------------------------------------
 
@@ -312,7 +375,7 @@ def reach(point):
 
 
 def search(monkeypatch, tmp_path, model, share, listed=None, passes=None, seeds=None,
-           spent=None):
+           spent=None, exact=False):
     """Tables from a stand-in cell that works once the value passes share(condition) of the reach.
 
     share may also take the point, as share(condition, point), and passes,
@@ -328,10 +391,12 @@ def search(monkeypatch, tmp_path, model, share, listed=None, passes=None, seeds=
         passes = lambda point, condition, value: value >= threshold(point, condition) * reach(point)
     monkeypatch.setattr(characterise, "constraint_run",
                         lambda job, kind, point, condition, value: ((point, condition, value), 0.0))
+    monkeypatch.setattr(characterise, "from_states", lambda job, made: [run for run, _ in made])
     monkeypatch.setattr(characterise, "simulate", lambda job, runs: list(runs))
     monkeypatch.setattr(characterise, "works",
                         lambda job, kind, point, condition, trial, judged: passes(*trial))
-    job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), "setup", tmp_path)
+    job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), "setup", tmp_path,
+                           exact=exact)
     tables, unstored = characterise.constraint_tables(job, "setup", seeds)
     if listed is not None:
         listed.extend(unstored)
@@ -531,6 +596,44 @@ def test_seed_leads_with_the_condition_that_set_the_value(monkeypatch, tmp_path,
     assert spent["lead"] == 9 * (2 + characterise.SEED_ROUNDS)
 
 
+def table_seeds(model, tables, index, steps=0):
+    """Seeds at the values of tables of the search stand-in, moved by a number of grid steps."""
+    seeds = {}
+    for point in grid_points(model):
+        row = characterise.PAIR_SLEWS.index(point.pair_slew)
+        column = characterise.CONSTRAINT_CLOCK_SLEWS.index(point.clock_slew)
+        value = tables[point.pin][point.sense]["values"][row][column] * 1e-9
+        seeds[point] = (value + steps * grid_step(point), index)
+    return seeds
+
+
+@pytest.mark.parametrize("steps, lead", [(0, 2), (1, 2 + 2 + characterise.SEED_ROUNDS),
+                                         (-1, 2 + 2 + characterise.SEED_ROUNDS)])
+def test_exact_seed_is_tried_as_one_step_first(monkeypatch, tmp_path, steps, lead):
+    """The value found before costs two runs; a seed a step off falls back to the narrow bracket."""
+    model = CELLS["wa_pal2n_buf"].model
+    share = lambda condition: 0.13 if condition.history == "other" else 0.1
+    index = [c.history for c in characterise.conditions(model, "A", "setup")].index("other")
+    plain = search(monkeypatch, tmp_path, model, share)
+    spent = {}
+    seeded = search(monkeypatch, tmp_path, model, share, spent=spent, exact=True,
+                    seeds=table_seeds(model, plain, index, steps))
+    assert spent["lead"] == 9 * lead
+    for pin in plain:
+        for sense in plain[pin]:
+            for row, seeded_row in zip(plain[pin][sense]["values"], seeded[pin][sense]["values"]):
+                assert seeded_row == pytest.approx(row, rel=1e-9, abs=1e-9)
+
+
+def test_seed_at_the_low_end_has_no_one_step_bracket():
+    point = characterise.Point("A", "rise", 8.2, 0.51)
+    rungs = characterise.seeded_brackets(point, -reach(point), exact=True)
+    assert len(rungs) == 1 + len(characterise.BRACKETS)
+    low, high, rounds = characterise.seeded_brackets(point, 0.0, exact=True)[0]
+    assert (rounds, high) == (0, pytest.approx(0.0, abs=1e-15))
+    assert high - low == pytest.approx(grid_step(point))
+
+
 def test_seed_of_an_unknown_condition_fails(monkeypatch, tmp_path):
     model = CELLS["wa_pal2n_buf"].model
     with pytest.raises(CharacteriseError, match="names condition"):
@@ -566,6 +669,96 @@ def test_slow_corner_without_a_typical_result_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="no setup runs"):
         characterise.characterise([(cell.name, cell.model)], ["slow_1p08V_m40C"], tmp_path,
                                   tmp_path / "build", 1, kinds=("setup",))
+
+
+def seeded_build(tmp_path, corner="slow_1p08V_m40C"):
+    """A build folder holding the setup and hold results of wa_pal2n_buf, and its netlist."""
+    cell = CELLS["wa_pal2n_buf"]
+    netlist = tmp_path / f"{cell.name}.spice"
+    netlist.write_text(f".subckt {cell.name} A AB Y YB PCy VDD VSS\n.ends\n")
+    grid = [(pair_slew, clock_slew) for pair_slew in characterise.PAIR_SLEWS
+            for clock_slew in characterise.CONSTRAINT_CLOCK_SLEWS]
+    rows = [["A", "rise", pair_slew, clock_slew, 1e-10 * (index + 1), index % 2]
+            for index, (pair_slew, clock_slew) in enumerate(grid)]
+    for kind in characterise.SEARCHES:
+        folder = characterise.job_folder(tmp_path / "build", cell.name, corner, kind, ("A", "rise"))
+        folder.mkdir(parents=True)
+        (folder / "result.json").write_text(json.dumps(
+            {"netlist": characterise.netlist_digest(netlist), "seeds": rows}))
+    return cell, netlist, rows
+
+
+def seed_job(cell, netlist, corner="slow_1p08V_m40C"):
+    return characterise.Job(cell.name, cell.model, corner, netlist, (), "setup", None,
+                            part=("A", "rise"))
+
+
+def test_seeds_are_read_as_they_were_written(tmp_path):
+    corner = "slow_1p08V_m40C"
+    cell, netlist, rows = seeded_build(tmp_path, corner)
+    path = characterise.write_seeds(tmp_path / "build", [(cell.name, cell.model)], corner,
+                                    characterise.seed_file(tmp_path / "lib", corner))
+    assert path.read_text().startswith("# ---")
+    seeds = characterise.committed_seeds(characterise.read_seeds(path), seed_job(cell, netlist))
+    assert seeds == {characterise.Point(*row[:4]): (row[4], row[5]) for row in rows}
+
+
+def test_seeds_of_another_netlist_are_not_taken(tmp_path):
+    corner = "slow_1p08V_m40C"
+    cell, netlist, _ = seeded_build(tmp_path, corner)
+    path = characterise.write_seeds(tmp_path / "build", [(cell.name, cell.model)], corner,
+                                    characterise.seed_file(tmp_path / "lib", corner))
+    netlist.write_text(f".subckt {cell.name} A AB Y YB PCy VDD VSS\nX0 a b\n.ends\n")
+    assert characterise.committed_seeds(characterise.read_seeds(path),
+                                        seed_job(cell, netlist)) is None
+
+
+def test_seeds_with_a_missing_point_are_not_taken(tmp_path):
+    corner = "slow_1p08V_m40C"
+    cell, netlist, _ = seeded_build(tmp_path, corner)
+    path = characterise.write_seeds(tmp_path / "build", [(cell.name, cell.model)], corner,
+                                    characterise.seed_file(tmp_path / "lib", corner))
+    lines = path.read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if "\tsetup\t" in line)
+    path.write_text("\n".join(lines[:first] + lines[first + 1:]) + "\n")
+    assert characterise.committed_seeds(characterise.read_seeds(path),
+                                        seed_job(cell, netlist)) is None
+
+
+@pytest.mark.parametrize("line", ["wa_pal2n_buf\tabc\tsetup\tA\trise\t0.51\t0.51\t1e-10",
+                                  "wa_pal2n_buf\tabc\tsetup\tA\trise\t0.51\tfast\t1e-10\t0"])
+def test_garbled_seed_line_fails(tmp_path, line):
+    path = tmp_path / "walc_typ_1p20V_25C_seeds.tsv"
+    path.write_text("# header\n" + line + "\n")
+    with pytest.raises(CharacteriseError, match="line 2: not a seed"):
+        characterise.read_seeds(path)
+
+
+def test_slow_corner_with_seeds_of_its_own_runs_alone(tmp_path, monkeypatch):
+    corner = "slow_1p08V_m40C"
+    cell, netlist, rows = seeded_build(tmp_path, corner)
+    characterise.write_seeds(tmp_path / "build", [(cell.name, cell.model)], corner,
+                             characterise.seed_file(tmp_path / "lib", corner))
+    (tmp_path / "build" / "char").rename(tmp_path / "old")
+    taken = tmp_path / "taken.json"
+
+    def stand_in(job):
+        taken.write_text(json.dumps([point_text + [seed] for point_text, seed in
+                                     ((characterise.point_text(point), list(seed))
+                                      for point, seed in job.seeds.items())]))
+        return {"runs": 0}, 0.0
+
+    ports = ["A", "AB", "Y", "YB", "PCy", "VDD", "VSS"]
+    monkeypatch.setattr(characterise, "spice", type("stand_in", (), {
+        "subckt_ports": staticmethod(lambda path, name: ports),
+        "corner": staticmethod(spice.corner)}))
+    monkeypatch.setattr(characterise, "run_job", stand_in)
+    monkeypatch.setattr(characterise, "ProcessPoolExecutor", ThreadPoolExecutor)
+    characterise.characterise([(cell.name, cell.model)], [corner], tmp_path, tmp_path / "build",
+                              1, kinds=("setup",), report=lambda line: None,
+                              committed=tmp_path / "lib")
+    assert sorted(json.loads(taken.read_text())) == sorted(
+        row[:4] + [[row[4], row[5]]] for row in rows)
 
 
 def test_jobs_are_split_by_output_state_and_pin():

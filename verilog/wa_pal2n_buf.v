@@ -20,9 +20,9 @@ module wa_pal2n_buf (Y, YB, A, AB, PCy);
 
   specify
     (posedge PCy => (Y +: A)) = 0.1209;
-    (negedge PCy => (Y +: 1'b0)) = 0.1238;
+    (negedge PCy => (Y +: 1'b0)) = 0.1239;
     (posedge PCy => (YB +: AB)) = 0.1209;
-    (negedge PCy => (YB +: 1'b0)) = 0.1238;
+    (negedge PCy => (YB +: 1'b0)) = 0.1239;
     $setuphold (posedge PCy, posedge A, 0.8394, -0.6637);
     $setuphold (posedge PCy, negedge A, 0.8394, -0.6637);
     $setuphold (posedge PCy, posedge AB, 0.8394, -0.6637);

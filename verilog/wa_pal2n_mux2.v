@@ -19,7 +19,7 @@ module wa_pal2n_mux2 (Y, YB, IN1, IN1B, IN2, IN2B, S, SB, PCy);
   assign YB = ~IQ & PCy;
 
   specify
-    (posedge PCy => (Y +: (IN1 & S) | (IN2 & ~S))) = 0.2154;
+    (posedge PCy => (Y +: (IN1 & S) | (IN2 & ~S))) = 0.2156;
     (negedge PCy => (Y +: 1'b0)) = 0.2065;
     (posedge PCy => (YB +: ~((IN1 & S) | (IN2 & ~S)))) = 0.2216;
     (negedge PCy => (YB +: 1'b0)) = 0.2143;

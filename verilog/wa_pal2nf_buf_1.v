@@ -19,9 +19,9 @@ module wa_pal2nf_buf_1 (Y, YB, A, AB, Z, ZB, PCy);
   assign YB = ~IQ & PCy;
 
   specify
-    (posedge PCy => (Y +: A)) = 0.0976;
+    (posedge PCy => (Y +: A)) = 0.0975;
     (negedge PCy => (Y +: 1'b0)) = 0.0958;
-    (posedge PCy => (YB +: AB)) = 0.0976;
+    (posedge PCy => (YB +: AB)) = 0.0975;
     (negedge PCy => (YB +: 1'b0)) = 0.0958;
     $setuphold (posedge PCy, posedge A, 0.9760, -0.8004);
     $setuphold (posedge PCy, negedge A, 0.9760, -0.8004);

@@ -20,9 +20,9 @@ module wa_pal2nf_mux2 (Y, YB, IN1, IN1B, IN2, IN2B, S, SB, PCz, PCy);
 
   specify
     (posedge PCy => (Y +: (IN1 & S) | (IN2 & ~S))) = 0.2774;
-    (negedge PCy => (Y +: 1'b0)) = 0.2565;
+    (negedge PCy => (Y +: 1'b0)) = 0.2566;
     (posedge PCy => (YB +: ~((IN1 & S) | (IN2 & ~S)))) = 0.3273;
-    (negedge PCy => (YB +: 1'b0)) = 0.3006;
+    (negedge PCy => (YB +: 1'b0)) = 0.3005;
     $setuphold (posedge PCy, posedge IN1, 0.3318, -0.1952);
     $setuphold (posedge PCy, negedge IN1, 0.7418, -0.5856);
     $setuphold (posedge PCy, posedge IN1B, 0.7418, -0.5856);

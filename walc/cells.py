@@ -175,7 +175,7 @@ MUX_TIMING = ("IN1 & IN2 & S", "IN1 & IN2 & !S", "!IN1 & IN2 & S", "IN1 & !IN2 &
 
 # At slow_1p08V_m40C the other two states that set Y high were slower by up
 # to 2.6 %, and one of them alone fails to switch 10 fF at a 0.51 ns edge
-# (study of the delay side states, runs D3 and D4), so they are added there.
+# (study of the characterisation cuts, runs D3 and D4), so they are added there.
 MUX_COLD = ("!IN1 & IN2 & !S", "IN1 & !IN2 & S")
 MUX_MODEL = Model(clock="PCy", pairs=MUX_PAIRS, outputs=("Y", "YB"), function=MUX_FUNCTION,
                   timing_states=MUX_TIMING, cold_states=MUX_COLD)

@@ -91,8 +91,17 @@ SIDE_LOADS = (0.0, 0.001)
 # clock capacitance runs: history and other load
 CAPACITANCE_SIDE = ("other", SIDE_LOADS[-1])
 
-# least time steps per edge
-STEPS_PER_EDGE = 50
+# Largest time step, as a share of the slowest edge of a run. Every edge
+# is a PWL of edge.STEPS segments, and ngspice stops at each corner, so the
+# share only bounds the steps on the plateaus. The earlier pulse of a
+# setup or hold search is run once for each condition, at the finer share.
+STEPS_PER_EDGE = 5
+STATE_STEPS    = 50
+
+# A run from a stored state holds each node at its voltage through a
+# conductance that is switched off over the first picosecond, S and s.
+HOLD_CONDUCTANCE = 1e3
+HOLD_RELEASE     = 1e-12
 
 
 # ------------------------------------------------------------------------
@@ -139,11 +148,17 @@ def worst(values, larger=True):
 
 @dataclass
 class Run:
-    """One transient run: pin waveforms, output load and length, all in seconds."""
+    """One transient run: pin waveforms, output load and length, all in seconds.
+
+    A run with a state starts at 'start' from the node voltages that an
+    earlier run of the same sources reached there, as (node, volts) pairs.
+    """
     sources: dict
     loads: dict
     stop: float
     step: float
+    start: float = 0.0
+    state: tuple = ()
 
 
 def constant(value):
@@ -180,11 +195,29 @@ def pair_swaps(swaps, high_first, vdd):
     return first, second
 
 
+def value_at(points, time):
+    """Level of a piecewise-linear source at a time."""
+    return float(np.interp(time, [t for t, _ in points], [v for _, v in points]))
+
+
+def shifted(points, start):
+    """A source from start on, moved to begin at zero."""
+    if not start:
+        return points
+    return [(0.0, value_at(points, start))] + [(t - start, v) for t, v in points if t > start]
+
+
+def truncated(points, stop):
+    """A source up to stop, held at its level there."""
+    return [(t, v) for t, v in points if t < stop] + [(stop, value_at(points, stop))]
+
+
 def driven(model):
     return model.inputs + model.held + (model.clock,)
 
 
-def deck(cell, model, corner, netlist, runs, ports):
+def circuit(cell, model, corner, netlist, ports, nodes=()):
+    """Cell, sources and loads of a deck, and a holder for each node of a stored state."""
     lines = [spice.header(f"{cell} characterisation at {corner}", corner, netlist)]
     lines.append(f"xdut {' '.join(port.lower() for port in ports)} {cell}")
     lines.append("vvdd vdd 0 {vdd}")
@@ -193,38 +226,90 @@ def deck(cell, model, corner, netlist, runs, ports):
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for output in model.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 1f")
+    if nodes:
+        lines.append("vhold hold 0 pwl(0 0 1 0)")
+    for index, node in enumerate(nodes):
+        lines.append(f"vlevel{index} level{index} 0 0")
+        lines.append(f"bhold{index} {node} 0 i = {HOLD_CONDUCTANCE:g} * v(hold) * "
+                     f"(v({node}) - v(level{index}))")
+    return lines
 
-    vectors = " ".join([f"v({port.lower()})" for port in ports if port not in ("VDD", "VSS")]
-                       + [f"i(v{pin.lower()})" for pin in driven(model)]
-                       + ["i(vvdd)", "i(vvss)"])
-    lines += [".control", "set filetype=binary"]
+
+def state_nodes(runs):
+    """Nodes of the stored states of a batch, the same for every run that has one."""
+    found = {tuple(node for node, _ in run.state) for run in runs if run.state}
+    if len(found) > 1:
+        raise CharacteriseError("runs of one batch start from different nodes")
+    return next(iter(found), ())
+
+
+def commands(model, ports, runs, nodes=(), every=False):
+    """Control lines of a batch: each run sets every source, load and holder, then writes."""
+    vectors = "" if every else " " + " ".join(
+        [f"v({port.lower()})" for port in ports if port not in ("VDD", "VSS")]
+        + [f"i(v{pin.lower()})" for pin in driven(model)] + ["i(vvdd)", "i(vvss)"])
+    lines = []
     for number, run in enumerate(runs):
         for pin, points in run.sources.items():
-            values = " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
+            values = " ".join(f"{t:.9e} {v:.6g}" for t, v in shifted(points, run.start))
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} ]")
         for output in model.outputs:
             lines.append(f"alter cload_{output.lower()} = {run.loads[output]:.6e}")
-        lines.append(f"tran {run.step:.4e} {run.stop:.6e} 0 {run.step:.4e}")
-        lines.append(f"write run{number}.raw {vectors}")
+        if nodes:
+            held = 1 if run.state else 0
+            lines.append(f"alter @vhold[pwl] = [ 0 {held} {HOLD_RELEASE:.3e} 0 ]")
+            lines += [f"alter @vlevel{index}[dc] = {volts:.9g}"
+                      for index, (_, volts) in enumerate(run.state)]
+        length = run.stop - run.start
+        lines.append(f"tran {run.step:.4e} {length:.6e} 0 {run.step:.4e}")
+        lines.append(f"write run{number}.raw{vectors}")
         lines.append("destroy all")
+    return lines
+
+
+def deck(cell, model, corner, netlist, runs, ports, every=False):
+    """Batch deck of runs; every=True writes every vector."""
+    nodes = state_nodes(runs)
+    lines = circuit(cell, model, corner, netlist, ports, nodes)
+    lines += [".control", "set filetype=binary"]
+    lines += commands(model, ports, runs, nodes, every)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(job, runs):
-    """Run a batch of runs in the job's folder and read every raw file."""
+def simulate(job, runs, every=False):
+    """Run a batch of runs in the job's folder and read every raw file.
+
+    A job that keeps a session sends runs from a stored state to one
+    ngspice that holds the circuit, so the kit's models are read once.
+    Times are given from the runs' own zero, whatever their start.
+    """
     folder = job.folder
     for old in folder.glob("run*.raw"):
         old.unlink()
     job.runs += len(runs)
-    text = deck(job.cell, job.model, job.corner, job.netlist, runs, job.ports)
-    spice.run(text, folder)
+    nodes = state_nodes(runs)
+    if job.keep and nodes:
+        if job.session is None:
+            job.session = spice.Session(circuit(job.cell, job.model, job.corner, job.netlist,
+                                                job.ports, nodes), folder)
+            job.session.run(["set filetype=binary"])
+            job.nodes = nodes
+        if nodes != job.nodes:
+            raise CharacteriseError(f"{job.cell} {job.corner}: runs of one session start from "
+                                    f"different nodes")
+        job.session.run(commands(job.model, job.ports, runs, nodes, every))
+    else:
+        spice.run(deck(job.cell, job.model, job.corner, job.netlist, runs, job.ports, every),
+                  folder)
     waves = []
-    for number in range(len(runs)):
+    for number, run in enumerate(runs):
         try:
-            waves.append(read_raw(folder / f"run{number}.raw"))
+            wave = read_raw(folder / f"run{number}.raw")
         except RawError as error:
             raise CharacteriseError(f"{job.cell} {job.corner}: {error}")
+        wave["time"] = wave["time"] + run.start
+        waves.append(wave)
     return waves
 
 
@@ -250,6 +335,11 @@ class Job:
     part: tuple = ()
     seeds: dict = None
     phases: dict = field(default_factory=dict)
+    states: dict = field(default_factory=dict)
+    keep: bool = False
+    exact: bool = False
+    session: object = None
+    nodes: tuple = ()
 
 
 # ------------------------------------------------------------------------
@@ -721,6 +811,46 @@ def constraint_run(job, kind, point, condition, value):
     return Run(sources, least_loads(model), stop, step), judged
 
 
+def floating_nodes(job, wave):
+    """Nodes of a run that no source drives, with their last voltage."""
+    fixed = {pin.lower() for pin in driven(job.model)} | {"vdd", "vss", "time"}
+    found = []
+    for name, values in wave.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" in node or name.startswith("i(") or node in fixed:
+            continue
+        found.append((node, float(values[-1])))
+    if not found:
+        raise CharacteriseError(f"{job.cell} {job.corner}: the earlier pulse left no node "
+                                f"to start from")
+    return tuple(sorted(found))
+
+
+def from_states(job, made):
+    """Runs that start at their judged time, from the state that the earlier pulse leaves.
+
+    Everything before the judged time is the same for every value, pair
+    slew and clock slew of one condition, so that part is simulated once
+    for each distinct prefix of the sources, with a time step fine enough
+    for the fastest pair edge, and its node voltages start the later runs.
+    """
+    keys = []
+    for run, judged in made:
+        prefix = tuple((pin, tuple(truncated(points, judged))) for pin, points in
+                       sorted(run.sources.items()))
+        keys.append((prefix, tuple(sorted(run.loads.items())), judged))
+    missing = list(dict.fromkeys(key for key in keys if key not in job.states))
+    if missing:
+        runs = [Run({pin: list(points) for pin, points in prefix}, dict(loads), judged,
+                    step_for(PAIR_SWAP, steps=STATE_STEPS))
+                for prefix, loads, judged in missing]
+        job.phases["state"] = job.phases.get("state", 0) + len(runs)
+        for key, wave in zip(missing, simulate(job, runs, every=True)):
+            job.states[key] = floating_nodes(job, wave)
+    return [Run(run.sources, run.loads, run.stop, run.step, judged, job.states[key])
+            for (run, judged), key in zip(made, keys)]
+
+
 def captured(model, kind, point, condition):
     """The state that the run must store: after the swap for setup, before it for hold."""
     pair = next(p for p in model.pairs if point.pin in p)
@@ -788,12 +918,14 @@ def constraint_points(job):
     return points
 
 
-def seeded_brackets(point, seed):
+def seeded_brackets(point, seed, exact=False):
     """Brackets of the first search at a point: a narrow one round a seed, then the usual ones.
 
     The narrow bracket is moved onto the same grid of steps as the usual
     ones, so a value whose outcome changes once inside it comes out as they
-    would give it.
+    would give it. An exact seed, the value found before on the same
+    netlist and corner, is first tried as a bracket of one step that ends
+    at it.
     """
     usual = [(*search_range(point.pair_slew, point.clock_slew, share), count)
              for share, count in BRACKETS]
@@ -804,7 +936,11 @@ def seeded_brackets(point, seed):
     step = width / 2 ** SEED_ROUNDS
     start = low + round((seed - width / 2 - low) / step) * step
     start = min(max(start, low), high - width)
-    return [(start, start + width, SEED_ROUNDS)] + usual
+    rungs = [(start, start + width, SEED_ROUNDS)] + usual
+    index = round((seed - low) / step)
+    if exact and 1 <= index <= round((high - low) / step):
+        rungs.insert(0, (low + (index - 1) * step, low + index * step, 0))
+    return rungs
 
 
 def constraint_search(job, kind, seeds=None, points=None):
@@ -830,7 +966,7 @@ def constraint_search(job, kind, seeds=None, points=None):
             return []
         spent[phase] = spent.get(phase, 0) + len(trials)
         made = [constraint_run(job, kind, point, condition, v) for point, condition, v in trials]
-        waves = simulate(job, [run for run, _ in made])
+        waves = simulate(job, from_states(job, made))
         return [works(job, kind, point, condition, wave, judged)
                 for (point, condition, _), wave, (_, judged) in zip(trials, waves, made)]
 
@@ -878,7 +1014,8 @@ def constraint_search(job, kind, seeds=None, points=None):
     # works only at the low end, is listed and the next one leads.
     broken = []
     lead = {point: 0 for point in points}
-    ladders = {point: seeded_brackets(point, seeds[point][0] if point in seeds else None)
+    ladders = {point: seeded_brackets(point, seeds[point][0] if point in seeds else None,
+                                      job.exact)
                for point in points}
     brackets, rounds, always = {}, {}, {}
     waiting = list(points)
@@ -1079,7 +1216,13 @@ def run_job(job):
         capacitance, leakage = measure_pins(job, keys, simulate(job, runs))
         result = {"capacitance": capacitance, "leakage": leakage}
     else:
-        found, listed, decided = search_in_waves(job, job.kind, job.seeds)
+        job.keep = True
+        try:
+            found, listed, decided = search_in_waves(job, job.kind, job.seeds)
+        finally:
+            if job.session is not None:
+                job.session.close()
+                job.session = None
         result = {"values": {job.kind: [point_text(point) + [value]
                                         for point, value in found.items()]},
                   "unstored": listed,
@@ -1166,6 +1309,73 @@ def seeds_from(result, netlist, name):
             for pin, sense, pair_slew, clock_slew, value, condition in result["seeds"]}
 
 
+# ------------------------------------------------------------------------
+# seeds of the last characterisation
+# ------------------------------------------------------------------------
+
+# A setup or hold search starts from the values and conditions that the
+# last characterisation found on the same netlist, kept beside its Liberty
+# file. A netlist that changed, or a part with missing points, is searched
+# from the typical corner as before.
+SEED_FIELDS = ("cell", "netlist", "kind", "pin", "sense", "pair_slew", "clock_slew", "value",
+               "condition")
+DIGEST_LENGTH = 16
+
+
+def seed_file(folder, corner):
+    return Path(folder) / f"walc_{corner}_seeds.tsv"
+
+
+def write_seeds(build, targets, corner, path):
+    """The setup and hold values of every cell at a corner, with the conditions that set them."""
+    lines = ["# " + "-" * 72,
+             f"# {Path(path).name}  Setup and hold seeds of the last characterisation",
+             "# " + "-" * 72,
+             "# Written by walc characterise (walc/characterise.py), values in seconds.",
+             "# " + "\t".join(SEED_FIELDS)]
+    for cell, model in targets:
+        for kind in SEARCHES:
+            for part in parts_of(model, kind, corner):
+                result = job_result(build, cell, corner, kind, part)
+                digest = result["netlist"][:DIGEST_LENGTH]
+                for pin, sense, pair_slew, clock_slew, value, condition in result["seeds"]:
+                    lines.append("\t".join([cell, digest, kind, pin, sense, repr(pair_slew),
+                                            repr(clock_slew), repr(value), str(condition)]))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_seeds(path):
+    """Rows of a seed file by cell, kind, pin and sense; a garbled line fails."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split("\t")
+        try:
+            cell, digest, kind, pin, sense, pair_slew, clock_slew, value, condition = fields
+            point = Point(pin, sense, float(pair_slew), float(clock_slew))
+            seed = (float(value), int(condition))
+        except ValueError:
+            raise CharacteriseError(f"{Path(path).name} line {number}: not a seed: {line!r}")
+        found.setdefault((cell, kind, pin, sense), (digest, {}))[1][point] = seed
+    return found
+
+
+def committed_seeds(found, job):
+    """Seeds of a search job from a seed file's rows, or None where they do not fit it."""
+    if found is None or job.kind not in SEARCHES:
+        return None
+    entry = found.get((job.cell, job.kind, *job.part))
+    if entry is None or entry[0] != netlist_digest(job.netlist)[:DIGEST_LENGTH]:
+        return None
+    seeds = entry[1]
+    if set(seeds) != set(constraint_points(job)):
+        return None
+    return seeds
+
+
 def weight(job):
     """Rough run count times cell size, so that the longest jobs start first."""
     scale = len(job.model.inputs) + len(job.model.held)
@@ -1178,14 +1388,19 @@ def weight(job):
     return runs * scale
 
 
-def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=print):
+def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=print,
+                 committed=None):
     """Run the jobs of (cell name, model) pairs at each corner; each leaves its result.json.
 
-    A setup or hold job at a slow corner waits for the typical job of the
-    same part, whose values seed it. Run without the typical corner, it
-    reads the typical result already in the build folder.
+    A setup or hold job starts from the seeds in the folder committed when
+    they were taken on its netlist. Otherwise a job at a slow corner waits
+    for the typical job of the same part, whose values seed it, and run
+    without the typical corner it reads the typical result already in the
+    build folder.
     """
     work, waiting = [], {}
+    files = {corner: seed_file(committed, corner) for corner in corners} if committed else {}
+    rows = {corner: read_seeds(path) if path.is_file() else None for corner, path in files.items()}
     for cell, model in targets:
         netlist = Path(netlists) / f"{cell}.spice"
         if not netlist.is_file():
@@ -1205,7 +1420,9 @@ def characterise(targets, corners, netlists, build, jobs, kinds=KINDS, report=pr
                     if result.exists():
                         result.unlink()
                     job = Job(cell, model, corner, netlist, ports, kind, folder, part=part)
-                    if kind in SEARCHES and corner != SEED_CORNER:
+                    job.seeds = committed_seeds(rows.get(corner), job)
+                    job.exact = job.seeds is not None
+                    if kind in SEARCHES and corner != SEED_CORNER and job.seeds is None:
                         waiting[(cell, kind, part, corner)] = job
                     else:
                         work.append(job)

@@ -94,9 +94,10 @@ def command_characterise(arguments):
     selected = modelled(arguments.cells)
     corners = arguments.corner or list(spice.CORNERS)
     targets = [(cell.name, cell.model) for cell in selected]
+    committed = None if arguments.fresh else Path("lib")
     characterise.characterise(targets, corners, arguments.netlists, build, arguments.jobs,
                               kinds=arguments.kind or characterise.KINDS,
-                              report=lambda line: print(line, flush=True))
+                              report=lambda line: print(line, flush=True), committed=committed)
 
     # a library holds every modelled cell
     library = [cell for cell in cells.CELLS.values() if cell.model]
@@ -109,6 +110,8 @@ def command_characterise(arguments):
                 print(f"{name} {corner}: {output} does not switch at a {slew} ns edge of "
                       f"{related} with any load, and the row is left out")
         print(liberty.write_library(corner, entries, build / "lib"))
+        print(characterise.write_seeds(build, [(cell.name, cell.model) for cell in library], corner,
+                                       characterise.seed_file(build / "lib", corner)))
 
 
 def command_verilog(arguments):
@@ -137,8 +140,8 @@ def command_update(arguments):
             name = pattern.format(cell=cell.name)
             copies.append((build / folder / name, Path(folder) / name))
     for corner in spice.CORNERS:
-        name = Path("lib") / f"walc_{corner}.lib"
-        copies.append((build / name, name))
+        for name in (Path("lib") / f"walc_{corner}.lib", characterise.seed_file("lib", corner)):
+            copies.append((build / name, name))
     missing = [str(source) for source, _ in copies if not source.is_file()]
     if missing:
         raise UsageError(f"not built: {', '.join(missing)}; run 'make' first")
@@ -176,6 +179,8 @@ def parser():
     sub.add_argument("--kind", action="append", choices=list(characterise.KINDS),
                      help="one kind of run; repeat for more (default: all)")
     sub.add_argument("--jobs", type=int, default=cores())
+    sub.add_argument("--fresh", action="store_true",
+                     help="search every setup and hold from the start, without the seeds in lib/")
     sub.set_defaults(run=command_characterise)
 
     sub = commands.add_parser("verilog", help="Verilog models from the typical Liberty")

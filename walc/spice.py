@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------
 
 import os
+import queue
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -110,12 +112,23 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def run(deck, folder, kit_name=kit.KIT):
+def failures(log):
+    """Lines of an ngspice log that tell of an error or an aborted run."""
+    found = []
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered \
+                or "timestep too small" in lowered or "aborted" in lowered:
+            found.append(line.strip())
+    return found
+
+
+def run(deck, folder, name="deck", kit_name=kit.KIT):
     """Run one deck in batch in its own folder; an error or a missing output fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, kit_name)
-    path = folder / "deck.sp"
+    path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -124,12 +137,76 @@ def run(deck, folder, kit_name=kit.KIT):
     except FileNotFoundError:
         raise SpiceError("ngspice is not on the PATH")
     log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} in {folder}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered \
-                or "timestep too small" in lowered or "aborted" in lowered:
-            raise SpiceError(f"{folder}: {line.strip()}")
+    for line in failures(log):
+        raise SpiceError(f"{folder}: {line}")
     return log
+
+
+class Session:
+    """One ngspice in pipe mode that keeps a circuit loaded for batches of commands.
+
+    Each batch ends with an echoed marker, and the log of every batch is
+    appended to session.log in the folder. An error line, or ngspice
+    ending before the marker, fails the batch.
+    """
+
+    def __init__(self, lines, folder, kit_name=kit.KIT):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder, kit_name)
+        (self.folder / "circuit.sp").write_text("\n".join(lines + [".end", ""]))
+        (self.folder / "session.log").write_text("")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not on the PATH")
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self.read, daemon=True)
+        self.reader.start()
+        self.count = 0
+        self.run(["set noaskquit", "source circuit.sp"])
+
+    def read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, commands):
+        """Send a batch of control lines and wait for its end; returns its log."""
+        self.count += 1
+        marker = f"walc batch {self.count} done"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SpiceError(f"ngspice ended before batch {self.count} in {self.folder}")
+        got = []
+        while True:
+            line = self.lines.get()
+            if line is None:
+                raise SpiceError(f"ngspice ended during batch {self.count} in {self.folder}")
+            got.append(line)
+            if line.strip() == marker:
+                break
+        log = "".join(got)
+        with open(self.folder / "session.log", "a") as written:
+            written.write(log)
+        for line in failures(log):
+            raise SpiceError(f"{self.folder}: {line}")
+        return log
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            self.process.wait()
+        self.reader.join()

@@ -216,34 +216,34 @@ PCy slews (20 % to 80 %).
      - slow_1p08V_m40C
    * - cell_rise
      - PCy 0.51 ns
-     - 0.13671
-     - 0.23216
-     - 0.43885
+     - 0.13683
+     - 0.23223
+     - 0.43891
    * - cell_rise
      - PCy 8.2 ns
      - 0.12087
-     - 0.28795
-     - 2.4696
+     - 0.28794
+     - 2.4686
    * - cell_rise
      - PCy 205 ns
-     - 0.12285
-     - 0.28469
-     - 3.1671
+     - 0.12284
+     - 0.28453
+     - 3.1711
    * - cell_fall
      - PCy 0.51 ns
-     - 0.092924
+     - 0.092914
      - 0.14538
-     - 0.207
+     - 0.20703
    * - cell_fall
      - PCy 8.2 ns
-     - 0.12383
-     - 0.2753
-     - 1.1459
+     - 0.12385
+     - 0.27527
+     - 1.145
    * - cell_fall
      - PCy 205 ns
-     - 0.12295
-     - 0.28494
-     - 3.3668
+     - 0.12298
+     - 0.28486
+     - 3.3875
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -259,7 +259,7 @@ at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
 1 fF load on the output that rises (about 1 fF of the figure).
 The rising edge follows a clock pulse of the other state, which the delay
 runs keep at every corner, and no longer one of the same state, which moved
-the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
+the figure by 1.1 % to 5.4 % (study of the characterisation cuts, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -278,17 +278,17 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
      - -0.62467
      - -0.17569
    * - Capacitance of A (fF)
-     - 0.87848
-     - 0.85076
-     - 0.84441
+     - 0.87774
+     - 0.85047
+     - 0.84396
    * - Capacitance of AB (fF)
-     - 0.87383
-     - 0.83283
-     - 0.83746
+     - 0.87305
+     - 0.83258
+     - 0.83702
    * - Capacitance of PCy (fF)
-     - 5.9692
-     - 6.0271
-     - 5.9785
+     - 5.9695
+     - 6.0274
+     - 5.9787
    * - cell_leakage_power (pW)
      - 43.183
      - 282.86

@@ -137,18 +137,17 @@ constraints of IN1. The signoff configuration states the legal inputs as
 "(IN1 ^ IN1B) & (IN2 ^ IN2B) & (S ^ SB)" with precharge "!PCy".
 
 The delays are taken in one input state for each path of the networks, with
-the pin that does not decide the output high: IN1 & IN2 & S and
-IN1 & IN2 & !S for Y, !IN1 & IN2 & S and IN1 & !IN2 & !S for YB. In that
-state the complement of the deciding pin is low, so the fewest parallel FB
-devices are on. A run of the delay runs of walc characterise in all eight
-states, on the extracted netlist at typ_1p20V_25C, found these states within
-2.5% of the slowest state at every slew and load, where the arcs check allows
-5%. At slow_1p08V_m40C the same survey (run D3 of the study of the delay side
-states) found !IN1 & IN2 & !S slower than the named states of Y by up to
-2.6 %, and on wa_pal2nf_mux2 (run D4) IN1 & !IN2 & S alone failed to switch
-10 fF at a 0.51 ns edge. At that corner Y is therefore taken in all four
-states that set it high, and YB, whose named states came within 0.3 % of
-all four, keeps its two.
+the pin that does not decide the output high: IN1 & IN2 & S and IN1 & IN2 & !S
+for Y, !IN1 & IN2 & S and IN1 & !IN2 & !S for YB. In that state the complement
+of the deciding pin is low, so the fewest parallel FB devices are on. A run of
+the delay runs of walc characterise in all eight states, on the extracted
+netlist at typ_1p20V_25C, found these states within 2.5% of the slowest state
+at every slew and load, where the arcs check allows 5%. At slow_1p08V_m40C the
+same survey (run D3 of the study of the characterisation cuts) found !IN1 &
+IN2 & !S slower than the named states of Y by up to 2.6 %, and on
+wa_pal2nf_mux2 (run D4) IN1 & !IN2 & S alone failed to switch 10 fF at a 0.51
+ns edge. At that corner Y is therefore taken in all four states that set it
+high, and YB, whose named states came within 0.3 % of all four, keeps its two.
 
 The delay runs start with a clock pulse of the other state at
 typ_1p20V_25C and slow_1p08V_125C, where a pulse of the same state moved no
@@ -181,34 +180,34 @@ of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
      - slow_1p08V_m40C
    * - cell_rise
      - PCy 0.51 ns
-     - 0.19637
-     - 0.29111
-     - 0.39975
+     - 0.19635
+     - 0.2912
+     - 0.39983
    * - cell_rise
      - PCy 8.2 ns
-     - 0.21536
+     - 0.21561
      - 0.50607
-     - 2.8154
+     - 2.8161
    * - cell_rise
      - PCy 205 ns
-     - 0.21408
-     - 0.48171
-     - 5.6369
+     - 0.21407
+     - 0.48153
+     - 5.6449
    * - cell_fall
      - PCy 0.51 ns
-     - 0.13578
-     - 0.206
-     - 0.27541
+     - 0.13579
+     - 0.20597
+     - 0.27544
    * - cell_fall
      - PCy 8.2 ns
      - 0.20648
-     - 0.43107
-     - 1.5536
+     - 0.43155
+     - 1.5535
    * - cell_fall
      - PCy 205 ns
      - 0.2136
-     - 0.47822
-     - 5.5064
+     - 0.47802
+     - 5.5243
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -222,7 +221,7 @@ at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
 1 fF load on the output that rises (about 1 fF of the figure).
 The rising edge follows a clock pulse of the other state, which the delay
 runs keep at every corner, and no longer one of the same state, which moved
-the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
+the figure by 1.1 % to 5.4 % (study of the characterisation cuts, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +234,7 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
    * - Setup of IN1 rise (ns)
      - 0.44898
      - 0.44898
-     - 0.057953
+     - 0.058563
    * - Setup of IN1 fall (ns)
      - 0.54658
      - 0.58563
@@ -266,12 +265,12 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
      - -0.078084
    * - Setup of S rise (ns)
      - 1.0736
-     - 1.1713
+     - 1.1517
      - 1.2689
    * - Setup of S fall (ns)
      - 1.1127
      - 1.2103
-     - 0.73874
+     - 0.72227
    * - Hold of S rise (ns)
      - -0.39042
      - -0.33185
@@ -281,33 +280,33 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
      - -0.35138
      - -0.23425
    * - Capacitance of IN1 (fF)
-     - 0.92302
-     - 0.88699
-     - 0.88564
+     - 0.92279
+     - 0.88677
+     - 0.88527
    * - Capacitance of IN1B (fF)
-     - 0.90035
-     - 0.86407
-     - 0.86641
+     - 0.90024
+     - 0.86387
+     - 0.86604
    * - Capacitance of IN2 (fF)
-     - 0.94173
-     - 0.90239
-     - 0.92654
+     - 0.94117
+     - 0.90227
+     - 0.92633
    * - Capacitance of IN2B (fF)
-     - 0.8212
-     - 0.78474
-     - 0.77815
+     - 0.82078
+     - 0.78463
+     - 0.77799
    * - Capacitance of S (fF)
-     - 2.8438
-     - 2.7848
-     - 2.7228
+     - 2.8428
+     - 2.7838
+     - 2.7217
    * - Capacitance of SB (fF)
-     - 2.8315
-     - 2.7682
-     - 2.7086
+     - 2.8305
+     - 2.7672
+     - 2.7077
    * - Capacitance of PCy (fF)
-     - 9.957
-     - 9.9734
-     - 9.5506
+     - 9.954
+     - 9.9699
+     - 9.5476
    * - cell_leakage_power (pW)
      - 73.283
      - 316.99
@@ -335,6 +334,17 @@ extraction four hold entries of IN2 and IN2B at the two slow corners moved by
 1.0 % to 1.6 %, and every other entry by less than 1 % or one search step,
 against a characterisation of the old extraction with the same code.
 
+The searches now start from the state that the earlier pulse leaves and from
+the values of the last characterisation, and take a coarser largest time step
+(design review record, findings T7 to T9). Against the tables of main 360d6b3
+this moved the setup of S and SB at 8.2 ns pair and clock edges at
+slow_1p08V_125C from 1.1713 ns to 1.1517 ns (1.67 %), and six hold entries at
+slow_1p08V_m40C at a 205 ns pair edge and an 8.2 ns clock edge: IN1 rising
+and IN1B falling from 231.55 ns to 226.87 ns (2.02 %), S rising and SB
+falling from 230.79 ns to 226.36 ns (1.92 %), and S falling and SB rising
+from 216.2 ns to 225.6 ns (4.35 %). Every other entry moved by less than 1 %
+or one search step (study of the characterisation cuts, Section 7, run C4).
+
 
 6. Cold corner
 --------------
@@ -349,8 +359,8 @@ list until the mux bench sets the sizes again.
    be held, the cell stores the other state in the next cycle at every swap
    time of the hold search, because the output that should rise is still
    low when the latest swap lets the other output win. walc characterise
-   lists 29 such conditions at 24 of the
-   54 hold points of IN1, IN2 and S, at PCy slews of 0.51 ns and 8.2 ns.
+   lists 26 such conditions at 22 of the 54 hold points of IN1, IN2 and S,
+   at PCy slews of 0.51 ns and 8.2 ns.
    The hold tables of that corner are taken from the conditions that work,
    so the arcs check, which also starts from a fast pulse, finds the cell
    failing 5 % above nine hold entries. No setup condition is listed.
@@ -365,10 +375,13 @@ list until the mux bench sets the sizes again.
    which made 16 entries slower by 1.1 % to 2.7 % than the tables of
    main a414ae1. The hold of IN2 at a 205 ns pair edge and an 8.2 ns clock
    edge reads -10.9 ns, where the search that did not start from the
-   typical value gave 236.3 ns, and that of S 216.2 ns against 229.2 ns.
-   The outcome of a condition there is not monotonic in the swap time, so
-   the two searches found different changes of outcome (study of the delay
-   side states, Section 6). Both points stand with the open hold items.
+   typical value gave 236.3 ns. That of S falling reads 225.6 ns, where
+   the search from the whole reach gave 229.2 ns at main a414ae1 and
+   214.5 ns with the stored states (run C1), and the search from the
+   typical value gave 216.2 ns. The outcome of a condition there is not
+   monotonic in the swap time, so each search found another change of
+   outcome (study of the characterisation cuts, Sections 6 and 7). These
+   points stand with the open hold items.
 
 7. Pipeline screen
 ------------------

@@ -238,43 +238,43 @@ is high.
      - slow_1p08V_m40C
    * - cell_rise
      - PCy 0.51 ns
-     - 0.073786
+     - 0.073795
      - 0.12347
-     - 0.19104
+     - 0.19106
    * - cell_rise
      - PCy 8.2 ns
-     - 0.089829
-     - 0.19752
-     - 0.99237
+     - 0.089756
+     - 0.19745
+     - 0.99179
    * - cell_rise
      - PCy 205 ns
-     - 0.090242
-     - 0.20143
-     - 2.3341
+     - 0.090245
+     - 0.20139
+     - 2.3426
    * - cell_fall
      - PCy 0.51 ns
-     - 0.072511
-     - 0.12113
-     - 0.19302
+     - 0.07257
+     - 0.12111
+     - 0.19308
    * - cell_fall
      - PCy 8.2 ns
-     - 0.089512
-     - 0.19318
-     - 0.9993
+     - 0.089439
+     - 0.19329
+     - 0.99881
    * - cell_fall
      - PCy 205 ns
-     - 0.090171
-     - 0.20118
-     - 2.311
+     - 0.090179
+     - 0.20114
+     - 2.3137
    * - cell_rise
      - A 8.2 ns
      - 2.8163
      - 3.211
-     - 4.0402
+     - 4.0405
    * - cell_fall
      - A 8.2 ns
      - 2.7339
-     - 3.086
+     - 3.0861
      - 3.8801
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
@@ -291,7 +291,7 @@ at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
 1 fF load on the output that rises (about 1 fF of the figure).
 The rising edge follows a clock pulse of the other state, which the delay
 runs keep at every corner, and no longer one of the same state, which moved
-the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
+the figure by 1.1 % to 5.4 % (study of the characterisation cuts, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -310,17 +310,17 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
      - -9.5262
      - -10.209
    * - Capacitance of A (fF)
-     - 2.5007
-     - 2.4274
-     - 2.4321
+     - 2.5001
+     - 2.4273
+     - 2.4311
    * - Capacitance of AB (fF)
-     - 2.5006
-     - 2.4274
-     - 2.4321
+     - 2.5001
+     - 2.4273
+     - 2.4311
    * - Capacitance of PCy (fF)
-     - 6.487
-     - 6.5998
-     - 6.4988
+     - 6.4859
+     - 6.6002
+     - 6.4999
    * - cell_leakage_power (pW)
      - 62.678
      - 463.52
@@ -337,6 +337,14 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
 build/extracted/wa_pal2nb_buf.spice) and printed by python -m walc.tables.
+
+The searches now start from the state that the earlier pulse leaves and from
+the values of the last characterisation, and take a coarser largest time
+step (design review record, findings T7 to T9). Against the tables of main
+360d6b3 this moved the holds of A and AB at a 205 ns pair edge and an 8.2 ns
+clock edge at slow_1p08V_m40C from -71.817 ns to -72.579 ns (1.06 %), and
+every other entry by less than 1 % or one search step (study of the
+characterisation cuts, Section 7, run C4).
 
 
 6. One cycle

@@ -154,34 +154,34 @@ of an 8.2 ns edge on both A and PCy (a 25 MHz clock).
      - slow_1p08V_m40C
    * - cell_rise
      - PCy 0.51 ns
-     - 0.12464
-     - 0.20581
-     - 0.37826
+     - 0.12459
+     - 0.20592
+     - 0.37829
    * - cell_rise
      - PCy 8.2 ns
-     - 0.097557
-     - 0.24125
-     - 2.2686
+     - 0.097548
+     - 0.24122
+     - 2.2726
    * - cell_rise
      - PCy 205 ns
-     - 0.097076
-     - 0.21628
-     - 2.4316
+     - 0.097104
+     - 0.21625
+     - 2.4344
    * - cell_fall
      - PCy 0.51 ns
-     - 0.074017
-     - 0.12016
-     - 0.18684
+     - 0.073973
+     - 0.12022
+     - 0.1869
    * - cell_fall
      - PCy 8.2 ns
-     - 0.095776
-     - 0.20485
-     - 0.98111
+     - 0.095753
+     - 0.20462
+     - 0.98012
    * - cell_fall
      - PCy 205 ns
-     - 0.096965
-     - 0.21564
-     - 2.388
+     - 0.096994
+     - 0.21558
+     - 2.3934
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -195,7 +195,7 @@ at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
 1 fF load on the output that rises (about 1 fF of the figure).
 The rising edge follows a clock pulse of the other state, which the delay
 runs keep at every corner, and no longer one of the same state, which moved
-the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
+the figure by 1.1 % to 5.4 % (study of the characterisation cuts, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -214,25 +214,25 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
      - -0.80036
      - -0.35138
    * - Capacitance of A (fF)
-     - 0.97194
-     - 0.93876
-     - 0.93152
+     - 0.97155
+     - 0.93869
+     - 0.93114
    * - Capacitance of AB (fF)
-     - 0.9668
-     - 0.91897
-     - 0.92407
+     - 0.96641
+     - 0.91887
+     - 0.92375
    * - Capacitance of Z (fF)
      - 1.0246
-     - 0.99195
-     - 0.98302
+     - 0.99189
+     - 0.98276
    * - Capacitance of ZB (fF)
      - 1.03
-     - 0.98676
-     - 0.9897
+     - 0.98668
+     - 0.98955
    * - Capacitance of PCy (fF)
-     - 8.594
-     - 8.7136
-     - 8.6348
+     - 8.5934
+     - 8.7131
+     - 8.634
    * - cell_leakage_power (pW)
      - 70.704
      - 529.12

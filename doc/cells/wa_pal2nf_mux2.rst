@@ -173,34 +173,34 @@ of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
      - slow_1p08V_m40C
    * - cell_rise
      - PCy 0.51 ns
-     - 0.20834
-     - 0.29689
-     - 0.38926
+     - 0.20857
+     - 0.29701
+     - 0.38921
    * - cell_rise
      - PCy 8.2 ns
-     - 0.27736
-     - 0.66765
-     - 2.7803
+     - 0.2774
+     - 0.66749
+     - 2.7841
    * - cell_rise
      - PCy 205 ns
-     - 0.26925
-     - 0.60394
-     - 7.1392
+     - 0.26924
+     - 0.60395
+     - 7.1372
    * - cell_fall
      - PCy 0.51 ns
-     - 0.15578
-     - 0.22999
-     - 0.29611
+     - 0.15577
+     - 0.23001
+     - 0.2961
    * - cell_fall
      - PCy 8.2 ns
-     - 0.25652
-     - 0.52179
+     - 0.25659
+     - 0.5218
      - 1.6758
    * - cell_fall
      - PCy 205 ns
-     - 0.26857
-     - 0.59866
-     - 6.5823
+     - 0.26852
+     - 0.59862
+     - 6.5972
 
 From lib/walc_typ_1p20V_25C.lib, lib/walc_slow_1p08V_125C.lib and
 lib/walc_slow_1p08V_m40C.lib, made by walc characterise (ngspice on
@@ -214,7 +214,7 @@ at the 0.51 ns slew with 1 fF on each output, so it holds the charge of the
 1 fF load on the output that rises (about 1 fF of the figure).
 The rising edge follows a clock pulse of the other state, which the delay
 runs keep at every corner, and no longer one of the same state, which moved
-the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
+the figure by 1.1 % to 5.4 % (study of the characterisation cuts, Section 6).
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
    * - Setup of IN1 rise (ns)
      - 0.33185
      - 0.29281
-     - -0.15007
+     - -0.15617
    * - Setup of IN1 fall (ns)
      - 0.74179
      - 0.81988
@@ -243,7 +243,7 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
    * - Setup of IN2 rise (ns)
      - 0.50754
      - 0.50754
-     - 0.0012201
+     - 0
    * - Setup of IN2 fall (ns)
      - 0.76131
      - 0.85892
@@ -273,37 +273,37 @@ the figure by 1.1 % to 5.4 % (study of the delay side states, Section 6).
      - -0.58563
      - -0.3709
    * - Capacitance of IN1 (fF)
-     - 0.92317
-     - 0.88643
-     - 0.88587
+     - 0.9229
+     - 0.88615
+     - 0.88554
    * - Capacitance of IN1B (fF)
-     - 0.90045
-     - 0.86408
-     - 0.86645
+     - 0.90025
+     - 0.86389
+     - 0.86611
    * - Capacitance of IN2 (fF)
-     - 0.94112
-     - 0.89984
-     - 0.9275
+     - 0.94057
+     - 0.9003
+     - 0.9271
    * - Capacitance of IN2B (fF)
-     - 0.82413
-     - 0.78801
-     - 0.78259
+     - 0.82366
+     - 0.78839
+     - 0.78232
    * - Capacitance of S (fF)
-     - 2.9146
-     - 2.8579
-     - 2.7864
+     - 2.9142
+     - 2.8577
+     - 2.7861
    * - Capacitance of SB (fF)
-     - 2.873
-     - 2.8128
-     - 2.7452
+     - 2.8726
+     - 2.8125
+     - 2.745
    * - Capacitance of PCz (fF)
-     - 3.7121
-     - 3.0154
-     - 2.796
+     - 3.7112
+     - 3.0282
+     - 2.7941
    * - Capacitance of PCy (fF)
-     - 14.463
-     - 14.485
-     - 13.641
+     - 14.458
+     - 14.478
+     - 13.636
    * - cell_leakage_power (pW)
      - 82.986
      - 456.67
@@ -329,6 +329,18 @@ The input pad row lies 25 nm lower than in main a414ae1, so that a router's
 Via1 fits on every input pad (design review record, finding X8). On the new
 extraction no entry moved by more than 1 % or one search step against a
 characterisation of the old extraction with the same code.
+
+The searches now start from the state that the earlier pulse leaves and from
+the values of the last characterisation, and take a coarser largest time step
+(design review record, findings T7 to T9). Against the tables of main 360d6b3
+this moved twelve hold entries at slow_1p08V_m40C: those of IN1, IN2 and S
+rising and of IN1B, IN2B and SB falling at a 0.51 ns pair edge and a 205 ns
+clock edge from 22.505 ns to 22.26 ns (1.09 %), IN2 rising and IN2B falling
+at 8.2 ns and 205 ns from 23.093 ns to 22.839 ns (1.10 %), S falling and SB
+rising at 8.2 ns and 205 ns from 18.018 ns to 17.764 ns (1.41 %), and at 0.51
+ns and 8.2 ns from 0.24882 ns to 0.23845 ns (4.17 %). Every other entry moved
+by less than 1 % or one search step (study of the characterisation cuts,
+Section 7, run C4).
 
 
 6. Cold corner
@@ -365,7 +377,7 @@ list until the mux bench sets the sizes again.
    10 fF at a 0.51 ns edge after a pulse of the same state, so
    max_capacitance of Y is 5 fF there, where main a414ae1 gave 10 fF, and
    11 delay and slew entries of Y are slower by 1.1 % to 7.1 % (study of
-   the delay side states, Section 6).
+   the characterisation cuts, Section 6).
 
 7. Pipeline screen
 ------------------

@@ -27,13 +27,17 @@ pipeline screen on the extracted netlists. A cell is signed off only when
 the last line of that run reads SIGNOFF PASS. SIGNOFF OPEN means that every
 failing item stands in signoff/pending with its reason.
 
-The setup and hold searches of the two slow corners start from the result of
-the typical corner, so `walc characterise --corner` with a slow corner alone
-reads the typical result already in build/char/ and stops if it was taken on
+Each setup and hold search starts from the value and condition that the last
+characterisation found, kept beside each Liberty file in
+lib/walc_CORNER_seeds.tsv with the digest of the netlist it was taken on. A
+cell whose netlist changed, or `walc characterise --fresh`, searches from the
+start. The typical corner then runs first and the two slow corners start from
+its result, so `walc characterise --corner` with a slow corner alone reads
+the typical result already in build/char/ and stops if it was taken on
 another netlist.
 
 After a change to a cell description, `make update` copies the built Tcl,
-LEF, Liberty, Verilog and bench decks over the committed views, which
+LEF, Liberty, seeds, Verilog and bench decks over the committed views, which
 sign-off compares with every build.
 
 ## 2. Tools
@@ -119,4 +123,4 @@ The project keeps the following documents beside the code.
 | Bench report of the WALC cells | doc/ | the chain bench, its figures at every clock and corner, and the sizing it set |
 | Pipeline screen of the WALC cells | doc/ | every drawn cell between library stages, where its tables hold, and its highest clock at each corner |
 | Schematic sizing study of the WALC buffer stages | study/sizing/ | widths of the buffer stages and the runs behind them |
-| Side-state check of the multiplexer delay tables | study/characterisation/ | which delay histories and states the characterisation can leave out, and the Liberty with the cuts against the one without them |
+| Checks of the characterisation cuts | study/characterisation/ | which delay histories and states the characterisation can leave out, and the Liberty with each cut against the one without it |
