@@ -138,6 +138,17 @@ pinned to two cores of the same machine with taskset.
      - 4665 s
      - 1199 s
      - 5864 s
+   * - commit 76abf6e, the second characterisation cut of issue 20, 450
+       unit tests
+     - 8
+     - 365 s
+     - 535 s
+     - 900 s
+   * - the same, pinned to 2 cores
+     - 2
+     - 1373 s
+     - 1404 s
+     - 2777 s
 
 In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
 ``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
@@ -291,9 +302,9 @@ multiplexers from 5159 to 4884 with every table entry within 1 %, because
 most of them change outcome at values of their own. The order of the
 conditions is therefore not where the remaining time lies.
 
-With the cut the characterisation still takes about 2.2 times the 60
-core-minutes that issue 20 sets for the five drawn cells, and the item stands
-on the pending list (ci:characterisation_core_minutes). At commit a414ae1 the
+With that cut the characterisation still took about 2.2 times the 60
+core-minutes that issue 20 sets for the five drawn cells, and the item stood
+on the pending list until the second cut below. At commit a414ae1 the
 same cells took 9516 s of job time (159 core-minutes). The job time of a run
 also depends on the host: in a run of this issue that shared the host with
 a second characterisation, the jobs of wa_pal2nf_mux2 took 9316 s against
@@ -303,8 +314,8 @@ Pinned to 2 cores the same commit took 5864 s (98 minutes), of which the
 build took 4665 s and the tests and sign-off 1199 s. Its characterisation
 ran the same 17469 runs in 9257 s of job time, 15 % more than on 8 cores,
 and the spec check, which runs the chain bench and the pipeline screen, ran
-for 1055 s of the sign-off. The 2-core CI stays over its 60 minutes
-(pending row ci:two_core_minutes).
+for 1055 s of the sign-off. The 2-core CI stayed over its 60 minutes
+until the second cut below.
 
 
 The second cut of issue 20 (the design review record, Section 10, T7 to
@@ -319,8 +330,18 @@ jobs took 6206 s of job time (103 core-minutes), and with the seeds that the
 same code wrote (C3) 2818 s (47 core-minutes) for 8200 runs, of which the
 delay runs took 1520 s and the searches 1220 s. A cell whose netlist changes
 is searched without seeds on its first build, at about the cost of C1 for
-its searches. The CI runs of the commit that holds the cut are given in the
-table above.
+its searches.
+
+In the 8-core CI run of commit 76abf6e, which holds the cut and the seeds of
+C4, the characterisation ran the same 8200 runs in 2546 s of job time (42
+core-minutes), of which the delay runs took 1441 s, the searches 1021 s, the
+pin runs 62 s and the latch's data runs 21 s. The build took 365 s and the
+tests and sign-off 535 s, of which the unit tests took 83 s. Pinned to 2
+cores the same commit took 2777 s (46 minutes). Its build took 1373 s, with
+2656 s of characterisation job time (44 core-minutes) on two workers, and
+its tests and sign-off 1404 s, of which the unit tests took 80 s and the
+spec check, which runs the chain bench and the pipeline screen, 1246 s. The
+2-core CI now ends within its 60 minutes.
 
 3. Release 2 projection
 -----------------------
@@ -329,16 +350,18 @@ Release 2 adds wa_a2c_lat, wa_pal2nf_buf_2, wa_pal2nc_buf and wa_c2a_in,
 which are characterised as buffers are, and wa_pal2nf_and2, wa_pal2nf_or2
 and wa_pal2nf_xor2, which have the feedback stage of wa_pal2nf_mux2 and two
 pairs where it has three. The projection below is taken from the 8-core run
-of commit 3325276. It counts each of the four as the mean of the three drawn
-buffers (228 s of job time) and each of the three as two thirds of
-wa_pal2nf_mux2 (3015 s), since a search has a point for each pair. The
-sign-off run took 351 s of that run's 423 s of tests. It is scaled by about
-2.2, the growth of its benches (the chain bench, a screen of 11 cells, the
-mux bench counted as a second chain bench and a small converter bench, 6327 s
-of job time against 2911 s) and of its checks of each cell (12 cells against
-5). The routed block has no measured run yet, and the 4 minutes of the
-plan's estimate stand for it. The projection is given in the following
-table.
+of commit 76abf6e, in which every cell starts from its committed seeds, as
+it does once the cell has been built and its views updated. It counts each
+of the four as the mean of the three drawn buffers (85 s of job time) and
+each of the three as two thirds of wa_pal2nf_mux2 (945 s), since a search has
+a point for each pair. The sign-off run took 452 s of that run's 535 s of
+tests. It is scaled by about 2.2, the growth of its benches (the chain
+bench, a screen of 11 cells, the mux bench counted as a second chain bench
+and a small converter bench, 6327 s of job time against 2911 s) and of its
+checks of each cell (12 cells against 5). The unit tests took 83 s and are
+counted twice. The routed block has no measured run yet, and the 4 minutes
+of the plan's estimate stand for it. The projection is given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -351,23 +374,34 @@ table.
      - not counted
      - 60 s
    * - Characterisation of 12 cells
-     - 18006 s
-     - 2251 s
+     - 5722 s
+     - 715 s
    * - Unit tests
      - not counted
-     - 100 s
+     - 166 s
    * - Sign-off checks and benches
      - not counted
-     - 780 s
+     - 994 s
    * - Routed block (plan estimate)
      - not counted
      - 240 s
    * - Total
      - not counted
-     - 3431 s (57 minutes)
+     - 2175 s (36 minutes)
 
-The projection of 57 minutes is over the 45 minutes that issue 20 sets for
-release 2 on 8 cores, and with the three two-input cells counted as whole
-multiplexers it is 67 minutes. The characterisation is two thirds of it.
-The item stands on the pending list with the core-minutes of the five
-cells.
+The projection of 36 minutes is under the 45 minutes that issue 20 sets for
+release 2 on 8 cores. The first build after the seven cells are drawn has
+no seeds for them, and their searches cost as in run C1 of the study of the
+characterisation cuts (a mean of 201 s for a buffer and 2281 s for two
+thirds of wa_pal2nf_mux2). Scaled by 0.87, the ratio of this run's job time
+to that of C4 on the same cells, the seven then take 6645 s of job time, and
+the characterisation of the 12 cells 9191 s (1149 s on 8 cores), which
+brings that one build to about 2609 s (43 minutes).
+
+On 2 cores the same counts give about 110 minutes: 60 s for installation,
+cells and extraction, 2985 s for the characterisation (5722 s of job time
+scaled by 1.04, the ratio of the 2-core run's job time to the 8-core run's,
+on two workers), 160 s of unit tests, 2913 s of sign-off (the 1324 s of the
+2-core run scaled by 2.2) and 480 s for the routed block (twice the plan's
+estimate). The sign-off and its benches are then the larger part, and the
+item stands on the pending list (ci:release2_two_core_minutes).
