@@ -403,5 +403,7 @@ cells and extraction, 2985 s for the characterisation (5722 s of job time
 scaled by 1.04, the ratio of the 2-core run's job time to the 8-core run's,
 on two workers), 160 s of unit tests, 2913 s of sign-off (the 1324 s of the
 2-core run scaled by 2.2) and 480 s for the routed block (twice the plan's
-estimate). The sign-off and its benches are then the larger part, and the
-item stands on the pending list (ci:release2_two_core_minutes).
+estimate). The sign-off and its benches are then the larger part, and
+release 2 must cut them before its cells are added, since every CI run must
+end within 60 minutes on 2 cores. The current run meets that limit, so the
+item is not a row of the pending list.

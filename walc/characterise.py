@@ -293,7 +293,6 @@ def simulate(job, runs, every=False):
         if job.session is None:
             job.session = spice.Session(circuit(job.cell, job.model, job.corner, job.netlist,
                                                 job.ports, nodes), folder)
-            job.session.run(["set filetype=binary"])
             job.nodes = nodes
         if nodes != job.nodes:
             raise CharacteriseError(f"{job.cell} {job.corner}: runs of one session start from "

@@ -123,12 +123,12 @@ def failures(log):
     return found
 
 
-def run(deck, folder, name="deck", kit_name=kit.KIT):
+def run(deck, folder, kit_name=kit.KIT):
     """Run one deck in batch in its own folder; an error or a missing output fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, kit_name)
-    path = folder / f"{name}.sp"
+    path = folder / "deck.sp"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -137,7 +137,7 @@ def run(deck, folder, name="deck", kit_name=kit.KIT):
     except FileNotFoundError:
         raise SpiceError("ngspice is not on the PATH")
     log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / "deck.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} in {folder}")
     for line in failures(log):
@@ -148,9 +148,10 @@ def run(deck, folder, name="deck", kit_name=kit.KIT):
 class Session:
     """One ngspice in pipe mode that keeps a circuit loaded for batches of commands.
 
-    Each batch ends with an echoed marker, and the log of every batch is
-    appended to session.log in the folder. An error line, or ngspice
-    ending before the marker, fails the batch.
+    Raw files are written in binary. Each batch ends with an echoed
+    marker, and the log of every batch is appended to session.log in the
+    folder. An error line, or ngspice ending before the marker, fails the
+    batch.
     """
 
     def __init__(self, lines, folder, kit_name=kit.KIT):
@@ -170,7 +171,7 @@ class Session:
         self.reader = threading.Thread(target=self.read, daemon=True)
         self.reader.start()
         self.count = 0
-        self.run(["set noaskquit", "source circuit.sp"])
+        self.run(["set noaskquit", "set filetype=binary", "source circuit.sp"])
 
     def read(self):
         for line in self.process.stdout:
