@@ -125,6 +125,9 @@ and returned parts.
 The figures of this section come from the signoff run of issue 12 (``signoff
 run signoff/walc.toml``, whose 18 runs of the chain bench are in
 build/signoff/walc/spec/chain) and were printed by ``python -m walc.benchdoc``.
+The runs at -40 C are runs of the slow_1p08V_125C corner with its temperature
+set to -40 C, which are the conditions of slow_1p08V_m40C, and the tables name
+them by that corner.
 
 PAL-2NF2 works up to 200 MHz at typ_1p20V_25C, 100 MHz at mos_ss and 125 C
 and 50 MHz at mos_ss and -40 C, and its fifth stage stays at or below
@@ -204,7 +207,7 @@ MHz    PAL-2N  PAL-2NF1  PAL-2NF2  CMOS  PAL-2N  PAL-2NF1  PAL-2NF2  PAL-2N  PAL
 =====  ======  ========  ========  ====  ======  ========  ========  ======  ========  ========
 
 The fifth stage of each chain gives the following levels in V at
-slow_1p08V_125C, -40 C. Works is 1 where every stage of the chain works.
+slow_1p08V_m40C, -40 C. Works is 1 where every stage of the chain works.
 
 =====  =====  =======  =====  =====  =====  =======  =====  =====  =====  =======  =====  =====
 Clock  PAL-2N                        PAL-2NF1                      PAL-2NF2
@@ -219,7 +222,7 @@ MHz    Works  Logic-0  Hold   Idle   Works  Logic-0  Hold   Idle   Works  Logic-
 400    0      0.961    0.961  0.668  0      0.599    0.004  0.599  0      0.888    0.888  0.457
 =====  =====  =======  =====  =====  =====  =======  =====  =====  =====  =======  =====  =====
 
-The chains take the following energy at slow_1p08V_125C, -40 C. The ratio is
+The chains take the following energy at slow_1p08V_m40C, -40 C. The ratio is
 taken to the CMOS chain, and the returned share is that of all clocks of a
 chain.
 
@@ -244,7 +247,7 @@ Corner           Temperature  PAL-2N  PAL-2NF1  PAL-2NF2  CMOS
 ===============  ===========  ======  ========  ========  ====
 typ_1p20V_25C    25 C         50      200       200       400
 slow_1p08V_125C  125 C        25      100       100       400
-slow_1p08V_125C  -40 C        none    100       50        400
+slow_1p08V_m40C  -40 C        none    100       50        400
 ===============  ===========  ======  ========  ========  ====
 
 Each stage gives the following levels in V at typ_1p20V_25C, 25 C and 100 MHz.
@@ -392,13 +395,13 @@ out.
      - 1.41
      - 1.48
      - 1.23
-   * - slow_1p08V_125C, -40 C
+   * - slow_1p08V_m40C, -40 C
      - 10 MHz
      - 1.05
      - 0.97
      - 0.62
      - 0.58
-   * - slow_1p08V_125C, -40 C
+   * - slow_1p08V_m40C, -40 C
      - 100 MHz
      - 2.44
      - 2.21

@@ -904,7 +904,101 @@ of main a414ae1.
        ngspice ending in the batch)
 
 
-11. Open rows
+11. Findings of the printed figures
+-----------------------------------
+
+A reading of the chain bench, the pipeline screen and the characteriser on
+main a414ae1 (issue 25) found five figures that the library prints, that
+signoff does not simulate again, and that no test could catch going wrong,
+and one table title that named the wrong corner. They are listed in the
+following table with the test that covers each. Every planted case is a
+patch in tests/cases/planted that the test applies to a copy of the package.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - P1
+     - No test called the chain's figures, so every fJ figure could double
+       without a failing test, and the energy rows would pass as well,
+       because the ratio cancels the factor. The same held for the returned
+       share, the loaded stage, the stage offsets and the least Works over
+       the stages.
+     - tests/test_chain.py judges the figures of a synthetic run: a sine
+       clock on a known series R-C for each stage, ideal outputs and a
+       .meas log of the closed-form energies. The energy per stage, the
+       returned share and the CMOS energy are compared with their closed
+       forms, and a wrong bit in stage 3 or in the sixth stage of PAL-2NF2
+       sets Works to 0.
+     - test_energy_per_stage_against_the_closed_form,
+       test_returned_share_against_the_closed_form,
+       test_cmos_energy_per_stage,
+       test_wrong_bit_in_one_stage_fails_the_form (stages 3 and 6),
+       test_form_levels_are_those_of_the_loaded_stage (both orders), and
+       the planted cases chain_energy_doubled, chain_works_loaded_stage
+       and chain_stage_offset_early
+   * - P2
+     - The stand-ins for the setup_falling and hold_falling tables of
+       wa_pal2nb_buf were built with constraint_run and judged with works,
+       the code that made the tables, so a shift of the latch's clock
+       centre moved the tables and the test together.
+     - A deck written by the test places the 50 % point of PCy's fall at a
+       time worked out from its own half-cosine edge, and the swap of the
+       pair at the table value before or after it. The outputs are read
+       where PCy falls through 95 % of vdd. That deck found the hold at
+       0.51/0.51 ns unmet at its table value, because the characteriser
+       read the outputs at the last time point at or above 95 %, up to one
+       step early. It now reads them at the interpolated crossing, and the
+       holds of wa_pal2nb_buf moved by up to 1.75 % (its datasheet,
+       Section 5).
+     - test_latch_stores_the_right_state_at_the_table_value,
+       test_latch_misses_the_right_state_short_of_the_table_value,
+       test_latch_search_gives_the_table_value (setup and hold each),
+       test_latch_is_read_where_its_clock_passes_the_top (both sides), and
+       the planted cases characterise_latch_centre_shifted and
+       characterise_latch_rising_edge
+   * - P3
+     - The highest clock of a datasheet takes the largest of the first
+       slews over the arcs, and no test held it. With the least in its
+       place, wa_pal2nf_mux2 at slow_1p08V_m40C would read 400 MHz in place
+       of 160 MHz.
+     - A test reads two outputs whose tables start at 0.51 ns and 1.28 ns,
+       in both orders.
+     - test_highest_clock_is_set_by_the_slower_output (both orders),
+       test_planted_highest_clock_of_the_faster_output_is_caught
+   * - P4
+     - The droop limit of Works (a held 1 more than 0.1 vdd below PCy) was
+       tested at 0.15, 0.05 and 0 of vdd, so a limit of 0.14 vdd passed.
+     - The chain's and the screen's readers are tested at 0.099 and 0.101
+       of vdd.
+     - test_droop_either_side_of_a_tenth_of_vdd (chain),
+       test_lossless_one_against_a_drooping_one (screen), and the planted
+       case levels_droop_limit_raised in both
+   * - P5
+     - The check of the screen's time step against a finer second
+       simulation was not kept, and several logic-0 rows sit within a few
+       mV of 0.12 V.
+     - One lane (wa_pal2nf_buf_1, typ_1p20V_25C, 100 MHz) runs at the
+       deck's settings and at reltol = 1e-4 with a 1000th of the period.
+       Works is equal and the levels agree within 0.074 mV, so the deck
+       keeps its settings.
+     - test_time_step_holds_the_lane,
+       test_planted_coarse_step_is_caught (a 50th of the period)
+   * - P6
+     - The bench tables named the runs of slow_1p08V_125C at -40 C by that
+       corner, which a reader takes for the hot corner.
+     - The tables name a condition by the Liberty corner of the same
+       models, vdd and temperature (slow_1p08V_m40C), or by its models and
+       vdd where there is none.
+     - test_condition_is_named_as_in_the_datasheets,
+       test_condition_of_an_unknown_corner_fails
+
+
+12. Open rows
 -------------
 
 Each row that no test or run covers yet stands on the project's pending list

@@ -126,11 +126,39 @@ index, from 205 ns at 1 MHz to 0.51 ns at 400 MHz. Each run is one ngspice
 process with one thread, with gear integration, the simulator's default
 tolerances and a largest step of a 500th of the period.
 
-The time step was checked against a second simulation of the same deck with
-reltol = 1e-4 and a largest step of a 1000th of the period, at
-typ_1p20V_25C (1 MHz and 100 MHz) and at slow_1p08V_m40C (25 MHz), in
-``signoff sim`` runs of a copy of the deck made for issue 18. No Works
-figure changed, and no level moved by more than 0.4 mV.
+The time step is checked by test_time_step_holds_the_lane in
+tests/test_screen.py. It runs the lane of wa_pal2nf_buf_1 alone, with its
+drivers, both loads and both receivers, on the extracted cells at
+typ_1p20V_25C and 100 MHz. The lane runs once at the deck's settings and
+once with reltol = 1e-4 and a largest step of a 1000th of the period, both
+with gear integration, and both runs are read by the screen's own judge.
+Every Works figure must be equal and every level of both loads must agree
+within 2 mV. The test gave the following levels in mV.
+
+=======  ======  ============  =============  ==========
+Load     Level   Deck, T/500   Fine, T/1000   Difference
+=======  ======  ============  =============  ==========
+light    logic0  115.531       115.605        -0.074
+light    hold0   1.579         1.579          0.000
+light    idle    -1.893        -1.890         -0.003
+light    droop   5.280         5.280          0.000
+heavy    logic0  38.084        38.109         -0.026
+heavy    hold0   1.771         1.771          0.000
+heavy    idle    3.185         3.191          -0.005
+heavy    droop   22.082        22.085         -0.003
+=======  ======  ============  =============  ==========
+
+Works was 1 for the lane, both loads, the driver and both receivers in both
+runs, and the largest difference was 0.074 mV, in the logic-0 level of the
+light load. At the deck's settings the lane alone gives that level within
+0.02 mV of the whole deck (115.55 mV in the run folder of typ_1p20V_25C at
+100 MHz that Section 4 reads). Other lanes, corners and clocks were not run
+at the finer settings, so the check holds for this one lane and point only.
+The planted case screen_coarse_step.patch, a largest step of a 50th of the
+period, moves the same level by 7.45 mV and is caught by
+test_planted_coarse_step_is_caught. In trial runs of the same lane, which are
+not kept, a 100th of the period moved it by 2.09 mV and a 200th by 0.60 mV,
+and dropping gear integration at a 500th moved it by less than 0.01 mV.
 
 
 4. Results

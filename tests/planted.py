@@ -2,6 +2,7 @@
 # planted.py  Copies of the package with a deliberate test bug
 # ------------------------------------------------------------------------
 
+import json
 import os
 import shutil
 import subprocess
@@ -44,3 +45,31 @@ def run_python(top, code, *arguments, timeout=600):
         [str(top)] + [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path]))
     return subprocess.run([sys.executable, "-P", "-c", code, *map(str, arguments)], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=timeout)
+
+
+# A test function is called in a subprocess that imports the patched
+# package ahead of the installed one, and prints its answer as JSON.
+CALL = """
+import importlib
+import json
+import sys
+sys.path.insert(0, sys.argv[1])
+import walc
+module = importlib.import_module(sys.argv[2])
+answer = getattr(module, sys.argv[3])(*json.loads(sys.argv[4]))
+print(json.dumps({"package": walc.__file__, "answer": answer}))
+"""
+
+
+def in_copy(top, function, *arguments):
+    """function(*arguments) of a test module, run on the patched package at top."""
+    given = [str(value) if isinstance(value, Path) else value for value in arguments]
+    done = run_python(top, CALL, ROOT / "tests", function.__module__, function.__name__,
+                      json.dumps(given))
+    lines = done.stdout.strip().splitlines()
+    if done.returncode != 0 or not lines:
+        pytest.fail(f"{function.__name__} on the planted copy failed:\n{done.stderr[-3000:]}")
+    reply = json.loads(lines[-1])
+    if not Path(reply["package"]).resolve().is_relative_to(Path(top).resolve()):
+        pytest.fail(f"the planted copy imported walc from {reply['package']}")
+    return reply["answer"]

@@ -58,6 +58,25 @@ def test_run_name_is_read(name, corner, vdd, temperature, freq):
         == (corner, vdd, temperature, freq)
 
 
+@pytest.mark.parametrize("name, title", [
+    ("typ_1p20V_25C_freq_1e7",            "typ_1p20V_25C, 25 C"),
+    ("slow_1p08V_125C_freq_1e7_temp_-40", "slow_1p08V_m40C, -40 C"),
+    ("slow_1p08V_125C_freq_1e7",          "slow_1p08V_125C, 125 C"),
+    ("slow_1p08V_m40C_freq_1e7_temp_125", "slow_1p08V_125C, 125 C"),
+    ("slow_1p08V_125C_freq_1e7_temp_0",   "mos_ss 1.08 V, 0 C"),
+])
+def test_condition_is_named_as_in_the_datasheets(name, title):
+    """A run of one corner at another's temperature takes that corner's name."""
+    condition, _ = benchdoc.parse_name(name)
+    assert condition.title == title
+
+
+def test_condition_of_an_unknown_corner_fails():
+    condition, _ = benchdoc.parse_name("typ_1p32V_25C_freq_1e7")
+    with pytest.raises(BenchDocError, match="no corner typ_1p32V_25C"):
+        condition.title
+
+
 # ------------------------------------------------------------------------
 # highest working clock
 # ------------------------------------------------------------------------
@@ -86,7 +105,7 @@ def test_highest_working_clock_in_either_order(copied, order):
 def test_working_table_rows(copied):
     rows = [line.split() for line in benchdoc.working_table(Sweep(copied)).splitlines()]
     assert ["typ_1p20V_25C", "25", "C", "none", "10", "50", "100"] in rows
-    assert ["slow_1p08V_125C", "-40", "C", "100", "50", "10", "none"] in rows
+    assert ["slow_1p08V_m40C", "-40", "C", "100", "50", "10", "none"] in rows
 
 
 def test_works_other_than_0_or_1_fails(copied):
@@ -176,7 +195,7 @@ def test_same_point_twice_fails(copied):
 
 def test_clock_missing_from_one_condition_fails(copied):
     shutil.rmtree(copied / "slow_1p08V_125C_freq_50000000.0_temp_-40")
-    with pytest.raises(BenchDocError, match="no run of slow_1p08V_125C, -40 C at 50 MHz"):
+    with pytest.raises(BenchDocError, match="no run of slow_1p08V_m40C, -40 C at 50 MHz"):
         Sweep(copied)
 
 

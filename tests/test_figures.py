@@ -2,7 +2,6 @@
 # test_figures.py  Figures that sign-off does not simulate again
 # ------------------------------------------------------------------------
 
-import json
 import math
 import re
 from dataclasses import dataclass
@@ -11,14 +10,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from planted import patched_copy, run_python
+from planted import in_copy, patched_copy
 from test_characterise import netlist
-from walc import characterise, edge, liberty, spice, verilog
+from walc import characterise, edge, liberty, spice, tables, verilog
 from walc.cells import CELLS
 from walc.characterise import CLOCK_SLEWS, CONSTRAINT_CLOCK_SLEWS, LOADS, PAIR_SLEWS
 
 ROOT      = Path(__file__).parent.parent
-TESTS     = ROOT / "tests"
 TYPICAL   = "typ_1p20V_25C"
 SLOW_COLD = "slow_1p08V_m40C"
 MODELLED  = [cell.name for cell in CELLS.values() if cell.model]
@@ -42,36 +40,6 @@ def job_of(cell, corner, kind, folder):
     path = netlist(cell)
     return characterise.Job(cell, CELLS[cell].model, corner, path,
                             tuple(spice.subckt_ports(path, cell)), kind, Path(folder))
-
-
-# ------------------------------------------------------------------------
-# planted copies
-# ------------------------------------------------------------------------
-
-# A function of this file is called in a subprocess that imports the
-# patched package ahead of the installed one, and prints its answer as JSON.
-CALL = """
-import json
-import sys
-sys.path.insert(0, sys.argv[1])
-import walc
-import test_figures
-answer = getattr(test_figures, sys.argv[2])(*json.loads(sys.argv[3]))
-print(json.dumps({"package": walc.__file__, "answer": answer}))
-"""
-
-
-def in_copy(top, function, *arguments):
-    """function(*arguments) run on the patched package at top."""
-    given = [str(value) if isinstance(value, Path) else value for value in arguments]
-    done = run_python(top, CALL, TESTS, function.__name__, json.dumps(given))
-    lines = done.stdout.strip().splitlines()
-    if done.returncode != 0 or not lines:
-        pytest.fail(f"{function.__name__} on the planted copy failed:\n{done.stderr[-3000:]}")
-    reply = json.loads(lines[-1])
-    if not Path(reply["package"]).resolve().is_relative_to(Path(top).resolve()):
-        pytest.fail(f"the planted copy imported walc from {reply['package']}")
-    return reply["answer"]
 
 
 # ------------------------------------------------------------------------
@@ -162,8 +130,8 @@ def timing_table(library_cell, pin, related, timing_type, table):
         return None
     arcs = [arc for arc in pins[0].find("timing") if arc.attributes.get("related_pin") == related
             and arc.attributes.get("timing_type") == timing_type]
-    tables = arcs[0].find(table) if len(arcs) == 1 else []
-    return tables[0] if len(tables) == 1 else None
+    found = arcs[0].find(table) if len(arcs) == 1 else []
+    return found[0] if len(found) == 1 else None
 
 
 def index_values(table, name):
@@ -634,3 +602,51 @@ def test_state_that_is_never_released_is_caught(tmp_path):
     top = patched_copy(tmp_path, "characterise_state_held.patch")
     largest, _, _ = in_copy(top, state_difference, tmp_path / "run", "setup")
     assert largest >= STATE_SHARE * spice.corner(TYPICAL).vdd
+
+
+# ------------------------------------------------------------------------
+# highest clock of the datasheet
+# ------------------------------------------------------------------------
+
+CLOCK_TABLES = """library (clocks) {
+  cell (wa_pal2nf_mux2) {
+    pin (Y) { %s }
+    pin (YB) { %s }
+  }
+}
+"""
+
+ARC = """timing () {
+      related_pin : "PCy";
+      timing_type : %s;
+      %s (delay_template) {
+        index_1 ("%s");
+        index_2 ("0.001, 0.005");
+        values ("1.0, 2.0", "3.0, 4.0");
+      }
+    }"""
+
+
+def output_arcs(first_slew):
+    """Both PCy arcs of an output whose tables start at first_slew ns."""
+    slews = f"{first_slew:g}, 205.0"
+    return (ARC % ("rising_edge", "cell_rise", slews)
+            + ARC % ("combinational_fall", "cell_fall", slews))
+
+
+def highest_clock_of(y_slew, yb_slew):
+    """Highest clock in MHz of a multiplexer whose outputs' tables start at these slews."""
+    library = liberty.parse(CLOCK_TABLES % (output_arcs(y_slew), output_arcs(yb_slew)))
+    return tables.highest_clock(library.one("cell", "wa_pal2nf_mux2"),
+                                CELLS["wa_pal2nf_mux2"].model)
+
+
+@pytest.mark.parametrize("y_slew, yb_slew", [(0.51, 1.28), (1.28, 0.51)])
+def test_highest_clock_is_set_by_the_slower_output(y_slew, yb_slew):
+    """Y from 0.51 ns and YB from 1.28 ns, or the other way: every arc has a row at 160 MHz."""
+    assert highest_clock_of(y_slew, yb_slew) == 160
+
+
+def test_planted_highest_clock_of_the_faster_output_is_caught(tmp_path):
+    top = patched_copy(tmp_path, "tables_highest_clock_least.patch")
+    assert in_copy(top, highest_clock_of, 0.51, 1.28) == 400

@@ -220,16 +220,25 @@ def stored_run(model, kind, high_end, low_end, low_peak=0.1, clock=None):
     A rise of A stores 1 for a setup and 0 for a hold, so setup and hold
     put the high output on Y and on YB in turn.
     """
-    job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), kind, None)
-    point = characterise.Point("A", "rise", 0.51, 0.51)
-    condition = characterise.Condition((), "same")
-    high = "Y" if characterise.captured(model, kind, point, condition) else "YB"
+    return judge(model, kind, stored_waves(model, kind, high_end, low_end, low_peak, clock))
+
+
+STORED_POINT     = characterise.Point("A", "rise", 0.51, 0.51)
+STORED_CONDITION = characterise.Condition((), "same")
+
+
+def stored_waves(model, kind, high_end, low_end, low_peak=0.1, clock=None):
+    high = "Y" if characterise.captured(model, kind, STORED_POINT, STORED_CONDITION) else "YB"
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    waves = {"time": time,
-             f"v({high.lower()})": np.array([0.0, 0.5, 0.9, 0.9, high_end]) * VDD,
-             f"v({'yb' if high == 'Y' else 'y'})": np.array([0.0, low_peak, 0.1, 0.1, low_end]) * VDD,
-             "v(pcy)": np.array(clock if clock else [0.0, 1.0, 1.0, 1.0, 1.0]) * VDD}
-    return characterise.works(job, kind, point, condition, waves, 0.5)
+    return {"time": time, "high": high,
+            f"v({high.lower()})": np.array([0.0, 0.5, 0.9, 0.9, high_end]) * VDD,
+            f"v({'yb' if high == 'Y' else 'y'})": np.array([0.0, low_peak, 0.1, 0.1, low_end]) * VDD,
+            "v(pcy)": np.array(clock if clock else [0.0, 1.0, 1.0, 1.0, 1.0]) * VDD}
+
+
+def judge(model, kind, waves):
+    job = characterise.Job("cell", model, "typ_1p20V_25C", None, (), kind, None)
+    return characterise.works(job, kind, STORED_POINT, STORED_CONDITION, waves, 0.5)
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
@@ -253,6 +262,16 @@ def test_latch_is_judged_as_its_clock_starts_to_fall():
     falling = [0.0, 1.0, 1.0, 0.5, 0.0]
     assert stored_run(LATCH, "hold", 0.1, 0.0, clock=falling)
     assert not stored_run(LATCH, "hold", 0.9, 0.0, low_peak=0.1, clock=[0.0, 1.0, 0.5, 0.2, 0.0])
+
+
+@pytest.mark.parametrize("after, works", [(0.6, True), (0.4, False)])
+def test_latch_is_read_where_its_clock_passes_the_top(after, works):
+    """PCy falls through 95 % halfway from t = 2 to t = 3, where the high output reads 0.75 or 0.65."""
+    falling = [0.0, 1.0, 1.0, 0.9, 0.0]
+    waves = stored_waves(LATCH, "hold", 0.1, 0.0, clock=falling)
+    high = "v(yb)" if waves["high"] == "YB" else "v(y)"
+    waves[high] = np.array([0.0, 0.5, 0.9, after, 0.1]) * VDD
+    assert judge(LATCH, "hold", waves) == works
 
 
 def test_latch_setup_has_no_glitch_rule():

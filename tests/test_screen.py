@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from walc import post, screen
+from planted import in_copy, patched_copy
+from walc import post, screen, spice
 from walc.cells import CELLS
 from walc.levels import LevelError
-from walc.raw import RawError
+from walc.raw import RawError, read_raw
 
 ROOT   = Path(__file__).parent.parent
 FREQ   = 10e6
@@ -95,14 +96,26 @@ def test_held_zero_between_works_and_the_end_level_rule_fails(level):
     assert found["pal2nf_buf_1_light_works"] == 1
 
 
-@pytest.mark.parametrize("share, works", [(0.0, 1), (0.15, 0)])
-def test_lossless_one_against_a_drooping_one(share, works):
-    """A held 1 at (1 - share) of PCy lags it by share of vdd at the peak."""
+def drooping(share):
+    """Droop and Works of a multiplexer lane whose held 1 is (1 - share) of PCy."""
     waves = ideal(SLOW)
     lane(waves, "wa_pal2n_mux2", LIGHT, SLOW, one=lambda pulse: (1 - share) * pulse)
     found = figures(waves, SLOW)
-    assert found["pal2n_mux2_light_droop_v"] == pytest.approx(share * SLOW, abs=1e-3)
-    assert found["pal2n_mux2_works"] == works
+    return found["pal2n_mux2_light_droop_v"], found["pal2n_mux2_works"]
+
+
+@pytest.mark.parametrize("share, works", [(0.0, 1), (0.099, 1), (0.101, 0), (0.15, 0)])
+def test_lossless_one_against_a_drooping_one(share, works):
+    """A held 1 at (1 - share) of PCy lags it by share of vdd at the peak."""
+    droop, found = drooping(share)
+    assert droop == pytest.approx(share * SLOW, abs=1e-4)
+    assert found == works
+
+
+def test_planted_droop_limit_is_caught(tmp_path):
+    """A droop limit of 0.14 vdd lets a lag of 0.101 vdd work."""
+    top = patched_copy(tmp_path, "levels_droop_limit_raised.patch")
+    assert in_copy(top, drooping, 0.101)[1] == 1
 
 
 @pytest.mark.parametrize("worse", [LIGHT, HEAVY])
@@ -336,3 +349,75 @@ def test_highest_clock_is_checked_by_static_timing(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "Error" not in result.stdout + result.stderr
     assert "VIOLATED" in result.stdout
+
+
+# ------------------------------------------------------------------------
+# time step of the screen
+# ------------------------------------------------------------------------
+
+STEP_CELL    = "wa_pal2nf_buf_1"
+STEP_CORNER  = "typ_1p20V_25C"
+STEP_FREQ    = 100e6
+FINE_DIVISOR = 1000
+FINE_OPTIONS = ".options method=gear reltol=1e-4"
+STEP_BOUND   = 2e-3
+LEVELS       = ("logic0", "hold0", "idle", "droop")
+
+
+def lane_figures(folder, fine=False):
+    """Figures of the lane of wa_pal2nf_buf_1 at the deck's settings or the fine ones."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    texts = []
+    for name in sorted({STEP_CELL, screen.DRIVER, screen.FEEDBACK, screen.RECEIVER}):
+        path = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            pytest.fail(f"{path.name} is not extracted; run 'make' first")
+        texts.append(path.read_text())
+    netlist.write_text("\n".join(texts))
+
+    # the header's options give way to the deck's, and the deck's title line goes
+    if fine:
+        bench = screen.deck(cells=(STEP_CELL,), divisor=FINE_DIVISOR, options=FINE_OPTIONS)
+    else:
+        bench = screen.deck(cells=(STEP_CELL,))
+    header = spice.header("one lane of the screen", STEP_CORNER, netlist).replace(spice.OPTIONS, "")
+    spice.run("\n".join([header, f".param freq={STEP_FREQ}"] + bench.splitlines()[1:]) + "\n",
+              folder)
+
+    vdd = spice.corner(STEP_CORNER).vdd
+    waves = read_raw(folder / screen.RAW)
+    return dict(screen.cell_figures(waves, STEP_CELL, vdd, 1 / STEP_FREQ))
+
+
+def step_changes(coarse, fine):
+    """Works figures that differ, and the largest level difference in V."""
+    name = screen.key(STEP_CELL)
+    works = [figure for figure in coarse
+             if figure.endswith("works") and coarse[figure] != fine[figure]]
+    largest = max(abs(coarse[f"{name}_{load.key}_{level}_v"] - fine[f"{name}_{load.key}_{level}_v"])
+                  for load in screen.LOADS for level in LEVELS)
+    return works, largest
+
+
+@pytest.fixture(scope="module")
+def fine_lane(tmp_path_factory):
+    return lane_figures(tmp_path_factory.mktemp("fine"), fine=True)
+
+
+def test_time_step_holds_the_lane(tmp_path, fine_lane):
+    """The deck's settings against reltol 1e-4 at T/1000: Works equal, every level within 2 mV."""
+    coarse = lane_figures(tmp_path)
+    works, largest = step_changes(coarse, fine_lane)
+    assert not works, f"Works differs in {', '.join(works)}"
+    assert largest < STEP_BOUND, f"a level moved by {largest * 1e3:.2f} mV"
+
+
+def test_planted_coarse_step_is_caught(tmp_path, fine_lane):
+    """A largest step of T/50 moves a level of the lane by 2 mV or more."""
+    top = patched_copy(tmp_path, "screen_coarse_step.patch")
+    works, largest = step_changes(in_copy(top, lane_figures, tmp_path / "run"), fine_lane)
+    assert works or largest >= STEP_BOUND, f"the largest level moved by {largest * 1e3:.2f} mV"

@@ -25,10 +25,10 @@ module wa_pal2nb_buf (Y, YB, A, AB, PCy);
     (negedge PCy => (Y +: 1'b0)) = 0.0894;
     (posedge PCy => (YB +: AB)) = 0.0898;
     (negedge PCy => (YB +: 1'b0)) = 0.0894;
-    $setuphold (negedge PCy, posedge A, 9.6628, -9.2724);
-    $setuphold (negedge PCy, negedge A, 9.6628, -9.2724);
-    $setuphold (negedge PCy, posedge AB, 9.6628, -9.2724);
-    $setuphold (negedge PCy, negedge AB, 9.6628, -9.2724);
+    $setuphold (negedge PCy, posedge A, 9.6433, -9.2334);
+    $setuphold (negedge PCy, negedge A, 9.6433, -9.2334);
+    $setuphold (negedge PCy, posedge AB, 9.6433, -9.2334);
+    $setuphold (negedge PCy, negedge AB, 9.6433, -9.2334);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
-from walc import chain, screen
+from walc import chain, screen, spice
 from walc.raw import RawError, read_raw
 
 
@@ -56,8 +56,26 @@ class Condition:
     temperature: float
 
     @property
+    def name(self):
+        """The Liberty corner of the same models, vdd and temperature, as the datasheets name it.
+
+        sign-off names a run after the corner that it changes, so a run of
+        slow_1p08V_125C at -40 C is named slow_1p08V_m40C, and a condition
+        with no corner of its own is named by its models and vdd.
+        """
+        try:
+            section = spice.corner(self.corner).section
+        except spice.SpiceError as error:
+            raise BenchDocError(str(error))
+        for corner in spice.CORNERS.values():
+            if (corner.section, corner.vdd, corner.temperature) == (section, self.vdd,
+                                                                    self.temperature):
+                return corner.name
+        return f"{section} {self.vdd:g} V"
+
+    @property
     def title(self):
-        return f"{self.corner}, {self.temperature:g} C"
+        return f"{self.name}, {self.temperature:g} C"
 
     def order(self):
         return (self.process != "typ", self.corner, -self.temperature)
@@ -286,7 +304,7 @@ def working_table(sweep):
     rows = []
     for condition in sweep.conditions():
         runs = sweep.at(condition)
-        row = [condition.corner, f"{condition.temperature:g} C"]
+        row = [condition.name, f"{condition.temperature:g} C"]
         for key in keys:
             best = highest_working(runs, key)
             row.append("none" if best is None else megahertz(best))
@@ -361,7 +379,7 @@ def screen_working(sweep, cell):
     rows = []
     for condition in sweep.conditions():
         runs = sweep.at(condition)
-        row = [condition.corner, f"{condition.temperature:g} C"]
+        row = [condition.name, f"{condition.temperature:g} C"]
         for name in (key, f"{key}_light", f"{key}_drivers"):
             best = highest_working(runs, name)
             row.append("none" if best is None else megahertz(best))
@@ -389,7 +407,7 @@ def screen_summary(sweep):
     rows = []
     for condition in sweep.conditions():
         runs = sweep.at(condition)
-        row = [condition.corner, f"{condition.temperature:g} C"]
+        row = [condition.name, f"{condition.temperature:g} C"]
         for cell in screen.SCREENED:
             best = highest_working(runs, screen.key(cell))
             row.append("none" if best is None else megahertz(best))

@@ -863,33 +863,40 @@ def works(job, kind, point, condition, wave, judged):
     """True when the run stores the captured state by the arcs check's rule.
 
     Each output ends within END_LEVEL of its rail, and the one that ends low
-    stays below GLITCH from the judged pulse on. A latch is judged as its
-    clock starts to fall, the last moment that it shows its state, and its
-    setup has no glitch rule, because the output that ends low was high
-    before the swap.
+    stays below GLITCH from the judged pulse on. A latch is judged where its
+    clock falls through CLOCK_TOP, the last moment that it shows its state,
+    and its setup has no glitch rule, because the output that ends low was
+    high before the swap.
     """
     model = job.model
     vdd = spice.corner(job.corner).vdd
     high = model.outputs[0] if captured(model, kind, point, condition) else model.outputs[1]
     time = wave["time"]
-    end = len(time) - 1
+    end = time[-1]
+
+    # A latch is read where its clock passes the top on the way down,
+    # between two time points, so that the reading does not move with the
+    # simulator's step.
     if model.latch:
         clock = wave[f"v({model.clock.lower()})"]
         tops = np.nonzero(clock >= CLOCK_TOP * vdd)[0]
         if not len(tops):
             raise CharacteriseError(f"{job.cell} {job.corner}: the clock never reaches its top")
-        end = int(tops[-1])
-    window = (time >= judged) & (np.arange(len(time)) <= end)
+        last = int(tops[-1])
+        if last < len(time) - 1:
+            end = crossing(time, clock, CLOCK_TOP * vdd, False, time[last])
+    window = (time >= judged) & (time <= end)
     glitch = not (model.latch and kind == "setup")
     for output in model.outputs:
         values = wave[f"v({output.lower()})"]
+        final = float(np.interp(end, time, values))
         if output == high:
-            if values[end] < (1 - END_LEVEL) * vdd:
+            if final < (1 - END_LEVEL) * vdd:
                 return False
             continue
-        if values[end] > END_LEVEL * vdd:
+        if final > END_LEVEL * vdd:
             return False
-        if glitch and values[window].max() >= GLITCH * vdd:
+        if glitch and max(values[window].max(initial=final), final) >= GLITCH * vdd:
             return False
     return True
 

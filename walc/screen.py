@@ -56,6 +56,10 @@ DATA = {
 
 RAW = "screen.raw"
 
+# largest time step as a part of the period, and the integration options
+DIVISOR = 500
+OPTIONS = ".options method=gear"
+
 
 def offset(phase, period):
     """Start of cycle 0 of a stage on a phase, the minimum of its clock."""
@@ -199,9 +203,9 @@ def lane_lines(cell):
     return lines
 
 
-def saved():
+def saved(cells=SCREENED):
     vectors = [f"v({clock_node(phase)})" for phase in range(PHASES)]
-    for cell in SCREENED:
+    for cell in cells:
         for true, _ in model(cell).pairs:
             vectors += [f"v({net})" for net in driver_nets(cell, true)]
         for load in LOADS:
@@ -209,7 +213,7 @@ def saved():
     return vectors
 
 
-def deck():
+def deck(cells=SCREENED, divisor=DIVISOR, options=OPTIONS):
     rule = "* " + "-" * 72
     lines = [
         "WALC pipeline screen, every drawn cell between library stages",
@@ -220,15 +224,15 @@ def deck():
         "",
         "* vdd and freq come from the sign-off run",
         ".param period={1/freq} edge={period/100}",
-        ".options method=gear",
+        options,
         "",
         "* power clocks and supply",
     ]
     lines += [clock_line(phase) for phase in range(PHASES)]
     lines += ["Vvdd vdd 0 {vdd}", ""]
-    for cell in SCREENED:
+    for cell in cells:
         lines += lane_lines(cell) + [""]
-    lines += spice.transient_lines(500, PERIODS, RAW, saved())
+    lines += spice.transient_lines(divisor, PERIODS, RAW, saved(cells))
     return "\n".join(lines) + "\n"
 
 

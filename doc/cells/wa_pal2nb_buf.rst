@@ -206,12 +206,17 @@ The arcs of the model are given in the following table.
 
 The data arcs are taken with PCy high from the start and the pair swapping
 up and back, as the arcs check of signoff drives them. The setup and hold
-are judged where PCy starts to fall (95 % of the supply), the last point at
-which the cell shows its state. Each output must end within 30 % of its
-rail there, and for the hold the low output must stay below 50 %. The arcs
-check does not simulate these constraints, because no legal input sequence
-shows a stored state once PCy has fallen, and a unit test
-(test_constraint_point) checks four points of the tables instead.
+are judged where PCy starts to fall, at the time at which it falls through
+95 % of the supply, interpolated between the simulator's time points. That
+is the last point at which the cell shows its state. Each output must end
+within 30 % of its rail there, and for the hold the low output must stay
+below 50 %. The arcs check does not simulate these constraints, because no
+legal input sequence shows a stored state once PCy has fallen. Unit tests
+check points of the tables instead: test_constraint_point takes four points
+through the characteriser's own runs, and
+test_latch_stores_the_right_state_at_the_table_value with
+test_latch_misses_the_right_state_short_of_the_table_value take one setup
+and one hold point in decks of their own.
 
 
 5. Characterised values
@@ -302,13 +307,13 @@ the figure by 1.1 % to 5.4 % (study of the characterisation cuts, Section 6).
      - slow_1p08V_125C
      - slow_1p08V_m40C
    * - Setup of A (ns)
-     - 9.6628
-     - 10.034
+     - 9.6433
+     - 10.014
      - 10.834
    * - Hold of A (ns)
-     - -9.2724
-     - -9.5262
-     - -10.209
+     - -9.2334
+     - -9.4871
+     - -10.19
    * - Capacitance of A (fF)
      - 2.5001
      - 2.4273
@@ -345,6 +350,20 @@ step (design review record, findings T7 to T9). Against the tables of main
 clock edge at slow_1p08V_m40C from -71.817 ns to -72.579 ns (1.06 %), and
 every other entry by less than 1 % or one search step (study of the
 characterisation cuts, Section 7, run C4).
+
+Until issue 25 the outputs were read at the last time point at or above
+95 %, which can lie up to one time step before the crossing. At the old
+hold value of a 0.51 ns pair edge and a 0.51 ns clock edge at
+typ_1p20V_25C, the deck of test_latch_stores_the_right_state_at_the_table_value
+read YB at 0.677 of the supply at the crossing, below the 0.7 that the rule
+asks, and at the new value it reads 0.702. Reading at the crossing moved the hold entries of A and AB at
+typ_1p20V_25C at 0.51/0.51 ns from -0.6544 ns to -0.64712 ns (1.11 %), at
+8.2/0.51 ns from -2.7474 ns to -2.7059 ns (1.51 %) and at 205/8.2 ns from
+-55.068 ns to -54.307 ns (1.38 %), and at slow_1p08V_m40C at 8.2/0.51 ns
+from -3.7738 ns to -3.7219 ns (1.38 %) and at 205/8.2 ns from -72.579 ns to
+-71.31 ns (1.75 %). Every other entry of the three Liberty files moved by
+less than 1 % or one search step (compare_liberty.py of the study of the
+characterisation cuts, against main 5934a6e).
 
 
 6. One cycle
