@@ -149,6 +149,12 @@ pinned to two cores of the same machine with taskset.
      - 1373 s
      - 1404 s
      - 2777 s
+   * - commit 5300739, the tests of the printed figures of issue 25, 491
+       unit tests
+     - 8
+     - 423 s
+     - 635 s
+     - 1058 s
 
 In the 2-core run of commit 3f3d3de the unit tests took 3 s and the whole
 ``signoff run`` about 12 s, a fifth of a core-minute of the 30 that the
@@ -343,6 +349,14 @@ its tests and sign-off 1404 s, of which the unit tests took 80 s and the
 spec check, which runs the chain bench and the pipeline screen, 1246 s. The
 2-core CI now ends within its 60 minutes.
 
+In the 8-core CI run of commit 5300739 the unit tests took 149 s, 66 s more
+than in the run of commit 76abf6e, because the tests of issue 25 run decks
+of their own: one lane of the pipeline screen at two settings, the latch's
+setup and hold points and four searches of wa_pal2nb_buf, two of them on
+planted copies. The characterisation ran the same 8200 runs in 2985 s of job
+time (50 core-minutes), and the build took 423 s and the tests and sign-off
+635 s, 1058 s in all.
+
 3. Release 2 projection
 -----------------------
 
@@ -407,3 +421,8 @@ estimate). The sign-off and its benches are then the larger part, and
 release 2 must cut them before its cells are added, since every CI run must
 end within 60 minutes on 2 cores. The current run meets that limit, so the
 item is not a row of the pending list.
+
+The unit tests of commit 5300739 take 149 s where the projection counts
+83 s. Counted twice as above, they add about 2 minutes on 8 cores, which
+brings the projection to about 38 minutes, and about as much on 2 cores,
+where the unit tests run on one core as they do here.

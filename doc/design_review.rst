@@ -984,8 +984,8 @@ patch in tests/cases/planted that the test applies to a copy of the package.
        mV of 0.12 V.
      - One lane (wa_pal2nf_buf_1, typ_1p20V_25C, 100 MHz) runs at the
        deck's settings and at reltol = 1e-4 with a 1000th of the period.
-       Works is equal and the levels agree within 0.074 mV, so the deck
-       keeps its settings.
+       In the test's run for this change Works was equal and the levels
+       agreed within 0.074 mV, so the deck keeps its settings.
      - test_time_step_holds_the_lane,
        test_planted_coarse_step_is_caught (a 50th of the period)
    * - P6
