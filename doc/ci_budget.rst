@@ -349,13 +349,13 @@ its tests and sign-off 1404 s, of which the unit tests took 80 s and the
 spec check, which runs the chain bench and the pipeline screen, 1246 s. The
 2-core CI now ends within its 60 minutes.
 
-In the 8-core CI run of commit 5300739 the unit tests took 149 s, 66 s more
-than in the run of commit 76abf6e, because the tests of issue 25 run decks
-of their own: one lane of the pipeline screen at two settings, the latch's
-setup and hold points and four searches of wa_pal2nb_buf, two of them on
-planted copies. The characterisation ran the same 8200 runs in 2985 s of job
-time (50 core-minutes), and the build took 423 s and the tests and sign-off
-635 s, 1058 s in all.
+In the 8-core CI run of commit 5300739 the unit tests took 149 s, over the 2
+core-minutes that Section 1 gives them and 66 s more than in the run of commit
+76abf6e, because the tests of issue 25 run decks of their own: one lane of the
+pipeline screen at two settings, the latch's setup and hold points and four
+searches of wa_pal2nb_buf, two of them on planted copies. The characterisation
+ran the same 8200 runs in 2985 s of job time (50 core-minutes), and the build
+took 423 s and the tests and sign-off 635 s, 1058 s in all.
 
 3. Release 2 projection
 -----------------------
