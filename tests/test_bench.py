@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from test_characterise import netlists
 from walc import chain, kit, post, spice
 from walc.cells import CELLS
 from walc.energy import (AGREEMENT_FLOOR, EnergyError, agreement, composite, equal_widths,
@@ -591,17 +592,7 @@ STEP_BOUND = 0.5
 
 def step_dissipation(folder, divisor):
     """Dissipation per cycle of three extracted stages with a largest step of T/divisor."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on the PATH")
-    netlist = folder / "cells.spice"
-    texts = []
-    for name in set(STEP_FORM.stages):
-        path = ROOT / "build" / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            pytest.fail(f"{path.name} is not extracted; run 'make' first")
-        texts.append(path.read_text())
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist.write_text("\n".join(texts))
+    netlist = netlists(folder, STEP_FORM.stages)
 
     bench = chain.deck().splitlines()
     parameters, = [line for line in bench if line.startswith(".param period")]

@@ -28,6 +28,14 @@ def netlist(cell):
     return path
 
 
+def netlists(folder, cells):
+    """One netlist in folder of the extracted cells, for a deck that instantiates several."""
+    path = Path(folder) / "cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(netlist(cell).read_text() for cell in sorted(set(cells))))
+    return path
+
+
 def table_value(cell, pin, timing_type, table, row, column, corner=TYPICAL):
     library = liberty.read_library(ROOT / "lib" / f"walc_{corner}.lib")
     found = library.one("cell", cell).one("pin", pin)

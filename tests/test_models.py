@@ -227,10 +227,15 @@ STORED_POINT     = characterise.Point("A", "rise", 0.51, 0.51)
 STORED_CONDITION = characterise.Condition((), "same")
 
 
+def stored_output(model, kind):
+    """The output that the run must leave high."""
+    return "Y" if characterise.captured(model, kind, STORED_POINT, STORED_CONDITION) else "YB"
+
+
 def stored_waves(model, kind, high_end, low_end, low_peak=0.1, clock=None):
-    high = "Y" if characterise.captured(model, kind, STORED_POINT, STORED_CONDITION) else "YB"
+    high = stored_output(model, kind)
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    return {"time": time, "high": high,
+    return {"time": time,
             f"v({high.lower()})": np.array([0.0, 0.5, 0.9, 0.9, high_end]) * VDD,
             f"v({'yb' if high == 'Y' else 'y'})": np.array([0.0, low_peak, 0.1, 0.1, low_end]) * VDD,
             "v(pcy)": np.array(clock if clock else [0.0, 1.0, 1.0, 1.0, 1.0]) * VDD}
@@ -269,8 +274,7 @@ def test_latch_is_read_where_its_clock_passes_the_top(after, works):
     """PCy falls through 95 % halfway from t = 2 to t = 3, where the high output reads 0.75 or 0.65."""
     falling = [0.0, 1.0, 1.0, 0.9, 0.0]
     waves = stored_waves(LATCH, "hold", 0.1, 0.0, clock=falling)
-    high = "v(yb)" if waves["high"] == "YB" else "v(y)"
-    waves[high] = np.array([0.0, 0.5, 0.9, after, 0.1]) * VDD
+    waves[f"v({stored_output(LATCH, 'hold').lower()})"] = np.array([0.0, 0.5, 0.9, after, 0.1]) * VDD
     assert judge(LATCH, "hold", waves) == works
 
 

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from planted import in_copy, patched_copy
+from test_characterise import netlists
 from walc import post, screen, spice
 from walc.cells import CELLS
 from walc.levels import LevelError
@@ -366,18 +367,8 @@ LEVELS       = ("logic0", "hold0", "idle", "droop")
 
 def lane_figures(folder, fine=False):
     """Figures of the lane of wa_pal2nf_buf_1 at the deck's settings or the fine ones."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on the PATH")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    texts = []
-    for name in sorted({STEP_CELL, screen.DRIVER, screen.FEEDBACK, screen.RECEIVER}):
-        path = ROOT / "build" / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            pytest.fail(f"{path.name} is not extracted; run 'make' first")
-        texts.append(path.read_text())
-    netlist.write_text("\n".join(texts))
+    netlist = netlists(folder, (STEP_CELL, screen.DRIVER, screen.FEEDBACK, screen.RECEIVER))
 
     # the header's options give way to the deck's, and the deck's title line goes
     if fine:

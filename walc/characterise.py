@@ -896,7 +896,7 @@ def works(job, kind, point, condition, wave, judged):
             continue
         if final > END_LEVEL * vdd:
             return False
-        if glitch and max(values[window].max(initial=final), final) >= GLITCH * vdd:
+        if glitch and values[window].max(initial=final) >= GLITCH * vdd:
             return False
     return True
 
