@@ -137,9 +137,10 @@ except at 10 MHz and typ_1p20V_25C (Section 5). Five wa_pal2n_buf work up
 to 50 MHz at typ_1p20V_25C and 25 MHz at 125 C, with a logic-0 level of
 0.41 V to 0.50 V, and fail at -40 C at every clock, because the old rail
 keeps about half a volt at each clock minimum and stage 5, then stages 2
-to 5, store the old state. At 10 MHz and typ_1p20V_25C the PAL-2NF2 chain
-takes 0.032 of the energy per cycle and stage of the CMOS chain, and 0.093
-at 100 MHz, against the specification's limits of 0.05 and 0.25.
+to 5, store the old state. At 10 MHz and typ_1p20V_25C, with the 0101
+input, the PAL-2NF2 chain takes 0.032 of the energy per cycle and stage of
+the CMOS chain, and 0.093 at 100 MHz, against the specification's limits of
+0.05 and 0.25.
 
 The fifth stage of each chain gives the following levels in V at typ_1p20V_25C,
 25 C. Works is 1 where every stage of the chain works.

@@ -600,9 +600,9 @@ and B3 and B4 are open.
 ----------------------------------
 
 The review of the pipeline-history change to the WALC architecture, Section
-7, gave findings R1 to R5, and building the screen gave S1 and S2. They are
-listed in the following table with the run or test that covers each. R4 is
-open until wa_c2a_in is drawn.
+7, gave findings R1 to R5, and S1 to S3 are findings about the screen.
+They are listed in the following table with the run or test that covers
+each. R4 is open until wa_c2a_in is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -672,6 +672,12 @@ open until wa_c2a_in is drawn.
        with their values.
      - pending rows of screen_pal2nf_buf_1_logic0 and
        screen_pal2nf_mux2_logic0 (signoff run of issue 18)
+   * - S3
+     - In a pipeline the delays differ from the tables by over 5% both
+       ways, and the screen reads no delay.
+     - The screen claims only where cells work, and each datasheet names
+       its delays' stimulus.
+     - read, no test
 
 
 9. Findings of the characteriser rules

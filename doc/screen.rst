@@ -8,8 +8,11 @@ pipeline sees neither. Its own last pulse fell as slowly as it rose, and its
 inputs are the outputs of the stage before, which rise with the previous
 phase and fall while PCy is high. The pipeline screen runs every drawn cell
 in that setting, at every corner and at seven power clocks, and decides where
-the tables hold. Where a cell fails, the tables keep their full grid and the
-working region is stated in the datasheet and on the pending list.
+each cell works. It compares no delay with the tables, and in a pipeline the
+rise and fall delays of a cell differ from them, in both directions, by more
+than the 5% to which the arcs check holds them. Where a cell fails, the
+tables keep their full grid and the working region is stated in the
+datasheet and on the pending list.
 
 
 1. Lanes

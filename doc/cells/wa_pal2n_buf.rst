@@ -203,7 +203,10 @@ the three corners, but its setup and hold entries are not the largest at
 every point of the tables.
 
 The delays of Y into 5 fF are given in the following table, in ns, for three
-PCy slews (20 % to 80 %).
+PCy slews (20 % to 80 %). The delays are taken with the input pair held until
+PCy is low, and with the load on the switching output and at most 1 fF on the
+other. In a pipeline they can differ from the tables by more than 5 % (the
+pipeline screen of the WALC cells).
 
 .. list-table::
    :header-rows: 1
@@ -374,8 +377,8 @@ slow_1p08V_m40C  -40 C        1           10          100
 From the run folders of the signoff run of issue 18
 (build/signoff/walc/spec/screen), printed by python -m walc.benchdoc screen.
 
-The stage works at every corner at 1 MHz, and its tables hold only up to the
-clocks of the table above. Beyond them it fails in two ways. With 20 fF the
+The stage works at every corner at 1 MHz, and only up to the clocks of the
+table above. Beyond them it fails in two ways. With 20 fF the
 held 1 lags PCy by more than 0.1 vdd (0.350 V at 100 MHz at typ_1p20V_25C).
 At slow_1p08V_m40C the stage stores wrong bits, from 10 MHz with 20 fF and
 from 25 MHz with the light load, because the output that held the last 1 is

@@ -230,7 +230,10 @@ every point of the tables.
 
 The delays of Y into 5 fF are given in the following table, in ns, for three
 PCy slews (20 % to 80 %), and from A for an 8.2 ns edge of the pair while PCy
-is high.
+is high. The delays from PCy are taken with the input pair held until PCy is
+low, and those from A with PCy held high, each with the load on the switching
+output and at most 1 fF on the other. In a pipeline they can differ from the
+tables by more than 5 % (the pipeline screen of the WALC cells).
 
 .. list-table::
    :header-rows: 1

@@ -159,8 +159,11 @@ wa_pal2n_mux2.
 -----------------------
 
 The delays of Y into 5 fF are given in the following table, in ns, for three
-PCy slews (20 % to 80 %). The setup and hold entries that follow are those
-of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
+PCy slews (20 % to 80 %). The delays are taken with the input pairs held until
+PCy is low, and with the load on the switching output and at most 1 fF on the
+other. In a pipeline they can differ from the tables by more than 5 % (the
+pipeline screen of the WALC cells). The setup and hold entries that follow are
+those of an 8.2 ns edge on both the input and PCy (a 25 MHz clock).
 
 .. list-table::
    :header-rows: 1

@@ -78,16 +78,17 @@ The chain bench runs the buffers in the paper's five-stage shift registers
 beside five sg13g2_buf_1 at the same data rate (the bench report of the
 WALC cells, in doc/). In the signoff run of issue 12 the PAL-2NF2
 chain worked up to 200 MHz at typ_1p20V_25C, 100 MHz at mos_ss and 125 C
-and 50 MHz at mos_ss and -40 C, and at 10 MHz it took 0.032 of the energy
-per cycle and stage of the CMOS chain.
+and 50 MHz at mos_ss and -40 C, and at 10 MHz and typ_1p20V_25C, with the
+paper's 0101 input, which switches every CMOS stage in each cycle, it took
+0.032 of the energy per cycle and stage of the CMOS chain.
 
 The pipeline screen runs every drawn cell between a driver and a receiver
 of the library at the three corners and at seven clocks from 1 MHz to 400 MHz
 (the pipeline screen of the WALC cells, in doc/). Every cell works at 1 MHz
 at every corner. The highest clock at which each cell works is given in its
 datasheet, and in the signoff run of issue 18 wa_pal2n_buf and wa_pal2n_mux2
-worked at slow_1p08V_m40C only at 1 MHz. The tables of a cell hold only up to
-that clock, which the Liberty cannot carry as a limit that OpenSTA checks.
+worked at slow_1p08V_m40C only at 1 MHz. A cell works only up to that clock,
+which the Liberty cannot carry as a limit that OpenSTA checks.
 
 The other cells of release 1 and 2 are listed in signoff/walc.toml and stand
 in signoff/pending until they are drawn.
@@ -121,6 +122,6 @@ The project keeps the following documents beside the code.
 | CI time budget | doc/ | core-minutes by step, and the measured CI runs |
 | Cell datasheets | doc/cells/ | function, pins, devices, model and arcs of each characterised cell |
 | Bench report of the WALC cells | doc/ | the chain bench, its figures at every clock and corner, and the sizing it set |
-| Pipeline screen of the WALC cells | doc/ | every drawn cell between library stages, where its tables hold, and its highest clock at each corner |
+| Pipeline screen of the WALC cells | doc/ | every drawn cell between library stages, where each cell works, and its highest clock at each corner |
 | Schematic sizing study of the WALC buffer stages | study/sizing/ | widths of the buffer stages and the runs behind them |
 | Checks of the characterisation cuts | study/characterisation/ | which delay histories and states the characterisation can leave out, and the Liberty with each cut against the one without it |
