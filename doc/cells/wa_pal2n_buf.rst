@@ -206,7 +206,7 @@ The delays of Y into 5 fF are given in the following table, in ns, for three
 PCy slews (20 % to 80 %). The delays are taken with the input pair held until
 PCy is low, and with the load on the switching output and at most 1 fF on the
 other. In a pipeline they can differ from the tables by more than 5 % (the
-pipeline screen of the WALC cells).
+pipeline screen of the WALC cells), as the fall of Y does in Section 6.
 
 .. list-table::
    :header-rows: 1
